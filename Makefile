@@ -1,0 +1,33 @@
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+
+CELLS := $(shell $(PYTHON) -m louver list)
+ifeq ($(strip $(CELLS)),)
+$(error python -m louver list gave no cells)
+endif
+
+SOURCES := $(wildcard louver/*.py louver/*/*.py designs/*.py)
+VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice build/gds/$(cell).gds build/lef/$(cell).lef)
+
+.PHONY: all test lock signoff clean
+
+all: build/louver.gds
+
+# one run writes all three views of a cell
+build/spice/%.spice build/gds/%.gds build/lef/%.lef: $(SOURCES)
+	$(PYTHON) -m louver build $*
+
+build/louver.gds: $(VIEWS)
+	$(PYTHON) -m louver merge
+
+test: all
+	$(PYTHON) -m pytest -q
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+signoff: all
+	signoff run signoff/controller.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,22 @@
+"""MOS rows, tap rings and the ramp generator's charging mirror."""
+
+from louver.primitives.mirror import Mirror
+from louver.primitives.mos import Mos
+from louver.primitives.rings import Ring
+
+NFET = "nfet_01v8_lvt"
+PFET = "pfet_01v8_lvt"
+
+_cells = [
+    Mos("nfet_w042_l015_f1", NFET, w=0.42, l=0.15, fingers=1),
+    Mos("nfet_w1_l015_f2", NFET, w=1.0, l=0.15, fingers=2, dummies=1),
+    Mos("nfet_w2_l05_f3", NFET, w=2.0, l=0.5, fingers=3, dummies=1),
+    Mos("pfet_w042_l035_f1", PFET, w=0.42, l=0.35, fingers=1),
+    Mos("pfet_w2_l05_f4", PFET, w=2.0, l=0.5, fingers=4, dummies=1),
+    Mirror("rrg_mirror", PFET, w=4.0, l=0.5, units=2, ratio=1, dummies=1,
+           pattern="common_centroid"),
+    Ring("ring_ptap", "ptap", inner_w=4.0, inner_h=3.0),
+    Ring("ring_ntap", "ntap", inner_w=4.0, inner_h=3.0),
+]
+
+CELLS = {cell.name: cell for cell in _cells}

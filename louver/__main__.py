@@ -1,0 +1,5 @@
+import sys
+
+from louver.cli import main
+
+sys.exit(main())

@@ -1,0 +1,154 @@
+"""Boxes in integer nanometres, contact arrays, and the drawn cell that the writers take."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from louver import LouverError
+from louver.tech import GRID, LAYERS, RULES
+
+
+@dataclass(frozen=True)
+class Box:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self) -> None:
+        for name in ("x0", "y0", "x1", "y1"):
+            value = getattr(self, name)
+            if not isinstance(value, int) or value % GRID:
+                raise LouverError(f"{name}: {value!r} nm is off the {GRID} nm grid")
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise LouverError(f"box: {self} is empty")
+
+    @property
+    def width(self) -> int:
+        return self.x1 - self.x0
+
+    @property
+    def height(self) -> int:
+        return self.y1 - self.y0
+
+    @property
+    def centre(self) -> tuple[int, int]:
+        return (self.x0 + self.x1) // 2, (self.y0 + self.y1) // 2
+
+    def grow(self, dx: int, dy: int | None = None) -> Box:
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def moved(self, dx: int, dy: int) -> Box:
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other: Box) -> Box:
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0),
+                   max(self.x1, other.x1), max(self.y1, other.y1))
+
+
+def snap_down(value: int) -> int:
+    return value - value % GRID
+
+
+def snap_up(value: int) -> int:
+    return value + (-value) % GRID
+
+
+def cuts(lo: int, hi: int, size: int, space: int) -> list[int]:
+    """Lower edges of as many cuts of `size` as fit in [lo, hi], centred."""
+    count = (hi - lo + space) // (size + space)
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    start = snap_down(lo + (hi - lo - span) // 2)
+    return [start + i * (size + space) for i in range(count)]
+
+
+def cut_array(layer: str, area: Box, size: int, space: int) -> list[tuple[str, Box]]:
+    """Square cuts filling `area` (which already allows for every enclosure)."""
+    xs = cuts(area.x0, area.x1, size, space)
+    ys = cuts(area.y0, area.y1, size, space)
+    if not xs or not ys:
+        raise LouverError(f"{layer}: no cut fits in {area}")
+    return [(layer, Box(x, y, x + size, y + size)) for x in xs for y in ys]
+
+
+def licons(area: Box) -> list[tuple[str, Box]]:
+    return cut_array("licon1", area, RULES.licon, RULES.licon_space)
+
+
+def mcons(area: Box) -> list[tuple[str, Box]]:
+    return cut_array("mcon", area, RULES.mcon, RULES.mcon_space)
+
+
+def vias(area: Box) -> list[tuple[str, Box]]:
+    return cut_array("via", area, RULES.via, RULES.via_space)
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A port drawn on metal, labelled in the top cell."""
+
+    name: str
+    layer: str
+    box: Box
+
+
+@dataclass(frozen=True)
+class Element:
+    """One SPICE element of the subcircuit: a kit device or an instance of another cell."""
+
+    name: str
+    nets: tuple[str, ...]
+    model: str
+    params: tuple[tuple[str, float], ...] = ()
+
+
+@dataclass
+class Drawing:
+    """A cell's shapes, pins and netlist, as the writers take them."""
+
+    name: str
+    ports: tuple[str, ...]
+    shapes: list[tuple[str, Box]] = field(default_factory=list)
+    pins: list[Pin] = field(default_factory=list)
+    elements: list[Element] = field(default_factory=list)
+    power: tuple[str, ...] = ()
+    ground: tuple[str, ...] = ()
+
+    def add(self, layer: str, box: Box) -> Box:
+        if layer not in LAYERS:
+            raise LouverError(f"layer: {layer!r} is not a sky130A layer louver draws")
+        self.shapes.append((layer, box))
+        return box
+
+    def extend(self, shapes: list[tuple[str, Box]]) -> None:
+        for layer, box in shapes:
+            self.add(layer, box)
+
+    def pin(self, name: str, layer: str, box: Box) -> None:
+        if name not in self.ports:
+            raise LouverError(f"pin: {name!r} is not a port of {self.name}")
+        self.add(layer, box)
+        self.pins.append(Pin(name, layer, box))
+
+    def bbox(self) -> Box:
+        if not self.shapes:
+            raise LouverError(f"{self.name}: nothing drawn")
+        return Box(min(b.x0 for _, b in self.shapes), min(b.y0 for _, b in self.shapes),
+                   max(b.x1 for _, b in self.shapes), max(b.y1 for _, b in self.shapes))
+
+    def check_pins(self) -> None:
+        missing = [port for port in self.ports if port not in {p.name for p in self.pins}]
+        if missing:
+            raise LouverError(f"{self.name}: ports without a pin: {' '.join(missing)}")
+
+    def at_origin(self) -> Drawing:
+        """The same drawing moved so that its lower left corner is at (0, 0)."""
+        box = self.bbox()
+        moved = Drawing(self.name, self.ports, power=self.power, ground=self.ground)
+        moved.shapes = [(layer, b.moved(-box.x0, -box.y0)) for layer, b in self.shapes]
+        moved.pins = [Pin(p.name, p.layer, p.box.moved(-box.x0, -box.y0)) for p in self.pins]
+        moved.elements = list(self.elements)
+        return moved

@@ -1,0 +1,1 @@
+"""Primitive cells, each a frozen dataclass that draws itself."""

@@ -1,0 +1,160 @@
+"""One row of gate fingers on shared diffusion, with its straps and its ring."""
+
+from __future__ import annotations
+
+from louver import LouverError
+from louver.geometry import Box, Drawing, Element, Pin, cuts
+from louver.primitives.rings import draw_loop
+from louver.tech import RULES, device, spice_name
+
+REGION = RULES.licon_gate_space + 5 + RULES.licon + RULES.licon_diff_enclosure_end
+RING_CLEARANCE = 400
+RING_WIDTH = 290
+
+# Heights above the diffusion (added to w) and below it
+DRAIN_BUS = (150, 440)
+GATE_BUS = (600, 890)
+GATE_CUT = (660, 830)
+SOURCE_BUS = (-490, -200)
+SOURCE_CUT = (-430, -260)
+ENDCAP = 150
+
+
+def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
+             regions: list[str], source: str, gate: str, drain: str | None,
+             bulk: str) -> None:
+    """Draw fingers whose gates carry `gates` (the gate net, or the source net for a dummy)
+    and whose diffusion regions carry `regions`, then close the row in its ring.
+
+    A region on the source net is strapped down to the source bus, one on the gate net
+    up into the gate strip (a diode), and one on the drain net up to the drain bus.
+    """
+    dev = device(model)
+    if len(regions) != len(gates) + 1:
+        raise LouverError(f"{drawing.name}: {len(gates)} gates need {len(gates) + 1} regions")
+    pitch = REGION + l
+    length = len(gates) * pitch + REGION
+
+    def region_x(i: int) -> int:
+        return i * pitch + (REGION - RULES.licon) // 2
+
+    # diffusion, implant and threshold adjust
+    diff = drawing.add("diff", Box(0, 0, length, w))
+    drawing.add(dev.implant, diff.grow(RULES.implant_enclosure))
+    if dev.vt_layer:
+        drawing.add(dev.vt_layer, diff.grow(RULES.lvtn_gate_enclosure))
+
+    # gates
+    real = [i for i, net in enumerate(gates) if net == gate]
+    if not real:
+        raise LouverError(f"{drawing.name}: no gate on net {gate}")
+    for i, net in enumerate(gates):
+        x0 = i * pitch + REGION
+        if net == gate:
+            drawing.add("poly", Box(x0, -ENDCAP, x0 + l, w + GATE_BUS[1] + 20))
+        elif net == source:
+            _dummy_gate(drawing, x0, l, w)
+        else:
+            raise LouverError(f"{drawing.name}: gate {i} on {net}, neither {gate} nor {source}")
+
+    # gate strip
+    first = real[0] * pitch + REGION + l // 2 - RULES.licon // 2
+    first -= first % 5
+    last = real[-1] * pitch + REGION + l // 2 - RULES.licon // 2
+    last -= last % 5
+    cut_y0, cut_y1 = w + GATE_CUT[0], w + GATE_CUT[1]
+    strip_x0 = min(real[0] * pitch + REGION, first - RULES.licon_poly_enclosure_end)
+    strip_x1 = max(real[-1] * pitch + REGION + l, last + RULES.licon + RULES.licon_poly_enclosure_end)
+    drawing.add("poly", Box(strip_x0, cut_y0 - RULES.licon_poly_enclosure_end,
+                            strip_x1, cut_y1 + RULES.licon_poly_enclosure_end))
+    drawing.add("li1", Box(first - RULES.li_licon_enclosure_end, cut_y0,
+                           last + RULES.licon + RULES.li_licon_enclosure_end, cut_y1))
+    drawing.add("npc", Box(first - RULES.npc_licon_enclosure, cut_y0 - RULES.npc_licon_enclosure,
+                           last + RULES.licon + RULES.npc_licon_enclosure,
+                           cut_y1 + RULES.npc_licon_enclosure))
+    for i in real:
+        x = i * pitch + REGION + l // 2 - RULES.licon // 2
+        x -= x % 5
+        drawing.add("licon1", Box(x, cut_y0, x + RULES.licon, cut_y1))
+        drawing.add("mcon", Box(x, cut_y0, x + RULES.mcon, cut_y1))
+    gate_bus = Box(first - RULES.met1_mcon_enclosure_end, w + GATE_BUS[0],
+                   last + RULES.mcon + RULES.met1_mcon_enclosure_end, w + GATE_BUS[1])
+    drawing.add("met1", gate_bus)
+    drawing.pins.append(Pin(gate, "met1", gate_bus))
+
+    # source and drain columns
+    ys = cuts(RULES.licon_diff_enclosure, w - RULES.licon_diff_enclosure, RULES.licon, RULES.licon_space)
+    if not ys:
+        raise LouverError(f"w: {w / 1000:g} um leaves no room for a contact")
+    bottom = ys[0] - RULES.li_licon_enclosure_end
+    top = ys[-1] + RULES.licon + RULES.li_licon_enclosure_end
+    columns: dict[str, list[int]] = {}
+    for i, net in enumerate(regions):
+        x = region_x(i)
+        for y in ys:
+            drawing.add("licon1", Box(x, y, x + RULES.licon, y + RULES.licon))
+        if net == source:
+            column = Box(x, SOURCE_CUT[0], x + RULES.licon, top)
+        elif net == gate:
+            column = Box(x, bottom, x + RULES.licon, cut_y1)
+        elif net == drain:
+            column = Box(x, bottom, x + RULES.licon, w + DRAIN_BUS[1] - 60)
+        else:
+            raise LouverError(f"{drawing.name}: region {i} on {net}, not a net of the row")
+        drawing.add("li1", column)
+        columns.setdefault(net, []).append(x)
+
+    # source strap
+    xs = columns.get(source, [])
+    if not xs:
+        raise LouverError(f"{drawing.name}: no region on the source net {source}")
+    dummies = [i * pitch + REGION + l // 2 for i, net in enumerate(gates) if net == source]
+    left = min(xs + [x - RULES.licon for x in dummies])
+    right = max([x + RULES.licon for x in xs] + [x + RULES.licon for x in dummies])
+    drawing.add("li1", Box(left, SOURCE_CUT[0], right, SOURCE_CUT[1]))
+    for x in xs:
+        drawing.add("mcon", Box(x, SOURCE_CUT[0], x + RULES.mcon, SOURCE_CUT[1]))
+    source_bus = Box(min(xs) - RULES.met1_mcon_enclosure_end, SOURCE_BUS[0],
+                     max(xs) + RULES.mcon + RULES.met1_mcon_enclosure_end, SOURCE_BUS[1])
+    drawing.add("met1", source_bus)
+    drawing.pins.append(Pin(source, "met1", source_bus))
+
+    # drain strap
+    if drain is not None:
+        xs = columns.get(drain, [])
+        if not xs:
+            raise LouverError(f"{drawing.name}: no region on the drain net {drain}")
+        y0, y1 = w + DRAIN_BUS[0] + 60, w + DRAIN_BUS[1] - 60
+        for x in xs:
+            drawing.add("mcon", Box(x, y0, x + RULES.mcon, y1))
+        drain_bus = Box(min(xs) - RULES.met1_mcon_enclosure_end, w + DRAIN_BUS[0],
+                        max(xs) + RULES.mcon + RULES.met1_mcon_enclosure_end, w + DRAIN_BUS[1])
+        drawing.add("met1", drain_bus)
+        drawing.pins.append(Pin(drain, "met1", drain_bus))
+
+    # ring around everything drawn so far, bar the implants
+    core = [box for layer, box in drawing.shapes if layer in ("diff", "poly", "npc", "li1", "met1")]
+    inner = Box(min(b.x0 for b in core), min(b.y0 for b in core),
+                max(b.x1 for b in core), max(b.y1 for b in core)).grow(RING_CLEARANCE)
+    draw_loop(drawing, "ptap" if dev.kind == "nmos" else "ntap", inner, RING_WIDTH, bulk)
+
+    # netlist: one element per finger
+    for i, net in enumerate(gates):
+        left_net, right_net = regions[i], regions[i + 1]
+        d, s = (left_net, right_net) if right_net == source else (right_net, left_net)
+        drawing.elements.append(Element(f"M{i}", (d, net, s, bulk), spice_name(model),
+                                        (("w", w / 1000), ("l", l / 1000))))
+
+
+def _dummy_gate(drawing: Drawing, x0: int, l: int, w: int) -> None:
+    """A dummy finger whose gate turns down to a contact on the source strap."""
+    centre = x0 + l // 2
+    cx = centre - RULES.licon // 2
+    cx -= cx % 5
+    cut = Box(cx, SOURCE_CUT[0], cx + RULES.licon, SOURCE_CUT[1])
+    pad = Box(min(x0, cut.x0 - RULES.licon_poly_enclosure), cut.y0 - RULES.licon_poly_enclosure_end,
+              max(x0 + l, cut.x1 + RULES.licon_poly_enclosure), cut.y1 + RULES.licon_poly_enclosure_end)
+    drawing.add("poly", Box(x0, pad.y1 - 5, x0 + l, w + ENDCAP))
+    drawing.add("poly", pad)
+    drawing.add("licon1", cut)
+    drawing.add("npc", cut.grow(RULES.npc_licon_enclosure))

@@ -1,0 +1,174 @@
+"""sky130A layers, grid, design rules and device limits, in integer nanometres."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from louver import LouverError
+from louver.bins import BINS
+
+KIT = "sky130A"
+GRID = 5
+DBU_UM = 0.001
+
+# GDS layer and datatype
+LAYERS: dict[str, tuple[int, int]] = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "psdm": (94, 20),
+    "nsdm": (93, 44),
+    "lvtn": (125, 44),
+    "poly": (66, 20),
+    "npc": (95, 20),
+    "licon1": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "boundary": (235, 4),
+}
+
+# label and pin purposes of the routing layers
+LABELS: dict[str, tuple[int, int]] = {
+    "li1": (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+}
+PINS: dict[str, tuple[int, int]] = {
+    "li1": (67, 16),
+    "met1": (68, 16),
+    "met2": (69, 16),
+    "met3": (70, 16),
+    "met4": (71, 16),
+}
+
+# routing layers as the LEF names them, bottom up
+METALS = ("li1", "met1", "met2", "met3", "met4")
+
+
+@dataclass(frozen=True)
+class Rules:
+    """Rule values used by the generators, named after the periphery rules."""
+
+    diff_width: int = 150          # difftap.1
+    diff_space: int = 270          # difftap.3
+    tap_width: int = 290           # difftap.1, widened so a licon fits with licon.5b/licon.7
+    nwell_pdiff_enclosure: int = 180   # difftap.8
+    nwell_ndiff_space: int = 340   # difftap.9
+    nwell_ntap_enclosure: int = 180    # difftap.10
+    nwell_ptap_space: int = 130    # difftap.11
+    nwell_width: int = 840         # nwell.1
+    implant_enclosure: int = 125   # nsd.5a, psd.5a
+    implant_width: int = 380       # nsd.1, psd.1
+    lvtn_gate_enclosure: int = 180     # lvtn.4b
+    lvtn_width: int = 380          # lvtn.1a
+    poly_width: int = 150          # poly.1a
+    poly_space: int = 210          # poly.2
+    poly_diff_space: int = 75      # poly.4
+    poly_endcap: int = 130         # poly.8
+    sd_extension: int = 250        # poly.7
+    licon: int = 170               # licon.1
+    licon_space: int = 170         # licon.2
+    licon_diff_enclosure: int = 40     # licon.5a
+    licon_diff_enclosure_end: int = 60  # licon.5c
+    licon_tap_enclosure: int = 120     # licon.7
+    licon_gate_space: int = 55     # licon.11
+    licon_poly_enclosure: int = 50     # licon.8
+    licon_poly_enclosure_end: int = 80  # licon.8a
+    poly_licon_diff_space: int = 190   # licon.14
+    npc_licon_enclosure: int = 100     # licon.15
+    npc_gate_space: int = 90       # npc.4
+    li_width: int = 170            # li.1
+    li_space: int = 170            # li.3
+    li_licon_enclosure_end: int = 80   # li.5
+    mcon: int = 170                # ct.1
+    mcon_space: int = 190          # ct.2
+    met1_mcon_enclosure: int = 30      # m1.4
+    met1_mcon_enclosure_end: int = 60  # m1.5
+    met1_width: int = 140          # m1.1
+    met1_space: int = 140          # m1.2
+    via: int = 150                 # via.1a
+    via_space: int = 170           # via.2
+    met1_via_enclosure: int = 55       # via.4a
+    met1_via_enclosure_end: int = 85   # via.5a
+    met2_width: int = 140          # m2.1
+    met2_space: int = 140          # m2.2
+    met2_via_enclosure: int = 55       # m2.4
+    met2_via_enclosure_end: int = 85   # m2.5
+
+
+RULES = Rules()
+
+# Device models
+
+PREFIX = "sky130_fd_pr__"
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str           # nmos, pmos
+    implant: str        # implant of the source and drain
+    vt_layer: str | None
+
+
+DEVICES: dict[str, Device] = {
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "nmos", "nsdm", "lvtn"),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "pmos", "psdm", "lvtn"),
+}
+
+
+def device(model: str, kit: str = KIT) -> Device:
+    if kit != KIT:
+        raise LouverError(f"kit: {kit!r} is not {KIT}, the only kit louver draws for")
+    if model not in DEVICES:
+        raise LouverError(f"model: {model!r} is not a device louver draws ({', '.join(DEVICES)})")
+    return DEVICES[model]
+
+
+def spice_name(model: str) -> str:
+    return PREFIX + model
+
+
+def limits(model: str) -> tuple[int, int, int, int]:
+    """Least and greatest L and W (nm) that the model's bins cover."""
+    bins = BINS.get(model)
+    if not bins:
+        raise LouverError(f"model: {model!r} has no bins in the kit's model files")
+    return (min(b[0] for b in bins), max(b[1] for b in bins),
+            min(b[2] for b in bins), max(b[3] for b in bins))
+
+
+def check_size(model: str, l: int, w: int, field_l: str = "l", field_w: str = "w") -> None:
+    """Refuse a finger length or width that no bin of the model covers."""
+    lmin, lmax, wmin, wmax = limits(model)
+    if not lmin <= l <= lmax:
+        raise LouverError(f"{field_l}: {l / 1000:g} um is outside {model}'s lengths "
+                          f"{lmin / 1000:g} um to {lmax / 1000:g} um")
+    if not wmin <= w <= wmax:
+        raise LouverError(f"{field_w}: {w / 1000:g} um is outside {model}'s widths "
+                          f"{wmin / 1000:g} um to {wmax / 1000:g} um")
+    if not any(b[0] <= l <= b[1] and b[2] <= w <= b[3] for b in BINS[model]):
+        raise LouverError(f"{field_l}, {field_w}: {model} has no bin for "
+                          f"L = {l / 1000:g} um with W = {w / 1000:g} um")
+
+
+def to_nm(value_um: float, field: str) -> int:
+    """Micrometres to nanometres, refusing a value off the 5 nm grid."""
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise LouverError(f"{field}: {value_um!r} is not a number")
+    nm = value_um * 1000
+    whole = round(nm)
+    if abs(nm - whole) > 1e-6 or whole % GRID:
+        raise LouverError(f"{field}: {value_um:g} um is off the {GRID} nm grid")
+    return whole

@@ -1,0 +1,1 @@
+"""One writer a view, each writing one cell to one file."""

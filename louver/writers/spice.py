@@ -1,0 +1,20 @@
+"""The subcircuit of one cell."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from louver.geometry import Drawing
+
+
+def subcircuit(drawing: Drawing) -> str:
+    lines = [f".subckt {drawing.name} {' '.join(drawing.ports)}"]
+    for element in drawing.elements:
+        params = " ".join(f"{key}={value:g}" for key, value in element.params)
+        lines.append(f"X{element.name} {' '.join(element.nets)} {element.model} {params}".rstrip())
+    lines.append(f".ends {drawing.name}")
+    return "\n".join(lines) + "\n"
+
+
+def write(drawing: Drawing, path: Path) -> None:
+    path.write_text(f"* {drawing.name}, written by louver\n" + subcircuit(drawing))
