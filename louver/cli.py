@@ -1,23 +1,39 @@
-"""python -m louver: build cells and merge the views."""
+"""python -m louver: build cells, merge the views and check their ports."""
 
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
-from louver import LouverError
+from louver import LouverError, ports
 from louver.writers import gds, lef, spice
+
+VIEWS = ("spice", "gds", "lef")
+
+# GDSII HEADER record, which opens every stream
+GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 def load_cells() -> dict:
+    # Any failure inside designs leaves no cell list, so catch whatever it raises.
     try:
         from designs import CELLS
-    except ImportError as error:
-        raise LouverError(f"designs: cannot import the cell list ({error})") from error
+    except Exception as error:
+        raise LouverError(f"designs: cannot import the cell list "
+                          f"({type(error).__name__}: {error})") from error
+    if not isinstance(CELLS, dict):
+        raise LouverError(f"designs: CELLS is a {type(CELLS).__name__}, not a dict of cells")
+    if not CELLS:
+        raise LouverError("designs: CELLS is empty")
     return CELLS
+
+
+def view(out: Path, name: str, kind: str) -> Path:
+    return out / kind / f"{name}.{kind}"
 
 
 def build(name: str, out: Path) -> None:
@@ -27,33 +43,74 @@ def build(name: str, out: Path) -> None:
     drawing = cells[name].draw()
     drawing.check_pins()
     drawing = drawing.at_origin()
-    for view in ("spice", "gds", "lef"):
-        (out / view).mkdir(parents=True, exist_ok=True)
-    spice.write(drawing, out / "spice" / f"{name}.spice")
-    gds.write(drawing, out / "gds" / f"{name}.gds")
-    lef.write(drawing, out / "lef" / f"{name}.lef")
+    for kind in VIEWS:
+        (out / kind).mkdir(parents=True, exist_ok=True)
+    spice.write(drawing, view(out, name, "spice"))
+    gds.write(drawing, view(out, name, "gds"))
+    lef.write(drawing, view(out, name, "lef"))
+
+
+def subcircuit_lines(path: Path) -> list[str]:
+    """The file less its leading comments, which name only the one cell."""
+    lines = path.read_text().splitlines()
+    while lines and (not lines[0].strip() or lines[0].lstrip().startswith("*")):
+        lines.pop(0)
+    return lines
+
+
+def macro_text(path: Path, name: str) -> str:
+    found = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$.*?^\s*END\s+{re.escape(name)}\s*$",
+                      path.read_text(), re.M | re.S)
+    if not found:
+        raise LouverError(f"{path}: no MACRO {name} ... END {name} block")
+    return found.group(0).strip() + "\n"
+
+
+def check_gds(path: Path, name: str) -> None:
+    """Refuse anything but a GDSII stream whose only top cell is `name`."""
+    with path.open("rb") as stream:
+        header = stream.read(len(GDS_HEADER))
+    # KLayout reads an OASIS file under any name, so check the header before reading
+    if header != GDS_HEADER:
+        raise LouverError(f"{path}: not a GDSII stream")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0] if str(error) else type(error).__name__
+        raise LouverError(f"{path}: unreadable GDS ({reason})") from error
+    tops = [cell.name for cell in layout.top_cells()]
+    if tops != [name]:
+        raise LouverError(f"{path}: top cells are {' '.join(tops) or 'none'}, not {name}")
 
 
 def merge(out: Path, names: list[str]) -> None:
-    missing = [n for n in names for view in ("spice", "gds", "lef")
-               if not (out / view / f"{n}.{view}").is_file()]
+    missing = [n for n in names for kind in VIEWS if not view(out, n, kind).is_file()]
     if missing:
         raise LouverError(f"merge: views missing for {' '.join(sorted(set(missing)))}")
+
+    # every view must parse before anything is written
+    for name in names:
+        ports.check(name, view(out, name, "spice"), view(out, name, "lef"))
+        check_gds(view(out, name, "gds"), name)
+
     spice_text = ["* louver cells, merged by python -m louver merge"]
     macros = []
     merged = kdb.Layout()
     merged.dbu = 0.001
     for name in names:
-        text = (out / "spice" / f"{name}.spice").read_text().splitlines()
-        spice_text += text[1:]
-        lef_text = (out / "lef" / f"{name}.lef").read_text()
-        start = lef_text.index(f"MACRO {name}")
-        end = lef_text.index(f"END {name}\n", start) + len(f"END {name}\n")
-        macros.append(lef_text[start:end])
-        merged.read(str(out / "gds" / f"{name}.gds"))
+        spice_text += subcircuit_lines(view(out, name, "spice"))
+        macros.append(macro_text(view(out, name, "lef"), name))
+        merged.read(str(view(out, name, "gds")))
     (out / "louver.spice").write_text("\n".join(spice_text) + "\n")
     (out / "louver.lef").write_text(lef.library(macros))
     merged.write(str(out / "louver.gds"))
+
+
+def check_ports(out: Path, names: list[str]) -> None:
+    for name in names:
+        order = ports.check(name, view(out, name, "spice"), view(out, name, "lef"))
+        print(f"{name}: {' '.join(order)}")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -65,14 +122,18 @@ def main(argv: list[str] | None = None) -> int:
     one.add_argument("--out", type=Path, default=Path("build"))
     both = sub.add_parser("merge", help="merge built cells into build/louver.*")
     both.add_argument("--out", type=Path, default=Path("build"))
+    order = sub.add_parser("ports", help="check that LEF pins follow the subcircuit ports")
+    order.add_argument("--out", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
     try:
         if args.command == "list":
             print("\n".join(load_cells()))
         elif args.command == "build":
             build(args.cell, args.out)
-        else:
+        elif args.command == "merge":
             merge(args.out, list(load_cells()))
+        else:
+            check_ports(args.out, list(load_cells()))
     except (LouverError, OSError) as error:
         print(f"louver: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,10 @@
 
 from __future__ import annotations
 
+import math
+import re
 from dataclasses import dataclass
+from decimal import Decimal
 
 from louver import LouverError
 from louver.bins import BINS
@@ -149,26 +152,39 @@ def limits(model: str) -> tuple[int, int, int, int]:
             min(b[2] for b in bins), max(b[3] for b in bins))
 
 
+def um(nm: int) -> str:
+    """Nanometres as micrometres, every digit kept."""
+    return f"{Decimal(nm) / 1000:f}".rstrip("0").rstrip(".") or "0"
+
+
 def check_size(model: str, l: int, w: int, field_l: str = "l", field_w: str = "w") -> None:
     """Refuse a finger length or width that no bin of the model covers."""
     lmin, lmax, wmin, wmax = limits(model)
     if not lmin <= l <= lmax:
-        raise LouverError(f"{field_l}: {l / 1000:g} um is outside {model}'s lengths "
-                          f"{lmin / 1000:g} um to {lmax / 1000:g} um")
+        raise LouverError(f"{field_l}: {um(l)} um is outside {model}'s lengths "
+                          f"{um(lmin)} um to {um(lmax)} um")
     if not wmin <= w <= wmax:
-        raise LouverError(f"{field_w}: {w / 1000:g} um is outside {model}'s widths "
-                          f"{wmin / 1000:g} um to {wmax / 1000:g} um")
+        raise LouverError(f"{field_w}: {um(w)} um is outside {model}'s widths "
+                          f"{um(wmin)} um to {um(wmax)} um")
     if not any(b[0] <= l <= b[1] and b[2] <= w <= b[3] for b in BINS[model]):
         raise LouverError(f"{field_l}, {field_w}: {model} has no bin for "
-                          f"L = {l / 1000:g} um with W = {w / 1000:g} um")
+                          f"L = {um(l)} um with W = {um(w)} um")
 
 
 def to_nm(value_um: float, field: str) -> int:
     """Micrometres to nanometres, refusing a value off the 5 nm grid."""
     if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
         raise LouverError(f"{field}: {value_um!r} is not a number")
+    if not math.isfinite(value_um):
+        raise LouverError(f"{field}: {value_um!r} is not a finite number")
     nm = value_um * 1000
     whole = round(nm)
     if abs(nm - whole) > 1e-6 or whole % GRID:
-        raise LouverError(f"{field}: {value_um:g} um is off the {GRID} nm grid")
+        raise LouverError(f"{field}: {value_um!r} um is off the {GRID} nm grid")
     return whole
+
+
+def check_name(name: object) -> None:
+    """Cell names become SPICE, GDS and LEF names, so they stay plain identifiers."""
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise LouverError(f"name: {name!r} is not a plain cell name")

@@ -14,10 +14,15 @@ def bins_of(text: str, model: str) -> list[tuple[int, int, int, int]]:
     start = re.search(rf"^\.subckt\s+sky130_fd_pr__{model}\s", text, re.M)
     if not start:
         raise SystemExit(f"bins: no subcircuit sky130_fd_pr__{model} in the model file")
-    end = text.index(f".ends sky130_fd_pr__{model}", start.end())
+    end = text.find(f".ends sky130_fd_pr__{model}", start.end())
+    if end < 0:
+        raise SystemExit(f"bins: the subcircuit sky130_fd_pr__{model} has no .ends")
     found = []
     for card in re.split(r"^\.model\s", text[start.end():end], flags=re.M)[1:]:
-        values = {key: float(value) for key, value in FIELD.findall(card)}
+        try:
+            values = {key: float(value) for key, value in FIELD.findall(card)}
+        except ValueError as error:
+            raise SystemExit(f"bins: a model card of {model} has a garbled bin limit ({error})")
         if set(values) != {"lmin", "lmax", "wmin", "wmax"}:
             raise SystemExit(f"bins: a model card of {model} lacks a bin limit")
         found.append(tuple(round(values[key] * 1e9) for key in ("lmin", "lmax", "wmin", "wmax")))

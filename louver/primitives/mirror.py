@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from fractions import Fraction
 
@@ -9,7 +10,7 @@ from louver import LouverError
 from louver.geometry import Drawing
 from louver.primitives.mos import whole
 from louver.primitives.row import draw_row
-from louver.tech import KIT, check_size, device, to_nm
+from louver.tech import KIT, check_name, check_size, device, to_nm
 
 PATTERNS = ("interdigitated", "common_centroid")
 
@@ -63,16 +64,17 @@ class Mirror:
     kit: str = KIT
 
     def __post_init__(self) -> None:
+        check_name(self.name)
         device(self.model, self.kit)
         check_size(self.model, to_nm(self.l, "l"), to_nm(self.w, "w"))
         whole(self.units, "units", 1)
         whole(self.dummies, "dummies", 0)
         if isinstance(self.ratio, bool) or not isinstance(self.ratio, (int, float, Fraction)) \
-                or self.ratio <= 0:
+                or not math.isfinite(self.ratio) or self.ratio <= 0:
             raise LouverError(f"ratio: {self.ratio!r} is not a positive number")
         output = Fraction(self.ratio).limit_denominator(1000) * self.units
         if output.denominator != 1 or abs(float(output) - self.ratio * self.units) > 1e-9:
-            raise LouverError(f"ratio: {self.ratio:g} of {self.units} units is not a whole "
+            raise LouverError(f"ratio: {self.ratio} of {self.units} units is not a whole "
                               "number of output units")
         if self.pattern not in PATTERNS:
             raise LouverError(f"pattern: {self.pattern!r} is not one of {', '.join(PATTERNS)}")

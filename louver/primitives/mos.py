@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from louver import LouverError
 from louver.geometry import Drawing
 from louver.primitives.row import draw_row
-from louver.tech import KIT, check_size, device, to_nm
+from louver.tech import KIT, check_name, check_size, device, to_nm
 
 
 def whole(value: object, field: str, least: int) -> int:
@@ -18,6 +18,9 @@ def whole(value: object, field: str, least: int) -> int:
 
 @dataclass(frozen=True)
 class Mos:
+    """Fingers alternate source and drain from the left. With an odd finger count the
+    right dummy sits between the last drain and the source, held off by its gate on S."""
+
     name: str
     model: str
     w: float
@@ -27,6 +30,7 @@ class Mos:
     kit: str = KIT
 
     def __post_init__(self) -> None:
+        check_name(self.name)
         device(self.model, self.kit)
         check_size(self.model, to_nm(self.l, "l"), to_nm(self.w, "w"))
         whole(self.fingers, "fingers", 1)

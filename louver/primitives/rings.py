@@ -5,8 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from louver import LouverError
-from louver.geometry import Box, Drawing, Pin, cut_array
-from louver.tech import RULES, to_nm
+from louver.geometry import Box, Drawing, Pin, cut_array, snap_down
+from louver.tech import RULES, check_name, to_nm
 
 KINDS = ("ptap", "ntap")
 
@@ -23,7 +23,7 @@ def loop(inner: Box, width: int) -> list[Box]:
 def loop_cuts(layer: str, inner: Box, width: int, size: int, space: int) -> list[tuple[str, Box]]:
     """Cuts along the centre line of a loop. The corners stay empty, so every cut keeps
     its enclosure in both directions and the sides' cuts keep a space apart."""
-    margin = (width - size) // 2
+    margin = snap_down((width - size) // 2)
     bottom, top, left, right = loop(inner, width)
     shapes = []
     for side in (bottom, top):
@@ -70,10 +70,14 @@ class Ring:
             raise LouverError(f"kind: {self.kind!r} is not one of {', '.join(KINDS)}")
         width = to_nm(self.width, "width")
         if width < RULES.licon + 2 * RULES.licon_diff_enclosure_end:
-            raise LouverError(f"width: {self.width:g} um is too narrow for a licon and its enclosure")
+            raise LouverError(f"width: {self.width!r} um is too narrow for a licon and its enclosure")
+        check_name(self.name)
+        # the implant loop's hole must still keep the implant spacing
+        least = 2 * RULES.implant_enclosure + RULES.implant_width
         for field in ("inner_w", "inner_h"):
-            if to_nm(getattr(self, field), field) < RULES.li_space:
-                raise LouverError(f"{field}: {getattr(self, field):g} um leaves no inside")
+            if to_nm(getattr(self, field), field) < least:
+                raise LouverError(f"{field}: {getattr(self, field)!r} um is under the least "
+                                  f"inside of {least / 1000:g} um")
 
     @property
     def ports(self) -> tuple[str, ...]:

@@ -1,0 +1,2 @@
+from designs.primitives import CELLS
+CELLS = {cell.name: cell for cell in

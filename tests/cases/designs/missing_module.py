@@ -1,0 +1,3 @@
+from designs.amplifiers import CELLS
+
+__all__ = ["CELLS"]

@@ -1,0 +1,1 @@
+raise RuntimeError("designs left broken on purpose")
