@@ -89,7 +89,14 @@ First review
 Second review
 -------------
 
-Each case was first run in the shortest form that could show it. The figures come from ``tools/study.py`` on the decks in ``benches/study/``, at commit 6b1f2c0 and later. For example, ``python3 tools/study.py benches/study/m1_temperature.sp --corner ff --temp 125 --vdd 1.65``.
+Each case was first run in the shortest form that could show it, on the kit's models and not on any cell of ours. The figures come from ``tools/study.py`` on the decks in ``benches/study/`` at commit 96be1f3:
+
+.. code-block:: sh
+
+   python3 tools/study.py benches/study/m1_temperature.sp --corner ff --temp -40 --vdd 1.65
+   python3 tools/study.py benches/study/m1_temperature.sp --corner ff --temp 125 --vdd 1.65
+   python3 tools/study.py benches/study/gate_reference.sp --corner ss --temp -40
+   python3 tools/study.py benches/study/gate_reference.sp --corner ff --temp 125
 
 .. list-table::
    :header-rows: 1
