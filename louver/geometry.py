@@ -74,18 +74,6 @@ def cut_array(layer: str, area: Box, size: int, space: int) -> list[tuple[str, B
     return [(layer, Box(x, y, x + size, y + size)) for x in xs for y in ys]
 
 
-def licons(area: Box) -> list[tuple[str, Box]]:
-    return cut_array("licon1", area, RULES.licon, RULES.licon_space)
-
-
-def mcons(area: Box) -> list[tuple[str, Box]]:
-    return cut_array("mcon", area, RULES.mcon, RULES.mcon_space)
-
-
-def vias(area: Box) -> list[tuple[str, Box]]:
-    return cut_array("via", area, RULES.via, RULES.via_space)
-
-
 @dataclass(frozen=True)
 class Pin:
     """A port drawn on metal, labelled in the top cell."""

@@ -63,51 +63,33 @@ METALS = ("li1", "met1", "met2", "met3", "met4")
 class Rules:
     """Rule values used by the generators, named after the periphery rules."""
 
-    diff_width: int = 150          # difftap.1
     diff_space: int = 270          # difftap.3
-    tap_width: int = 290           # difftap.1, widened so a licon fits with licon.5b/licon.7
-    nwell_pdiff_enclosure: int = 180   # difftap.8
-    nwell_ndiff_space: int = 340   # difftap.9
+    tap_width: int = 290           # ring tap: a licon and 60 nm of tap each side (licon.5b)
     nwell_ntap_enclosure: int = 180    # difftap.10
-    nwell_ptap_space: int = 130    # difftap.11
-    nwell_width: int = 840         # nwell.1
     implant_enclosure: int = 125   # nsd.5a, psd.5a
     implant_width: int = 380       # nsd.1, psd.1
     lvtn_gate_enclosure: int = 180     # lvtn.4b
-    lvtn_width: int = 380          # lvtn.1a
     poly_width: int = 150          # poly.1a
     poly_space: int = 210          # poly.2
-    poly_diff_space: int = 75      # poly.4
     poly_endcap: int = 130         # poly.8
     sd_extension: int = 250        # poly.7
     licon: int = 170               # licon.1
     licon_space: int = 170         # licon.2
     licon_diff_enclosure: int = 40     # licon.5a
     licon_diff_enclosure_end: int = 60  # licon.5c
-    licon_tap_enclosure: int = 120     # licon.7
     licon_gate_space: int = 55     # licon.11
     licon_poly_enclosure: int = 50     # licon.8
     licon_poly_enclosure_end: int = 80  # licon.8a
     poly_licon_diff_space: int = 190   # licon.14
+    poly_licon_implant_space: int = 110    # licon.9
     npc_licon_enclosure: int = 100     # licon.15
     npc_gate_space: int = 90       # npc.4
-    li_width: int = 170            # li.1
     li_space: int = 170            # li.3
     li_licon_enclosure_end: int = 80   # li.5
     mcon: int = 170                # ct.1
     mcon_space: int = 190          # ct.2
-    met1_mcon_enclosure: int = 30      # m1.4
     met1_mcon_enclosure_end: int = 60  # m1.5
-    met1_width: int = 140          # m1.1
     met1_space: int = 140          # m1.2
-    via: int = 150                 # via.1a
-    via_space: int = 170           # via.2
-    met1_via_enclosure: int = 55       # via.4a
-    met1_via_enclosure_end: int = 85   # via.5a
-    met2_width: int = 140          # m2.1
-    met2_space: int = 140          # m2.2
-    met2_via_enclosure: int = 55       # m2.4
-    met2_via_enclosure_end: int = 85   # m2.5
 
 
 RULES = Rules()

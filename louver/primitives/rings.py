@@ -63,7 +63,7 @@ class Ring:
     kind: str
     inner_w: float
     inner_h: float
-    width: float = 0.29
+    width: float = RULES.tap_width / 1000
 
     def __post_init__(self) -> None:
         if self.kind not in KINDS:

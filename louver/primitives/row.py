@@ -7,18 +7,35 @@ from louver.geometry import Box, Drawing, Element, Pin, cuts
 from louver.primitives.rings import draw_loop
 from louver.tech import RULES, device, spice_name
 
-REGION = RULES.licon_gate_space + 5 + RULES.licon + RULES.licon_diff_enclosure_end
-RING_CLEARANCE = 400
-RING_WIDTH = 290
+REGION = RULES.licon + 2 * max(RULES.licon_gate_space, RULES.licon_diff_enclosure_end)
+RING_CLEARANCE = max(RULES.diff_space, RULES.li_space, RULES.met1_space,
+                     2 * RULES.implant_enclosure)
+BUS = RULES.mcon + 2 * RULES.met1_mcon_enclosure_end
+ENDCAP = RULES.poly_endcap
 
-# Heights above the diffusion (added to w) and below it
-DRAIN_BUS = (150, 440)
-GATE_BUS = (600, 890)
-GATE_CUT = (660, 830)
-SOURCE_BUS = (-490, -200)
-SOURCE_CUT = (-430, -260)
-ENDCAP = 150
+# Heights above the top of the diffusion: the drain bus, then the gate strip
+DRAIN_BUS = (150, 150 + BUS)
+GATE_BUS = (DRAIN_BUS[1] + RULES.met1_space, DRAIN_BUS[1] + RULES.met1_space + BUS)
+GATE_CUT = (GATE_BUS[0] + RULES.met1_mcon_enclosure_end,
+            GATE_BUS[1] - RULES.met1_mcon_enclosure_end)
 
+# Heights below the bottom of the diffusion: the source strap and the dummies' gate
+# contacts, which keep licon.9 to a p-implant and li.3 to the drain columns
+_source_top = -max(RULES.implant_enclosure + RULES.poly_licon_implant_space,
+                   RULES.li_licon_enclosure_end - RULES.licon_diff_enclosure + RULES.li_space)
+SOURCE_CUT = (_source_top - RULES.licon, _source_top)
+SOURCE_BUS = (SOURCE_CUT[0] - RULES.met1_mcon_enclosure_end,
+              SOURCE_CUT[1] + RULES.met1_mcon_enclosure_end)
+
+# fingers keep poly.7 and, beside a dummy's gate contact, poly.2
+assert REGION >= RULES.sd_extension
+assert REGION - (RULES.licon // 2 + RULES.licon_poly_enclosure - RULES.poly_width // 2) \
+    >= RULES.poly_space
+
+# the gate contacts keep licon.14 to the diffusion and npc.4 to the gate
+assert GATE_CUT[0] >= RULES.poly_licon_diff_space
+assert GATE_CUT[0] - RULES.npc_licon_enclosure >= RULES.npc_gate_space
+assert GATE_CUT[0] - (DRAIN_BUS[1] - RULES.met1_mcon_enclosure_end) >= RULES.li_space
 
 def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
              regions: list[str], source: str, gate: str, drain: str | None,
@@ -51,7 +68,7 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
     for i, net in enumerate(gates):
         x0 = i * pitch + REGION
         if net == gate:
-            drawing.add("poly", Box(x0, -ENDCAP, x0 + l, w + GATE_BUS[1] + 20))
+            drawing.add("poly", Box(x0, -ENDCAP, x0 + l, w + GATE_CUT[1] + RULES.licon_poly_enclosure_end))
         elif net == source:
             _dummy_gate(drawing, x0, l, w)
         else:
@@ -98,7 +115,7 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
         elif net == gate:
             column = Box(x, bottom, x + RULES.licon, cut_y1)
         elif net == drain:
-            column = Box(x, bottom, x + RULES.licon, w + DRAIN_BUS[1] - 60)
+            column = Box(x, bottom, x + RULES.licon, w + DRAIN_BUS[1] - RULES.met1_mcon_enclosure_end)
         else:
             raise LouverError(f"{drawing.name}: region {i} on {net}, not a net of the row")
         drawing.add("li1", column)
@@ -124,7 +141,8 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
         xs = columns.get(drain, [])
         if not xs:
             raise LouverError(f"{drawing.name}: no region on the drain net {drain}")
-        y0, y1 = w + DRAIN_BUS[0] + 60, w + DRAIN_BUS[1] - 60
+        y0 = w + DRAIN_BUS[0] + RULES.met1_mcon_enclosure_end
+        y1 = w + DRAIN_BUS[1] - RULES.met1_mcon_enclosure_end
         for x in xs:
             drawing.add("mcon", Box(x, y0, x + RULES.mcon, y1))
         drain_bus = Box(min(xs) - RULES.met1_mcon_enclosure_end, w + DRAIN_BUS[0],
@@ -136,7 +154,7 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
     core = [box for layer, box in drawing.shapes if layer in ("diff", "poly", "npc", "li1", "met1")]
     inner = Box(min(b.x0 for b in core), min(b.y0 for b in core),
                 max(b.x1 for b in core), max(b.y1 for b in core)).grow(RING_CLEARANCE)
-    draw_loop(drawing, "ptap" if dev.kind == "nmos" else "ntap", inner, RING_WIDTH, bulk)
+    draw_loop(drawing, "ptap" if dev.kind == "nmos" else "ntap", inner, RULES.tap_width, bulk)
 
     # netlist: one element per finger
     for i, net in enumerate(gates):
