@@ -33,6 +33,7 @@ signoff run signoff/controller.toml
 | `louver/writers/` | the SPICE, GDS and LEF writers |
 | `louver/ports.py` | the check that LEF pins follow the subcircuit's ports |
 | `designs/` | the cells of this release |
+| `tools/` | `bins.py`, which writes `louver/bins.py`, and `study.py`, which runs a deck of `benches/study/` at one corner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with our inputs in `tests/cases/` |
 | `doc/` | the design review table and, later, the datasheets |
