@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from louver import LouverError
-from louver.geometry import Box, Drawing, Element, Pin, cuts
+from louver.geometry import Box, Drawing, Element, Pin, cuts, snap_down
 from louver.primitives.rings import draw_loop
 from louver.tech import RULES, device, spice_name
 
@@ -55,6 +55,12 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
     def region_x(i: int) -> int:
         return i * pitch + (REGION - RULES.licon) // 2
 
+    def gate_x(i: int) -> int:
+        return i * pitch + REGION
+
+    def contact_x(i: int) -> int:
+        return snap_down(gate_x(i) + l // 2 - RULES.licon // 2)
+
     # diffusion, implant and threshold adjust
     diff = drawing.add("diff", Box(0, 0, length, w))
     drawing.add(dev.implant, diff.grow(RULES.implant_enclosure))
@@ -66,22 +72,19 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
     if not real:
         raise LouverError(f"{drawing.name}: no gate on net {gate}")
     for i, net in enumerate(gates):
-        x0 = i * pitch + REGION
+        x0 = gate_x(i)
         if net == gate:
             drawing.add("poly", Box(x0, -ENDCAP, x0 + l, w + GATE_CUT[1] + RULES.licon_poly_enclosure_end))
         elif net == source:
-            _dummy_gate(drawing, x0, l, w)
+            _dummy_gate(drawing, x0, contact_x(i), l, w)
         else:
             raise LouverError(f"{drawing.name}: gate {i} on {net}, neither {gate} nor {source}")
 
     # gate strip
-    first = real[0] * pitch + REGION + l // 2 - RULES.licon // 2
-    first -= first % 5
-    last = real[-1] * pitch + REGION + l // 2 - RULES.licon // 2
-    last -= last % 5
+    first, last = contact_x(real[0]), contact_x(real[-1])
     cut_y0, cut_y1 = w + GATE_CUT[0], w + GATE_CUT[1]
-    strip_x0 = min(real[0] * pitch + REGION, first - RULES.licon_poly_enclosure_end)
-    strip_x1 = max(real[-1] * pitch + REGION + l, last + RULES.licon + RULES.licon_poly_enclosure_end)
+    strip_x0 = min(gate_x(real[0]), first - RULES.licon_poly_enclosure_end)
+    strip_x1 = max(gate_x(real[-1]) + l, last + RULES.licon + RULES.licon_poly_enclosure_end)
     drawing.add("poly", Box(strip_x0, cut_y0 - RULES.licon_poly_enclosure_end,
                             strip_x1, cut_y1 + RULES.licon_poly_enclosure_end))
     drawing.add("li1", Box(first - RULES.li_licon_enclosure_end, cut_y0,
@@ -90,8 +93,7 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
                            last + RULES.licon + RULES.npc_licon_enclosure,
                            cut_y1 + RULES.npc_licon_enclosure))
     for i in real:
-        x = i * pitch + REGION + l // 2 - RULES.licon // 2
-        x -= x % 5
+        x = contact_x(i)
         drawing.add("licon1", Box(x, cut_y0, x + RULES.licon, cut_y1))
         drawing.add("mcon", Box(x, cut_y0, x + RULES.mcon, cut_y1))
     gate_bus = Box(first - RULES.met1_mcon_enclosure_end, w + GATE_BUS[0],
@@ -125,9 +127,10 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
     xs = columns.get(source, [])
     if not xs:
         raise LouverError(f"{drawing.name}: no region on the source net {source}")
-    dummies = [i * pitch + REGION + l // 2 for i, net in enumerate(gates) if net == source]
-    left = min(xs + [x - RULES.licon for x in dummies])
-    right = max([x + RULES.licon for x in xs] + [x + RULES.licon for x in dummies])
+    dummies = [contact_x(i) for i, net in enumerate(gates) if net == source]
+    left = min(xs + [x - RULES.li_licon_enclosure_end for x in dummies])
+    right = max([x + RULES.licon for x in xs]
+                + [x + RULES.licon + RULES.li_licon_enclosure_end for x in dummies])
     drawing.add("li1", Box(left, SOURCE_CUT[0], right, SOURCE_CUT[1]))
     for x in xs:
         drawing.add("mcon", Box(x, SOURCE_CUT[0], x + RULES.mcon, SOURCE_CUT[1]))
@@ -164,11 +167,8 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
                                         (("w", w / 1000), ("l", l / 1000))))
 
 
-def _dummy_gate(drawing: Drawing, x0: int, l: int, w: int) -> None:
+def _dummy_gate(drawing: Drawing, x0: int, cx: int, l: int, w: int) -> None:
     """A dummy finger whose gate turns down to a contact on the source strap."""
-    centre = x0 + l // 2
-    cx = centre - RULES.licon // 2
-    cx -= cx % 5
     cut = Box(cx, SOURCE_CUT[0], cx + RULES.licon, SOURCE_CUT[1])
     pad = Box(min(x0, cut.x0 - RULES.licon_poly_enclosure), cut.y0 - RULES.licon_poly_enclosure_end,
               max(x0 + l, cut.x1 + RULES.licon_poly_enclosure), cut.y1 + RULES.licon_poly_enclosure_end)
