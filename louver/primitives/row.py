@@ -37,6 +37,7 @@ assert GATE_CUT[0] >= RULES.poly_licon_diff_space
 assert GATE_CUT[0] - RULES.npc_licon_enclosure >= RULES.npc_gate_space
 assert GATE_CUT[0] - (DRAIN_BUS[1] - RULES.met1_mcon_enclosure_end) >= RULES.li_space
 
+
 def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
              regions: list[str], source: str, gate: str, drain: str | None,
              bulk: str) -> None:
