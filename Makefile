@@ -9,7 +9,7 @@ endif
 SOURCES := $(wildcard louver/*.py louver/*/*.py designs/*.py)
 VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice build/gds/$(cell).gds build/lef/$(cell).lef)
 
-.PHONY: all test lock signoff clean
+.PHONY: all test lock signoff ringcheck clean
 
 all: build/louver.gds
 
@@ -28,6 +28,9 @@ lock:
 
 signoff: all
 	signoff run signoff/controller.toml
+
+ringcheck: all
+	$(PYTHON) -m louver ringcheck $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 clean:
 	rm -rf build

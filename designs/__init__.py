@@ -1,5 +1,7 @@
 """The cells of this release."""
 
-from designs.primitives import CELLS
+from designs import primitives, rrg
+
+CELLS = {**primitives.CELLS, **rrg.CELLS}
 
 __all__ = ["CELLS"]

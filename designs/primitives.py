@@ -1,5 +1,6 @@
-"""MOS rows, tap rings and the ramp generator's charging mirror."""
+"""MOS rows, tap rings, a MIM array and the ramp generator's charging mirror."""
 
+from louver.primitives.mimcap import MimArray
 from louver.primitives.mirror import Mirror
 from louver.primitives.mos import Mos
 from louver.primitives.rings import Ring
@@ -17,6 +18,7 @@ _cells = [
            pattern="common_centroid"),
     Ring("ring_ptap", "ptap", inner_w=4.0, inner_h=3.0),
     Ring("ring_ntap", "ntap", inner_w=4.0, inner_h=3.0),
+    MimArray("mim_2x2_w5", rows=2, columns=2, w=5.0, l=5.0),
 ]
 
 CELLS = {cell.name: cell for cell in _cells}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from louver import LouverError, ports
+from louver import LouverError, ports, ringcheck
 from louver.writers import gds, lef, spice
 
 VIEWS = ("spice", "gds", "lef")
@@ -58,6 +58,22 @@ def subcircuit_lines(path: Path) -> list[str]:
     return lines
 
 
+def subcircuit_blocks(path: Path) -> list[tuple[str, list[str]]]:
+    """Each .subckt ... .ends block of a file, with its name."""
+    blocks: list[tuple[str, list[str]]] = []
+    current: list[str] | None = None
+    for line in subcircuit_lines(path):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            current = [line]
+            blocks.append((words[1], current))
+        elif current is not None:
+            current.append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    return blocks
+
+
 def macro_text(path: Path, name: str) -> str:
     found = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$.*?^\s*END\s+{re.escape(name)}\s*$",
                       path.read_text(), re.M | re.S)
@@ -66,8 +82,8 @@ def macro_text(path: Path, name: str) -> str:
     return found.group(0).strip() + "\n"
 
 
-def check_gds(path: Path, name: str) -> None:
-    """Refuse anything but a GDSII stream whose only top cell is `name`."""
+def check_gds(path: Path, name: str | None = None) -> kdb.Layout:
+    """Refuse anything but a GDSII stream with exactly one top cell, named `name` if given."""
     with path.open("rb") as stream:
         header = stream.read(len(GDS_HEADER))
     # KLayout reads an OASIS file under any name, so check the header before reading
@@ -80,8 +96,10 @@ def check_gds(path: Path, name: str) -> None:
         reason = str(error).splitlines()[0] if str(error) else type(error).__name__
         raise LouverError(f"{path}: unreadable GDS ({reason})") from error
     tops = [cell.name for cell in layout.top_cells()]
-    if tops != [name]:
-        raise LouverError(f"{path}: top cells are {' '.join(tops) or 'none'}, not {name}")
+    if len(tops) != 1 or name is not None and tops != [name]:
+        raise LouverError(f"{path}: top cells are {' '.join(tops) or 'none'}, "
+                          f"not {name or 'exactly one'}")
+    return layout
 
 
 def merge(out: Path, names: list[str]) -> None:
@@ -94,14 +112,24 @@ def merge(out: Path, names: list[str]) -> None:
         ports.check(name, view(out, name, "spice"), view(out, name, "lef"))
         check_gds(view(out, name, "gds"), name)
 
-    spice_text = ["* louver cells, merged by python -m louver merge"]
+    subcircuits: dict[str, list[str]] = {}
     macros = []
     merged = kdb.Layout()
     merged.dbu = 0.001
+    # a child shared by two cells is read once; its subcircuit says whether it is the same
+    options = kdb.LoadLayoutOptions()
+    options.cell_conflict_resolution = kdb.LoadLayoutOptions.CellConflictResolution.SkipNewCell
     for name in names:
-        spice_text += subcircuit_lines(view(out, name, "spice"))
+        path = view(out, name, "spice")
+        for block_name, block in subcircuit_blocks(path):
+            if subcircuits.setdefault(block_name, block) != block:
+                raise LouverError(f"{path}: .subckt {block_name} differs from the one "
+                                  "another cell holds")
         macros.append(macro_text(view(out, name, "lef"), name))
-        merged.read(str(view(out, name, "gds")))
+        merged.read(str(view(out, name, "gds")), options)
+    spice_text = ["* louver cells, merged by python -m louver merge"]
+    for block in subcircuits.values():
+        spice_text += block
     (out / "louver.spice").write_text("\n".join(spice_text) + "\n")
     (out / "louver.lef").write_text(lef.library(macros))
     merged.write(str(out / "louver.gds"))
@@ -124,6 +152,8 @@ def main(argv: list[str] | None = None) -> int:
     both.add_argument("--out", type=Path, default=Path("build"))
     order = sub.add_parser("ports", help="check that LEF pins follow the subcircuit ports")
     order.add_argument("--out", type=Path, default=Path("build"))
+    rings = sub.add_parser("ringcheck", help="check the guard rings of built GDS cells")
+    rings.add_argument("gds", type=Path, nargs="+")
     args = parser.parse_args(argv)
     try:
         if args.command == "list":
@@ -132,6 +162,14 @@ def main(argv: list[str] | None = None) -> int:
             build(args.cell, args.out)
         elif args.command == "merge":
             merge(args.out, list(load_cells()))
+        elif args.command == "ringcheck":
+            # read every file first, so a bad one stops the run before any verdict
+            layouts = [check_gds(path) for path in args.gds]
+            results = [ringcheck.check(layout.top_cell()) for layout in layouts]
+            for result in results:
+                print("\n".join(result.lines()))
+            if any(result.findings for result in results):
+                return 1
         else:
             check_ports(args.out, list(load_cells()))
     except (LouverError, OSError) as error:

@@ -93,6 +93,61 @@ class Element:
     params: tuple[tuple[str, float], ...] = ()
 
 
+# orientations as (xx, xy, yx, yy); MX mirrors about the x axis
+ORIENTATIONS: dict[str, tuple[int, int, int, int]] = {
+    "R0": (1, 0, 0, 1),
+    "MX": (1, 0, 0, -1),
+    "MY": (-1, 0, 0, 1),
+    "R180": (-1, 0, 0, -1),
+}
+
+
+@dataclass(frozen=True)
+class Placement:
+    """A child drawing placed in its parent: mirrored or turned first, then moved."""
+
+    drawing: "Drawing"
+    name: str
+    x: int
+    y: int
+    orientation: str = "R0"
+
+    def __post_init__(self) -> None:
+        if self.orientation not in ORIENTATIONS:
+            raise LouverError(f"orientation: {self.orientation!r} is not one of "
+                              f"{', '.join(ORIENTATIONS)}")
+        for name in ("x", "y"):
+            value = getattr(self, name)
+            if not isinstance(value, int) or value % GRID:
+                raise LouverError(f"{name}: {value!r} nm is off the {GRID} nm grid")
+
+    def box(self, box: Box) -> Box:
+        """A box of the child in the parent's coordinates."""
+        xx, xy, yx, yy = ORIENTATIONS[self.orientation]
+        xs = (xx * box.x0 + xy * box.y0, xx * box.x1 + xy * box.y1)
+        ys = (yx * box.x0 + yy * box.y0, yx * box.x1 + yy * box.y1)
+        return Box(min(xs) + self.x, min(ys) + self.y, max(xs) + self.x, max(ys) + self.y)
+
+    def pins(self, port: str) -> list[Box]:
+        """Every pin box of one of the child's ports, in the parent's coordinates."""
+        boxes = [self.box(p.box) for p in self.drawing.pins if p.name == port]
+        if not boxes:
+            raise LouverError(f"{self.name}: {self.drawing.name} has no pin {port}")
+        return boxes
+
+    def pin_layer(self, port: str) -> str:
+        return next(p.layer for p in self.drawing.pins if p.name == port)
+
+    def pin(self, port: str, layer: str | None = None) -> Box:
+        """The largest pin box of a port, on `layer` if given."""
+        found = [(self.box(p.box), p.layer) for p in self.drawing.pins if p.name == port
+                 and (layer is None or p.layer == layer)]
+        if not found:
+            raise LouverError(f"{self.name}: {self.drawing.name} has no pin {port}"
+                              + (f" on {layer}" if layer else ""))
+        return max(found, key=lambda item: item[0].width * item[0].height)[0]
+
+
 @dataclass
 class Drawing:
     """A cell's shapes, pins and netlist, as the writers take them."""
@@ -104,6 +159,7 @@ class Drawing:
     elements: list[Element] = field(default_factory=list)
     power: tuple[str, ...] = ()
     ground: tuple[str, ...] = ()
+    placements: list[Placement] = field(default_factory=list)
 
     def add(self, layer: str, box: Box) -> Box:
         if layer not in LAYERS:
@@ -121,11 +177,36 @@ class Drawing:
         self.add(layer, box)
         self.pins.append(Pin(name, layer, box))
 
+    def place(self, drawing: Drawing, name: str, x: int, y: int,
+              orientation: str = "R0") -> Placement:
+        placement = Placement(drawing, name, x, y, orientation)
+        self.placements.append(placement)
+        return placement
+
+    def flat_shapes(self) -> list[tuple[str, Box]]:
+        """Own shapes and every child's, in this drawing's coordinates."""
+        shapes = list(self.shapes)
+        for placement in self.placements:
+            shapes += [(layer, placement.box(box)) for layer, box in placement.drawing.flat_shapes()]
+        return shapes
+
+    def children(self) -> list[Drawing]:
+        """Every drawing below this one, each once, the deepest first."""
+        found: dict[str, Drawing] = {}
+        for placement in self.placements:
+            for child in placement.drawing.children() + [placement.drawing]:
+                if child.name not in found:
+                    found[child.name] = child
+                elif found[child.name] != child:
+                    raise LouverError(f"{self.name}: two different cells are named {child.name}")
+        return list(found.values())
+
     def bbox(self) -> Box:
-        if not self.shapes:
+        shapes = self.flat_shapes()
+        if not shapes:
             raise LouverError(f"{self.name}: nothing drawn")
-        return Box(min(b.x0 for _, b in self.shapes), min(b.y0 for _, b in self.shapes),
-                   max(b.x1 for _, b in self.shapes), max(b.y1 for _, b in self.shapes))
+        return Box(min(b.x0 for _, b in shapes), min(b.y0 for _, b in shapes),
+                   max(b.x1 for _, b in shapes), max(b.y1 for _, b in shapes))
 
     def check_pins(self) -> None:
         missing = [port for port in self.ports if port not in {p.name for p in self.pins}]
@@ -139,4 +220,6 @@ class Drawing:
         moved.shapes = [(layer, b.moved(-box.x0, -box.y0)) for layer, b in self.shapes]
         moved.pins = [Pin(p.name, p.layer, p.box.moved(-box.x0, -box.y0)) for p in self.pins]
         moved.elements = list(self.elements)
+        moved.placements = [Placement(p.drawing, p.name, p.x - box.x0, p.y - box.y0, p.orientation)
+                            for p in self.placements]
         return moved

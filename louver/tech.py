@@ -91,6 +91,50 @@ class Rules:
     met1_mcon_enclosure_end: int = 60  # m1.5
     met1_space: int = 140          # m1.2
 
+    # vias and upper metals
+    via: int = 150                 # via.1a
+    via_space: int = 170           # via.2
+    met1_via_enclosure: int = 55   # via.4a
+    met1_via_enclosure_end: int = 85   # via.5a
+    met2_width: int = 140          # m2.1
+    met2_space: int = 140          # m2.2
+    met2_via_enclosure: int = 55   # m2.4
+    met2_via_enclosure_end: int = 85   # m2.5
+    via2: int = 200                # via2.1a
+    via2_space: int = 200          # via2.2
+    met2_via2_enclosure: int = 40  # via2.4
+    met2_via2_enclosure_end: int = 85  # via2.5 (met2 side, as Magic reads it)
+    met3_width: int = 300          # m3.1
+    met3_space: int = 300          # m3.2
+    met3_via2_enclosure: int = 65  # m3.4
+    met3_via2_enclosure_end: int = 85  # via2.5
+    via3: int = 200                # via3.1
+    via3_space: int = 200          # via3.2
+    met3_via3_enclosure: int = 60  # via3.4
+    met3_via3_enclosure_end: int = 90  # via3.5
+    met4_width: int = 300          # m4.1
+    met4_space: int = 300          # m4.2
+    met4_via3_enclosure: int = 65  # m4.3
+
+    # MIM capacitor
+    capm_width: int = 1000         # capm.1
+    capm_space: int = 840          # capm.2a
+    met3_capm_enclosure: int = 140     # capm.3
+    capm_via3_enclosure: int = 140     # capm.4
+    capm_met3_space: int = 1340    # Magic's capm.11: met3 that is not a bottom plate
+
+    # wells
+    nwell_width: int = 840         # nwell.1
+    nwell_space: int = 1270        # nwell.2a
+    nwell_pdiff_enclosure: int = 180   # difftap.8
+    ndiff_nwell_space: int = 340   # difftap.9
+    ptap_nwell_space: int = 130    # difftap.11
+    dnwell_width: int = 3000       # dnwell.2
+    dnwell_space: int = 6300       # dnwell.3
+    nwell_dnwell_outside: int = 400    # nwell.5a
+    nwell_dnwell_inside: int = 1030    # nwell.6
+    nwell_dnwell_space: int = 4500     # nwell.7
+
 
 RULES = Rules()
 
@@ -136,7 +180,8 @@ def limits(model: str) -> tuple[int, int, int, int]:
 
 def um(nm: int) -> str:
     """Nanometres as micrometres, every digit kept."""
-    return f"{Decimal(nm) / 1000:f}".rstrip("0").rstrip(".") or "0"
+    text = f"{Decimal(nm) / 1000:f}"
+    return text.rstrip("0").rstrip(".") if "." in text else text
 
 
 def check_size(model: str, l: int, w: int, field_l: str = "l", field_w: str = "w") -> None:

@@ -118,7 +118,8 @@ def test_wide_ring_passes(kind):
     assert faults_of(cell.draw(), kind) == []
 
 
-@pytest.mark.parametrize("name", [n for n, c in designs.CELLS.items() if isinstance(c, Ring)])
+@pytest.mark.parametrize("name", [n for n, c in designs.CELLS.items()
+                                  if isinstance(c, Ring) and c.kind in KINDS])
 def test_written_gds_of_designs_passes(name, tmp_path):
     cell = designs.CELLS[name]
     path = tmp_path / f"{name}.gds"
@@ -297,3 +298,49 @@ def test_layers_missing_fails(kind):
         assert f"{layer}: 0 polygons, not 1" in faults
     assert "licon: no cuts" in faults and "mcon: no cuts" in faults
     assert "label: [] on met1, not ['B']" in faults
+
+
+# deep n-well ring
+DNWELL = (64, 18)
+MET1_LABELS = {"B": "ptap", "N": "ntap"}
+
+
+def loops_by_implant(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, list[kdb.Polygon]]:
+    tap = region(layout, cell, TAP)
+    return {kind: list((tap & region(layout, cell, layer)).merged().each())
+            for kind, layer in IMPLANT.items()}
+
+
+def test_dnw_ring_geometry():
+    drawing = Ring("ring_dnw", "dnw", inner_w=4.0, inner_h=3.0).draw().at_origin()
+    layout = gds.layout(drawing)
+    cell = layout.cell("ring_dnw")
+
+    # a p-tap loop inside an n-tap loop, each closed on tap, li1 and met1
+    loops = loops_by_implant(layout, cell)
+    assert [len(loops["ptap"]), len(loops["ntap"])] == [1, 1]
+    ptap, ntap = loops["ptap"][0], loops["ntap"][0]
+    assert ptap.holes() == 1 and ntap.holes() == 1
+    assert (kdb.Region(ptap) - kdb.Region(kdb.Polygon(list(ntap.each_point_hole(0))))).is_empty()
+    for layer in (LI1, MET1):
+        polygons = list(region(layout, cell, layer).each())
+        assert len(polygons) == 2 and all(p.holes() == 1 for p in polygons)
+
+    # n-well ring over the deep n-well's edge: 0.4 um outside, 1.03 um inside
+    dnwell = region(layout, cell, DNWELL)
+    nwell = region(layout, cell, NWELL)
+    assert len(list(nwell.each())) == 1 and next(nwell.each()).holes() == 1
+    assert (dnwell.sized(400) - nwell.hulls()).is_empty()
+    hole = kdb.Region(kdb.Polygon(list(next(nwell.each()).each_point_hole(0))))
+    assert (hole.sized(1030) - dnwell).is_empty()
+    assert (region(layout, cell, TAP) & region(layout, cell, IMPLANT["ntap"]) - nwell.sized(-180)).is_empty()
+
+    # B on the p-tap loop, N on the n-tap loop
+    index = layout.find_layer(*MET1_LABEL)
+    texts = {s.text.string: kdb.Point(s.text.x, s.text.y) for s in cell.shapes(index).each()}
+    assert set(texts) == {"B", "N"}
+    for name, kind in MET1_LABELS.items():
+        polygon = loops[kind][0]
+        met1 = [p for p in region(layout, cell, MET1).each() if p.inside(texts[name])]
+        assert len(met1) == 1
+        assert not (kdb.Region(met1[0]) & kdb.Region(polygon)).is_empty()

@@ -9,7 +9,7 @@ from louver import LouverError
 from louver.primitives.mirror import Mirror
 from louver.primitives.mos import Mos
 from louver.primitives.rings import Ring
-from louver.tech import check_size, limits
+from louver.tech import check_size, limits, um
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -179,3 +179,15 @@ def test_cell_name_refused(name):
 
 def test_cell_name_passes():
     assert Mos("nfet_a1", NFET, w=1.0, l=0.15).name == "nfet_a1"
+
+
+@pytest.mark.parametrize("nm, text", [
+    (0, "0"), (150, "0.15"), (1000, "1"), (10000, "10"), (20200, "20.2"),
+    (1010005, "1010.005"), (1010000, "1010"), (-500, "-0.5"),
+])
+def test_um_keeps_every_digit(nm, text):
+    assert um(nm) == text
+
+
+def test_whole_tens_of_micrometres_named_in_full():
+    refused(lambda: Mos("m", NFET, w=1010.005, l=1.0), "w", "0.42 um to 1010 um")

@@ -29,8 +29,9 @@ def run(deck: Path, corner: str, temp: float, vdd: float, limit: int = 300) -> d
     if ngspice is None:
         raise SystemExit("study: ngspice is not installed")
     text = deck.read_text()
+    root = Path(__file__).resolve().parents[1]
     for key, value in (("lib", f".lib {models} {corner}"), ("temp", f"{temp:g}"),
-                       ("vdd", f"{vdd:g}")):
+                       ("vdd", f"{vdd:g}"), ("root", str(root))):
         text = text.replace("{" + key + "}", value)
     with tempfile.TemporaryDirectory() as folder:
         shutil.copy(kit / "libs.tech/combined/spinit", Path(folder) / ".spiceinit")

@@ -8,7 +8,7 @@ from louver import LouverError
 from louver.geometry import Box, Drawing, Pin, cut_array, snap_down
 from louver.tech import RULES, check_name, to_nm
 
-KINDS = ("ptap", "ntap")
+KINDS = ("ptap", "ntap", "dnw")
 
 
 def loop(inner: Box, width: int) -> list[Box]:
@@ -35,8 +35,10 @@ def loop_cuts(layer: str, inner: Box, width: int, size: int, space: int) -> list
     return shapes
 
 
-def draw_loop(drawing: Drawing, kind: str, inner: Box, width: int, net: str) -> Box:
-    """Draw a tap loop around `inner`; returns its outer box. The bottom side carries the pin."""
+def draw_loop(drawing: Drawing, kind: str, inner: Box, width: int, net: str,
+              well: bool = True) -> Box:
+    """Draw a tap loop around `inner`; returns its outer box. The bottom side carries the pin,
+    and an n-tap loop gets an n-well over all it encloses unless `well` is false."""
     implant = "psdm" if kind == "ptap" else "nsdm"
     for side in loop(inner, width):
         drawing.add("tap", side)
@@ -49,15 +51,38 @@ def draw_loop(drawing: Drawing, kind: str, inner: Box, width: int, net: str) -> 
     drawing.extend(loop_cuts("licon1", inner, width, RULES.licon, space))
     drawing.extend(loop_cuts("mcon", inner, width, RULES.mcon, space))
     outer = inner.grow(width)
-    if kind == "ntap":
+    if kind == "ntap" and well:
         drawing.add("nwell", outer.grow(RULES.nwell_ntap_enclosure))
     drawing.pins.append(Pin(net, "met1", loop(inner, width)[0]))
     return outer
 
 
+# deep n-well ring: from the p-tap loop out to the n-well ring, and that ring's width
+DNW_GAP = 300
+DNW_NWELL = max(RULES.nwell_dnwell_inside + RULES.nwell_dnwell_outside,
+                2 * RULES.nwell_ntap_enclosure + RULES.tap_width, RULES.nwell_width)
+assert DNW_GAP >= RULES.ptap_nwell_space
+
+
+def draw_dnw(drawing: Drawing, inner: Box, width: int, well_net: str, tub_net: str) -> Box:
+    """An isolated p-well: a p-tap loop around `inner` on `well_net`, inside an n-well ring
+    over the deep n-well's edge, closed by an n-tap loop on `tub_net`. Returns the n-well's
+    outer box."""
+    ptap = draw_loop(drawing, "ptap", inner, width, well_net)
+    hole = ptap.grow(DNW_GAP)
+    nwell = hole.grow(DNW_NWELL)
+    for side in loop(hole, DNW_NWELL):
+        drawing.add("nwell", side)
+    tap = nwell.grow(-RULES.nwell_ntap_enclosure)
+    draw_loop(drawing, "ntap", tap.grow(-RULES.tap_width), RULES.tap_width, tub_net, well=False)
+    drawing.add("dnwell", nwell.grow(-RULES.nwell_dnwell_outside))
+    return nwell
+
+
 @dataclass(frozen=True)
 class Ring:
-    """A tap ring on its own, around an empty inside of `inner_w` by `inner_h` um."""
+    """A tap ring on its own, around an empty inside of `inner_w` by `inner_h` um. A dnw
+    ring is a p-tap loop (B) for the isolated p-well inside a deep n-well's n-tap loop (N)."""
 
     name: str
     kind: str
@@ -81,10 +106,13 @@ class Ring:
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return ("B",)
+        return ("B", "N") if self.kind == "dnw" else ("B",)
 
     def draw(self) -> Drawing:
         drawing = Drawing(self.name, self.ports)
         inner = Box(0, 0, to_nm(self.inner_w, "inner_w"), to_nm(self.inner_h, "inner_h"))
-        draw_loop(drawing, self.kind, inner, to_nm(self.width, "width"), "B")
+        if self.kind == "dnw":
+            draw_dnw(drawing, inner, to_nm(self.width, "width"), "B", "N")
+        else:
+            draw_loop(drawing, self.kind, inner, to_nm(self.width, "width"), "B")
         return drawing

@@ -97,8 +97,10 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
         x = contact_x(i)
         drawing.add("licon1", Box(x, cut_y0, x + RULES.licon, cut_y1))
         drawing.add("mcon", Box(x, cut_y0, x + RULES.mcon, cut_y1))
-    gate_bus = Box(first - RULES.met1_mcon_enclosure_end, w + GATE_BUS[0],
-                   last + RULES.mcon + RULES.met1_mcon_enclosure_end, w + GATE_BUS[1])
+    # every bus runs the whole row, so that a wire can land anywhere along it
+    span = (region_x(0) - RULES.met1_mcon_enclosure_end,
+            region_x(len(regions) - 1) + RULES.mcon + RULES.met1_mcon_enclosure_end)
+    gate_bus = Box(span[0], w + GATE_BUS[0], span[1], w + GATE_BUS[1])
     drawing.add("met1", gate_bus)
     drawing.pins.append(Pin(gate, "met1", gate_bus))
 
@@ -135,8 +137,7 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
     drawing.add("li1", Box(left, SOURCE_CUT[0], right, SOURCE_CUT[1]))
     for x in xs:
         drawing.add("mcon", Box(x, SOURCE_CUT[0], x + RULES.mcon, SOURCE_CUT[1]))
-    source_bus = Box(min(xs) - RULES.met1_mcon_enclosure_end, SOURCE_BUS[0],
-                     max(xs) + RULES.mcon + RULES.met1_mcon_enclosure_end, SOURCE_BUS[1])
+    source_bus = Box(span[0], SOURCE_BUS[0], span[1], SOURCE_BUS[1])
     drawing.add("met1", source_bus)
     drawing.pins.append(Pin(source, "met1", source_bus))
 
@@ -149,8 +150,7 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
         y1 = w + DRAIN_BUS[1] - RULES.met1_mcon_enclosure_end
         for x in xs:
             drawing.add("mcon", Box(x, y0, x + RULES.mcon, y1))
-        drain_bus = Box(min(xs) - RULES.met1_mcon_enclosure_end, w + DRAIN_BUS[0],
-                        max(xs) + RULES.mcon + RULES.met1_mcon_enclosure_end, w + DRAIN_BUS[1])
+        drain_bus = Box(span[0], w + DRAIN_BUS[0], span[1], w + DRAIN_BUS[1])
         drawing.add("met1", drain_bus)
         drawing.pins.append(Pin(drain, "met1", drain_bus))
 

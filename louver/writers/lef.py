@@ -49,7 +49,7 @@ def macro(drawing: Drawing) -> str:
     obstruction = []
     for metal in METALS:
         region = kdb.Region()
-        for layer, box in drawing.shapes:
+        for layer, box in drawing.flat_shapes():
             if layer == metal:
                 region.insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
         region -= pinned.get(metal, kdb.Region())

@@ -17,4 +17,6 @@ def subcircuit(drawing: Drawing) -> str:
 
 
 def write(drawing: Drawing, path: Path) -> None:
-    path.write_text(f"* {drawing.name}, written by louver\n" + subcircuit(drawing))
+    """The cell's subcircuit after those of its children, so that the file stands alone."""
+    text = "".join(subcircuit(child) for child in drawing.children()) + subcircuit(drawing)
+    path.write_text(f"* {drawing.name}, written by louver\n" + text)

@@ -46,5 +46,6 @@ signoff run signoff/controller.toml
 | `pfet_w042_l035_f1`, `pfet_w2_l05_f4` | pfet_01v8_lvt rows in an n-well closed by an n-tap ring |
 | `rrg_mirror` | the ramp generator's charging mirror, pfet_01v8_lvt, k = 1, common centroid |
 | `ring_ptap`, `ring_ntap` | the two tap rings on their own |
+| `mim_2x2_w5` | 2 by 2 sky130_fd_pr__cap_mim_m3_1 units of 5 by 5 um on one bottom plate, in a p-tap ring |
 
 A `Mos` row has the ports `D G S B`, a `Mirror` `IN OUT S B` (IN is the diode-connected reference), and a `Ring` `B`. Dummy fingers have their gates on `S`.
