@@ -18,7 +18,7 @@ NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 
 THRESHOLD = ThresholdInverter("rrg_inv", nmos_w=1.5, nmos_l=1.0, nmos_fingers=2,
-                              pmos_w=0.42, pmos_l=1.0, threshold=0.555)
+                              pmos_w=0.42, pmos_l=1.0, threshold=0.559)
 
 # Floorplan, in nm. Cells next to each other keep nwell.2a between their n-wells, the
 # cells keep nwell.2a from the tub's n-well ring, and the tub's left margin holds its two drops.

@@ -24,7 +24,7 @@ First review
      - With a mirror of k = 4 the jitter and the supply current cannot both be met.
      - serious
      - k = 1, C_R of about 1.5 pF, and the M1 branch limited to about 1.3 times what ss needs.
-     - Partly. ``rrg_mirror`` is drawn at k = 1 and signed off for drawing in every CI run. The jitter and sweep benches and the noise budget of the sizing code will cover the rest.
+     - Partly. ``rrg_core`` is drawn and signed off for drawing with k = 1, C_R of 14 units of 7.2 by 7.2 um (1.51 pF at tt), a pfet in series with M1 that PWMB opens once PWM has fallen, and M1 sized to give 1.31 times what ss needs (see the ramp core below). The jitter and sweep benches and the noise budget of the sizing code will cover the rest.
    * - O3
      - The break-before-make swallows a switch pulse shorter than its delay, so the dead time is lost near a duty of 0.85.
      - serious
@@ -54,7 +54,7 @@ First review
      - The ring rule as first written rejects every cell with two tap loops, because p-taps and n-taps share the tap layer.
      - serious
      - The rule separates loops by implant and connectivity before it checks each loop.
-     - Not yet covered. The ring-rule tests of ``louver/ringcheck.py`` will. Until then ``tests/test_rings.py`` holds each single-loop ring to one polygon with one hole on tap, li1 and met1.
+     - ``tests/test_ringcheck.py``: test_inverter_rows_pass (a clean cell with an NMOS and a PMOS loop), test_touching_ptap_and_ntap_loops_pass_as_two, test_side_missing_fails, test_strap_gap_on_a_closed_tap_fails, test_device_outside_its_loop_fails, test_deep_nwell_passes, test_deep_nwell_ptap_loop_crossing_its_ntap_loop_fails, test_every_built_cell_passes and the missing and garbled GDS cases (test_cli_*). ``make ringcheck`` runs the rule on every built cell, and the fault ``ring_segment_deleted`` is caught by it alone (``doc/ring_fault.rst``).
    * - L4
      - A native nfet at zero gate-source voltage carries anything from 6 uA to 53 uA over the corners.
      - minor
@@ -69,12 +69,12 @@ First review
      - The jitter budget does not close with C_R = 1 pF.
      - serious
      - As O2.
-     - Not yet covered. The jitter row and the budget test of the sizing code will cover it.
+     - Partly. C_R is drawn at 1.51 pF in ``rrg_core``. The jitter row and the budget test of the sizing code will cover the rest.
    * - B2
      - At ff the ramp core draws over 400 uA at V_EA = 0.30 V, and a mean over the staircase would hide it.
      - serious
      - The branch limit of O2, and supply_ua is the largest average of any one V_EA step.
-     - Not yet covered. The supply_current row at ff will cover it.
+     - Partly. ``rrg_core`` switches the M1 branch off once PWM has fallen. The supply_current row at ff will cover the figure.
    * - B3
      - No floor current works at both ss and ff.
      - serious
@@ -122,3 +122,64 @@ Each case was first run in the shortest form that could show it, on the kit's mo
      - The noise_sizing row checks trnoise sources, but the jitter bench injects trrandom sources, which take other parameters, so an error in their sizing would not show.
      - Nothing to simulate until the noise and jitter benches exist. The case holds for the plan.
      - Not built yet. The noise bench is to use the jitter bench's own trrandom sources, sizing code and sample time, run each source alone at a node that it drives, and report the larger error. Listed under the noise_sizing row.
+
+The ramp core
+-------------
+
+``rrg_core`` is the first drawing of the core, with the bare M1 that the transconductor issue will replace. M1 (pfet_01v8_lvt, four fingers of 2.4/0.5 um) takes VEA at its gate and sources from VDD through a pfet switch (four fingers of 4/0.35 um) that PWMB opens once PWM has fallen. Its drain current folds through an nfet mirror into the pfet charging mirror (both k = 1, two units of two fingers of 4/1 um a side, a dummy at each end), which charges C_R. The reset nfet (four fingers of 2.5/0.15 um) holds RAMP at ground while CLKP is high. ``rrg_inv`` is the threshold inverter (nfet two fingers of 1.5/1 um, pfet 0.42/1 um) and two buffer stages give PWMB and PWM. Every NMOS row sits in the isolated p-well of a deep n-well ring, C_R (2 by 7 units of 7.2 by 7.2 um) sits below the routing, and a p-tap guard ring closes the cell. It passes DRC, LVS, extraction, LEF and the ring rule.
+
+The first sizes were checked on the schematic with the operating-point deck, before any duty bench exists:
+
+.. code-block:: sh
+
+   make
+   python3 tools/study.py benches/study/rrg_core_op.sp --corner tt --temp 27 --vdd 1.5
+   python3 tools/study.py benches/study/rrg_core_op.sp --corner ss --temp 125 --vdd 1.35
+   python3 tools/study.py benches/study/rrg_core_op.sp --corner ff --temp -40 --vdd 1.65
+   python3 tools/study.py benches/study/rrg_core_op.sp --corner ff --temp 125 --vdd 1.65
+   python3 tools/study.py benches/study/rrg_core_op.sp --corner ss --temp -40 --vdd 1.35
+
+The deck holds RAMP with a source and reads V_th as the RAMP voltage at which PWM falls through VDD/2, and I_CHG as the current into RAMP halfway to V_th. The figures are from commit 9d93281. The duty is our estimate from Eq. 4 of the paper with the reset time added, D = t_CLKP/T + C_R V_th/(I_CHG T), taking C_R as 1.51 pF at tt, 1.73 pF with high capacitors (ss) and 1.31 pF with low ones (ff), from the kit's MIM parameters. No duty was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 16 17 17
+
+   * - Point
+     - V_th (V)
+     - I_CHG at 0.30 V (uA)
+     - I_CHG at 1.05 V (uA)
+     - D at 0.30 V (estimate)
+     - D at 1.05 V (estimate)
+   * - tt, 27 C, 1.50 V
+     - 0.556
+     - 238
+     - 8.35
+     - 0.17
+     - 1
+   * - ss, 125 C, 1.35 V
+     - 0.503
+     - 142
+     - 3.48
+     - 0.24
+     - 1
+   * - ff, -40 C, 1.65 V
+     - 0.603
+     - 419
+     - 29.5
+     - 0.12
+     - 0.86
+   * - ff, 125 C, 1.65 V (crossing)
+     - 0.562
+     - 362
+     - 88.4
+     - 0.12
+     - 0.31
+   * - ss, -40 C, 1.35 V (crossing)
+     - 0.529
+     - 99.9
+     - 0.004
+     - 0.33
+     - 1
+
+V_th lies in the 0.50 V to 0.60 V that the budget asks at tt, and in 0.41 V to 0.68 V at every point run. At ss, duty_low needs 109 uA, so M1 gives 1.31 times what ss needs. A larger M1 would break duty_high at ff, where the estimate of 0.86 is already close to the 0.85 bound. At the three corners, from the start of the ramp to 90% of V_th, the current into RAMP falls by under 3% at V_EA = 0.30 V and by 6% to 8% at 1.05 V, where the mirrors carry a few microamperes. The charging mirror at L = 1 um copies far more evenly over the ramp than the first 4/0.5 um mirror, whose output fell by about 15% (finding R1). As the plan expects, the bare M1 fails the two crossings run here: ff at 125 C would give a duty near 0.31 at the top of the range (the pending row ``cross_ff_hot_duty_high``), and ss at -40 C a duty near 0.33 at the bottom.

@@ -47,6 +47,9 @@ class Wire:
     points: tuple[tuple[float, float], ...]
     width: float
 
+    def __post_init__(self) -> None:
+        self.boxes()
+
     def boxes(self) -> list[Box]:
         if self.layer not in WIDTHS:
             raise LouverError(f"wire {self.net}: layer {self.layer!r} is not one of "
@@ -77,6 +80,9 @@ class Via:
     bottom: str
     top: str
     box: tuple[float, float, float, float]
+
+    def __post_init__(self) -> None:
+        self.shapes()
 
     def shapes(self) -> list[tuple[str, Box]]:
         if self.bottom not in CUTS or self.top not in STACK \
@@ -171,12 +177,15 @@ class Assembly:
 
     def draw(self) -> Drawing:
         drawing = Drawing(self.name, tuple(self.ports), power=self.power, ground=self.ground)
-        drawn: dict[str, Drawing] = {}
+        drawn: dict[str, tuple[object, Drawing]] = {}
         for instance in self.instances:
             cell = instance.cell
             if cell.name not in drawn:
-                drawn[cell.name] = cell.draw().at_origin()
-            drawing.place(drawn[cell.name], instance.name, to_nm(instance.x, "x"),
+                drawn[cell.name] = (cell, cell.draw().at_origin())
+            elif drawn[cell.name][0] != cell:
+                raise LouverError(f"instances: {instance.name} is a cell {cell.name} that "
+                                  "differs from another of that name")
+            drawing.place(drawn[cell.name][1], instance.name, to_nm(instance.x, "x"),
                           to_nm(instance.y, "y"), instance.orientation)
             nets = tuple(self.net_of(f"{instance.name}.{port}") for port in cell.ports)
             drawing.elements.append(Element(instance.name, nets, cell.name))
@@ -188,7 +197,7 @@ class Assembly:
         for port in self.ports:
             layer, *box = self.pins[port]
             drawing.pin(port, layer, Box(*(to_nm(value, "pins") for value in box)))
-        # children of one name must be one cell
+        # children of one name must be one cell further down too
         drawing.children()
         return drawing
 
@@ -289,16 +298,18 @@ class Channels:
                 reach[(net, "upper")].append(x)
                 reach[(net, "lower")].append(x)
 
-        # port stubs to the cell edge
+        # port stubs from the track on the edge's side, squared off at the edge itself
         found = {}
         for net, (x, edge) in pins.items():
-            side = "upper" if (net, "upper") in reach else "lower"
+            side = "upper" if edge > self.upper else "lower"
             if (net, side) not in reach:
-                raise LouverError(f"route: port {net} has no pin to route from")
-            self._vertical(net, x, self.track(net, side), edge)
+                raise LouverError(f"route: port {net} has no track on the {side} side "
+                                  "to run a stub from")
+            inward = -1 if side == "upper" else 1
+            self._vertical(net, x, self.track(net, side), edge + inward * DROP // 2)
             self._land(net, x, side)
             reach[(net, side)].append(x)
-            y0, y1 = sorted((edge, edge - 500 if edge > self.track(net, side) else edge + 500))
+            y0, y1 = sorted((edge, edge + inward * 500))
             found[net] = ("met2", (x - DROP // 2) / 1000, y0 / 1000, (x + DROP // 2) / 1000, y1 / 1000)
 
         # tracks
