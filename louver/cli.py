@@ -136,8 +136,9 @@ def merge(out: Path, names: list[str]) -> None:
 
 
 def check_ports(out: Path, names: list[str]) -> None:
-    for name in names:
-        order = ports.check(name, view(out, name, "spice"), view(out, name, "lef"))
+    # every cell is checked before any is printed, so a failure leaves no partial list
+    orders = [ports.check(name, view(out, name, "spice"), view(out, name, "lef")) for name in names]
+    for name, order in zip(names, orders):
         print(f"{name}: {' '.join(order)}")
 
 

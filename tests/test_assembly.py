@@ -1,8 +1,6 @@
 """Assemblies and the hierarchical views they write."""
 
-import os
 import shutil
-import subprocess
 import sys
 from collections import Counter
 from dataclasses import dataclass, replace
@@ -12,7 +10,7 @@ import klayout.db as kdb
 import pytest
 
 import designs
-from louver import LouverError, cli
+from louver import LouverError
 from louver.assembly import TRACK, TRACK_PITCH, Assembly, Channels, Instance, Tap, Via, Wire
 from louver.geometry import Box, Drawing, Pin, Placement
 from louver.primitives.mos import Mos
@@ -24,6 +22,7 @@ CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import study  # noqa: E402
+from shared import run  # noqa: E402
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -129,14 +128,6 @@ def run_deck(deck: str, folder: Path, **values: str) -> dict[str, float]:
 # shared views
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("built")
-    for name in designs.CELLS:
-        cli.build(name, out)
-    return out
-
-
-@pytest.fixture(scope="module")
 def core():
     return designs.CELLS["rrg_core"].draw().at_origin()
 
@@ -144,15 +135,10 @@ def core():
 @pytest.fixture(scope="module")
 def merged(built, tmp_path_factory):
     out = Path(shutil.copytree(built, tmp_path_factory.mktemp("merged") / "build"))
-    result = run_louver("merge", "--out", str(out))
+    result = run("merge", "--out", str(out))
     assert result.returncode == 0, result.stderr
     return out
 
-
-def run_louver(*args: str) -> subprocess.CompletedProcess:
-    env = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "louver", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
 
 
 # small assembly of an nfet row and a flipped pfet row
@@ -520,7 +506,7 @@ def test_merge_refuses_a_different_subcircuit_of_one_name(built, tmp_path, alter
     assert text.count(old) == 1
     path.write_text(text.replace(old, new))
 
-    result = run_louver("merge", "--out", str(out))
+    result = run("merge", "--out", str(out))
     assert result.returncode != 0
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("louver: "), result.stderr

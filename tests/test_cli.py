@@ -1,15 +1,13 @@
 """python -m louver refuses missing and garbled inputs with one line and a non-zero exit."""
 
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 import designs
+from shared import rejected, run
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -17,19 +15,6 @@ CELL = "ring_ptap"
 OTHER = "ring_ntap"
 
 
-def run(*args: str, root: Path = ROOT) -> subprocess.CompletedProcess:
-    env = dict(os.environ, PYTHONPATH=str(root))
-    return subprocess.run([sys.executable, "-m", "louver", *args], cwd=root, env=env,
-                          capture_output=True, text=True, timeout=120)
-
-
-def refused(result: subprocess.CompletedProcess, *words: str) -> None:
-    assert result.returncode != 0, result.stdout
-    assert "Traceback" not in result.stderr, result.stderr
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("louver: "), result.stderr
-    for word in words:
-        assert word in lines[0]
 
 
 @pytest.fixture(scope="module")
@@ -67,7 +52,7 @@ def test_merge_and_ports_pass_on_a_good_build(out):
 
 # build
 def test_build_unknown_cell(tmp_path):
-    refused(run("build", "nfet_w9_l015_f1", "--out", str(tmp_path)), "nfet_w9_l015_f1",
+    rejected(run("build", "nfet_w9_l015_f1", "--out", str(tmp_path)), "nfet_w9_l015_f1",
             "not in designs")
     assert not list(tmp_path.iterdir())
 
@@ -75,20 +60,20 @@ def test_build_unknown_cell(tmp_path):
 def test_build_into_a_file(tmp_path):
     blocker = tmp_path / "build"
     blocker.write_text("")
-    refused(run("build", CELL, "--out", str(blocker)))
+    rejected(run("build", CELL, "--out", str(blocker)))
 
 
 # merge
 @pytest.mark.parametrize("view", ["spice", "gds", "lef"])
 def test_merge_with_a_view_missing(out, view):
     (out / view / f"{OTHER}.{view}").unlink()
-    refused(run("merge", "--out", str(out)), "views missing for", OTHER)
+    rejected(run("merge", "--out", str(out)), "views missing for", OTHER)
     assert not (out / "louver.gds").exists()
 
 
 def test_merge_with_text_in_place_of_gds(out):
     (out / "gds" / f"{CELL}.gds").write_text("not a stream\n")
-    refused(run("merge", "--out", str(out)), f"{CELL}.gds", "not a GDSII stream")
+    rejected(run("merge", "--out", str(out)), f"{CELL}.gds", "not a GDSII stream")
     assert not (out / "louver.gds").exists()
 
 
@@ -100,57 +85,57 @@ def test_merge_with_oasis_in_place_of_gds(out):
     options = kdb.SaveLayoutOptions()
     options.format = "OASIS"
     layout.write(str(path), options)
-    refused(run("merge", "--out", str(out)), "not a GDSII stream")
+    rejected(run("merge", "--out", str(out)), "not a GDSII stream")
 
 
 def test_merge_with_truncated_gds(out):
     path = out / "gds" / f"{CELL}.gds"
     path.write_bytes(path.read_bytes()[:300])
-    refused(run("merge", "--out", str(out)), f"{CELL}.gds", "unreadable GDS")
+    rejected(run("merge", "--out", str(out)), f"{CELL}.gds", "unreadable GDS")
     assert not (out / "louver.gds").exists()
 
 
 def test_merge_with_another_cells_gds(out):
     shutil.copy(out / "gds" / f"{OTHER}.gds", out / "gds" / f"{CELL}.gds")
-    refused(run("merge", "--out", str(out)), f"top cells are {OTHER}, not {CELL}")
+    rejected(run("merge", "--out", str(out)), f"top cells are {OTHER}, not {CELL}")
 
 
 def test_merge_with_empty_spice(out):
     (out / "spice" / f"{CELL}.spice").write_text("")
-    refused(run("merge", "--out", str(out)), f"no .subckt {CELL}")
+    rejected(run("merge", "--out", str(out)), f"no .subckt {CELL}")
     assert not (out / "louver.spice").exists()
 
 
 def test_merge_with_truncated_lef(out):
     path = out / "lef" / f"{CELL}.lef"
     path.write_text(path.read_text()[:200])
-    refused(run("merge", "--out", str(out)), f"MACRO {CELL} ends inside")
+    rejected(run("merge", "--out", str(out)), f"MACRO {CELL} ends inside")
     assert not (out / "louver.lef").exists()
 
 
 def test_merge_with_swapped_pins(out):
     shutil.copy(CASES / "ports" / "demo_amp_swapped.lef", out / "lef" / f"{CELL}.lef")
-    refused(run("merge", "--out", str(out)), f"no MACRO {CELL}")
+    rejected(run("merge", "--out", str(out)), f"no MACRO {CELL}")
 
 
 # ports
 def test_ports_with_lef_missing(out):
     (out / "lef" / f"{OTHER}.lef").unlink()
-    refused(run("ports", "--out", str(out)), f"{OTHER}.lef", "cannot be read")
+    rejected(run("ports", "--out", str(out)), f"{OTHER}.lef", "cannot be read")
 
 
 def test_ports_with_nothing_built(tmp_path):
-    refused(run("ports", "--out", str(tmp_path / "build")), "cannot be read")
+    rejected(run("ports", "--out", str(tmp_path / "build")), "cannot be read")
 
 
 def test_ports_with_lef_in_place_of_spice(out):
     shutil.copy(out / "lef" / f"{CELL}.lef", out / "spice" / f"{CELL}.spice")
-    refused(run("ports", "--out", str(out)), f"no .subckt {CELL}")
+    rejected(run("ports", "--out", str(out)), f"no .subckt {CELL}")
 
 
 def test_ports_with_gds_in_place_of_lef(out):
     shutil.copy(out / "gds" / f"{CELL}.gds", out / "lef" / f"{CELL}.lef")
-    refused(run("ports", "--out", str(out)), "not a text file")
+    rejected(run("ports", "--out", str(out)), "not a text file")
 
 
 def test_ports_with_pins_reordered(out):
@@ -159,7 +144,7 @@ def test_ports_with_pins_reordered(out):
     pin_in = text[text.index("  PIN IN\n"):text.index("  END IN\n") + len("  END IN\n")]
     pin_out = text[text.index("  PIN OUT\n"):text.index("  END OUT\n") + len("  END OUT\n")]
     path.write_text(text.replace(pin_in, "@").replace(pin_out, pin_in).replace("@", pin_out))
-    refused(run("ports", "--out", str(out)), "rrg_mirror", "subcircuit has IN OUT S B",
+    rejected(run("ports", "--out", str(out)), "rrg_mirror", "subcircuit has IN OUT S B",
             "LEF has OUT IN S B")
 
 
@@ -177,6 +162,6 @@ def broken_root(request, tmp_path):
 @pytest.mark.parametrize("command", [["list"], ["build", CELL], ["merge"], ["ports"]])
 def test_broken_designs(broken_root, command):
     result = run(*command, root=broken_root)
-    refused(result, "designs:")
+    rejected(result, "designs:")
     assert not result.stdout.strip()
     assert not (broken_root / "build").exists()

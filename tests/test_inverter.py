@@ -1,7 +1,6 @@
 """The threshold inverter against ngspice and the square law."""
 
 import math
-import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -9,7 +8,6 @@ from pathlib import Path
 import pytest
 
 import designs
-from louver import LouverError
 from louver.primitives.inverter import NFET, PFET, ThresholdInverter
 from louver.tech import limits
 from louver.writers import spice
@@ -19,6 +17,7 @@ CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import study  # noqa: E402
+from shared import refused  # noqa: E402
 
 VDD = 1.5
 CELL = designs.CELLS["rrg_inv"]
@@ -87,12 +86,6 @@ N_LEAST_L = limits(NFET)[0] / 1000
 P_LEAST_W = limits(PFET)[2] / 1000
 
 
-def refused(build, field, value):
-    with pytest.raises(LouverError) as caught:
-        build()
-    message = str(caught.value)
-    assert re.match(rf"{field}\b", message), message
-    assert value in message, message
 
 
 @pytest.mark.parametrize("changes, field, value", [

@@ -9,6 +9,7 @@ import designs
 from louver import LouverError, ports
 from louver.primitives.mimcap import MimArray
 from louver.writers import gds, lef, spice
+from shared import refused
 
 CAPM = (89, 44)
 TAP = (65, 44)
@@ -22,12 +23,6 @@ ARRAYS = [
 IDS = [cell.name for cell in ARRAYS]
 
 
-def refused(build, field, value):
-    with pytest.raises(LouverError) as caught:
-        build()
-    message = str(caught.value)
-    assert re.search(rf"\b{field}\b", message), message
-    assert value in message, message
 
 
 def elements(cell):

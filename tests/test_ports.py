@@ -12,14 +12,6 @@ SPICE = CASES / "demo_amp.spice"
 ORDER = ("INP", "INN", "OUT", "VDD", "VSS")
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    for name in designs.CELLS:
-        cli.build(name, out)
-    return out
-
-
 @pytest.mark.parametrize("name", list(designs.CELLS))
 def test_built_cell_passes(built, name):
     order = ports.check(name, built / "spice" / f"{name}.spice", built / "lef" / f"{name}.lef")

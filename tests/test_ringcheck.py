@@ -1,20 +1,18 @@
 """The guard-ring rule on drawn cells, on every built cell and through python -m louver."""
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 import designs
-from louver import cli, ringcheck
+from louver import ringcheck
 from louver.geometry import Box
 from louver.primitives.mos import Mos
 from louver.primitives.rings import loop, loop_cuts
 from louver.tech import LAYERS, RULES
 from louver.writers import gds
+from shared import rejected, run
 
 ROOT = Path(__file__).parents[1]
 WIDTH = RULES.tap_width
@@ -107,20 +105,6 @@ def ordered(items: list, order: str) -> list:
     return items if order == "first" else items[::-1]
 
 
-def run(*args: str) -> subprocess.CompletedProcess:
-    env = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "louver", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
-
-
-def refused(result: subprocess.CompletedProcess, *words: str) -> None:
-    assert result.returncode != 0, result.stdout
-    assert "Traceback" not in result.stderr, result.stderr
-    assert not result.stdout.strip(), result.stdout
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("louver: "), result.stderr
-    for word in words:
-        assert word in lines[0], lines[0]
 
 
 INNER = Box(0, 0, 4000, 3000)
@@ -478,14 +462,6 @@ def test_two_deep_nwells_are_judged_apart(order):
 
 
 # built cells
-@pytest.fixture(scope="module")
-def built(tmp_path_factory) -> Path:
-    out = tmp_path_factory.mktemp("built")
-    for name in designs.CELLS:
-        cli.build(name, out)
-    return out
-
-
 def test_every_built_cell_passes(built):
     paths = [str(built / "gds" / f"{name}.gds") for name in designs.CELLS]
     result = run("ringcheck", *paths)
@@ -544,13 +520,13 @@ def test_cli_reads_a_hierarchical_cell(tmp_path):
 
 
 def test_cli_missing_file(tmp_path):
-    refused(run("ringcheck", str(tmp_path / "absent.gds")), "absent.gds")
+    rejected(run("ringcheck", str(tmp_path / "absent.gds")), "absent.gds")
 
 
 def test_cli_text_in_place_of_gds(tmp_path):
     path = tmp_path / "text.gds"
     path.write_text("not a stream\n")
-    refused(run("ringcheck", str(path)), "text.gds", "not a GDSII stream")
+    rejected(run("ringcheck", str(path)), "text.gds", "not a GDSII stream")
 
 
 def test_cli_garbled_gds(tmp_path):
@@ -559,21 +535,21 @@ def test_cli_garbled_gds(tmp_path):
     path = sketch.write(tmp_path / "garbled.gds")
     data = path.read_bytes()
     path.write_bytes(data[:len(data) // 2])
-    refused(run("ringcheck", str(path)), "garbled.gds", "unreadable GDS")
+    rejected(run("ringcheck", str(path)), "garbled.gds", "unreadable GDS")
 
 
 def test_cli_gds_without_cells(tmp_path):
     layout = kdb.Layout()
     path = tmp_path / "empty.gds"
     layout.write(str(path))
-    refused(run("ringcheck", str(path)), "top cells are none, not exactly one")
+    rejected(run("ringcheck", str(path)), "top cells are none, not exactly one")
 
 
 def test_cli_gds_with_two_top_cells(tmp_path):
     sketch = Sketch("first")
     sketch.ring("ptap", INNER)
     sketch.layout.create_cell("second")
-    refused(run("ringcheck", str(sketch.write(tmp_path / "two.gds"))),
+    rejected(run("ringcheck", str(sketch.write(tmp_path / "two.gds"))),
             "top cells are", "first", "second", "not exactly one")
 
 
@@ -581,4 +557,4 @@ def test_cli_bad_file_after_a_good_one_gives_no_verdict(tmp_path):
     sketch = Sketch("good")
     sketch.ring("ptap", INNER)
     good = sketch.write(tmp_path / "good.gds")
-    refused(run("ringcheck", str(good), str(tmp_path / "absent.gds")), "absent.gds")
+    rejected(run("ringcheck", str(good), str(tmp_path / "absent.gds")), "absent.gds")

@@ -1,6 +1,5 @@
 """Cell descriptions that no kit device or drawing can honour are refused on construction."""
 
-import re
 from fractions import Fraction
 
 import pytest
@@ -10,18 +9,13 @@ from louver.primitives.mirror import Mirror
 from louver.primitives.mos import Mos
 from louver.primitives.rings import Ring
 from louver.tech import check_size, limits, um
+from shared import refused
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 NATIVE = "nfet_03v3_nvt"
 
 
-def refused(build, field, value):
-    with pytest.raises(LouverError) as caught:
-        build()
-    message = str(caught.value)
-    assert re.search(rf"\b{field}\b", message), message
-    assert value in message, message
 
 
 # sizes against the bins
