@@ -8,11 +8,11 @@ The planted fault ``ring_segment_deleted`` (``tests/faults/ring_segment_deleted.
 Run
 ---
 
-The patch was applied to a clone of commit 9d93281, the cells were built and the two checks run:
+The patch was applied to a clone of commit 4df3149, the cells were built and the two checks run:
 
 .. code-block:: sh
 
-   git clone -q /work/main /tmp/faultrun && cd /tmp/faultrun && git checkout -q 9d93281
+   git clone -q /work/main /tmp/faultrun && cd /tmp/faultrun && git checkout -q 4df3149
    patch -p1 < tests/faults/ring_segment_deleted.patch
    make -j4
    signoff run signoff/controller.toml --only drc,lvs
@@ -36,6 +36,6 @@ Results
      - 9 of 12 items passed. ``rrg_core`` matches its schematic. The three items that fail are the lone rings ``ring_ptap``, ``ring_ntap`` and ``ring_dnw`` ("the schematic holds no device"), exactly as on the unpatched design, and each stands on the pending list with a ``tool:`` reason.
    * - ``make ringcheck``
      - fails (exit 2 from make)
-     - ``ring open: rrg_core: p-tap loop at (4.06, 23.74) is not closed on tap`` and ``ring open: rrg_core: li1 strap of the p-tap loop at (4.06, 23.74) is not closed``, with the same two lines for ``ring_dnw`` at (1.73, 1.73). Every other cell printed ``ring ok``.
+     - ``ring open: rrg_core: p-tap loop at (4.06, 23.64) is not closed on tap`` and ``ring open: rrg_core: li1 strap of the p-tap loop at (4.06, 23.64) is not closed``, with the same two lines for ``ring_dnw`` at (1.73, 1.73). Every other cell printed ``ring ok``.
 
-The last line of the sign-off run was ``SIGNOFF PARTIAL controller (not signed off): 1 passed; open: lvs; not run: lock, pex, lef, spec, rebuilt, goals, faults``. So the gap passes DRC and LVS, and only the ring rule reports it. The full ``signoff run`` at the same commit plants the fault itself and lists it under faults as caught (``PASS faults 1 of 1 items passed``).
+The last line of the sign-off run was ``SIGNOFF PARTIAL controller (not signed off): 1 passed; open: lvs; not run: lock, pex, lef, spec, rebuilt, goals, faults``. So the gap passes DRC and LVS, and only the ring rule reports it. A whole ``signoff run`` (``.ci/run`` on a clean clone of the same commit) plants the fault itself and lists it under faults as caught: ``PASS faults 1 of 1 items passed``.

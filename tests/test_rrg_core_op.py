@@ -21,13 +21,13 @@ def cap_at_tt() -> float:
 
 
 @pytest.fixture(scope="module")
-def operating_point(built):
+def operating_point(made):
     return study.run(ROOT / "benches" / "study" / "rrg_core_op.sp", "tt", 27, 1.5)
 
 
 @pytest.fixture(scope="module")
-def built():
-    # the decks read the views that make writes
+def made():
+    # the decks read the views that make writes under build/
     for name in ("rrg_core", "rrg_inv"):
         assert (ROOT / "build" / "spice" / f"{name}.spice").is_file(), "run make first"
 
