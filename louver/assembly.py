@@ -331,21 +331,19 @@ class Channels:
 
     def _slots(self, instance: str, taps: list[Tap]) -> list[int]:
         """Drops spread from the left of the pins' common span, or where a tap says."""
-        placement = self.placements[instance]
-        boxes = [placement.pin(tap.port) for tap in taps]
-        half = max(landing(p.layer) for p in placement.drawing.pins
-                   if p.name in {tap.port for tap in taps}) // 2
-        left = max(box.x0 for box in boxes) + half
-        right = min(box.x1 for box in boxes) - half
+        pins = [self.placements[instance].largest(tap.port) for tap in taps]
+        half = max(landing(pin.layer) for pin in pins) // 2
+        left = max(pin.box.x0 for pin in pins) + half
+        right = min(pin.box.x1 for pin in pins) - half
         chosen = [tap.x for tap in taps if tap.x is not None]
         xs, x = [], left
-        for tap, box in zip(taps, boxes):
+        for tap, pin in zip(taps, pins):
             if tap.x is not None:
                 xs.append(tap.x)
                 continue
             # a met2 pin is already a drop, so the wire carries straight on
-            if placement.pin_layer(tap.port) == "met2":
-                xs.append(snap_down(box.centre[0]))
+            if pin.layer == "met2":
+                xs.append(snap_down(pin.box.centre[0]))
                 chosen.append(xs[-1])
                 continue
             while any(abs(x - other) < SLOT for other in chosen):
@@ -358,10 +356,8 @@ class Channels:
         return xs
 
     def _drop(self, tap: Tap, x: int, side: str) -> None:
-        placement = self.placements[tap.instance]
-        pins = [p for p in placement.drawing.pins if p.name == tap.port]
-        pin = max(pins, key=lambda p: p.box.width * p.box.height)
-        box = placement.box(pin.box)
+        pin = self.placements[tap.instance].largest(tap.port)
+        box = pin.box
         self._vertical(tap.net, x, snap_down(box.centre[1]), self.track(tap.net, side))
         self._land(tap.net, x, side)
         if pin.layer != "met2":

@@ -135,17 +135,15 @@ class Placement:
             raise LouverError(f"{self.name}: {self.drawing.name} has no pin {port}")
         return boxes
 
-    def pin_layer(self, port: str) -> str:
-        return next(p.layer for p in self.drawing.pins if p.name == port)
-
-    def pin(self, port: str, layer: str | None = None) -> Box:
-        """The largest pin box of a port, on `layer` if given."""
-        found = [(self.box(p.box), p.layer) for p in self.drawing.pins if p.name == port
-                 and (layer is None or p.layer == layer)]
+    def largest(self, port: str) -> Pin:
+        """The largest pin of a port, in the parent's coordinates."""
+        found = [Pin(p.name, p.layer, self.box(p.box)) for p in self.drawing.pins if p.name == port]
         if not found:
-            raise LouverError(f"{self.name}: {self.drawing.name} has no pin {port}"
-                              + (f" on {layer}" if layer else ""))
-        return max(found, key=lambda item: item[0].width * item[0].height)[0]
+            raise LouverError(f"{self.name}: {self.drawing.name} has no pin {port}")
+        return max(found, key=lambda pin: pin.box.width * pin.box.height)
+
+    def pin(self, port: str) -> Box:
+        return self.largest(port).box
 
 
 @dataclass
