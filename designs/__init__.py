@@ -1,7 +1,7 @@
 """The cells of this release."""
 
-from designs import primitives, rrg
+from designs import edges, primitives, rrg
 
-CELLS = {**primitives.CELLS, **rrg.CELLS}
+CELLS = {**primitives.CELLS, **rrg.CELLS, **edges.CELLS}
 
 __all__ = ["CELLS"]

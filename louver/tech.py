@@ -72,6 +72,7 @@ class Rules:
     poly_width: int = 150          # poly.1a
     poly_space: int = 210          # poly.2
     poly_endcap: int = 130         # poly.8
+    poly_diff_space: int = 75      # poly.4
     sd_extension: int = 250        # poly.7
     licon: int = 170               # licon.1
     licon_space: int = 170         # licon.2
@@ -88,8 +89,12 @@ class Rules:
     li_licon_enclosure_end: int = 80   # li.5
     mcon: int = 170                # ct.1
     mcon_space: int = 190          # ct.2
+    met1_mcon_enclosure: int = 30      # m1.4
     met1_mcon_enclosure_end: int = 60  # m1.5
     met1_space: int = 140          # m1.2
+    met1_area: int = 83000         # m1.6, in nm squared
+    # LU.2, LU.2.1 and LU.3 as Magic grows them from each tap contact, in both axes
+    latchup_reach: int = 14915
 
     # vias and upper metals
     via: int = 150                 # via.1a

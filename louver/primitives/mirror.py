@@ -84,6 +84,7 @@ class Mirror:
                               f"{self.output_units} B units")
         if self.pattern == "common_centroid" and not balanced(order):
             raise LouverError(f"order: {order!r} does not balance as a common centroid")
+        self.draw()
 
     @property
     def output_units(self) -> int:

@@ -18,8 +18,9 @@ def whole(value: object, field: str, least: int) -> int:
 
 @dataclass(frozen=True)
 class Mos:
-    """Fingers alternate source and drain from the left. With an odd finger count the
-    right dummy sits between the last drain and the source, held off by its gate on S."""
+    """Fingers alternate source and drain from the left. With an odd finger count the row
+    ends on a drain, so the diffusion stops there and the right dummies stand on field
+    oxide, where they neither load nor leak into D."""
 
     name: str
     model: str
@@ -35,6 +36,7 @@ class Mos:
         check_size(self.model, to_nm(self.l, "l"), to_nm(self.w, "w"))
         whole(self.fingers, "fingers", 1)
         whole(self.dummies, "dummies", 0)
+        self.draw()
 
     @property
     def ports(self) -> tuple[str, ...]:
@@ -45,7 +47,7 @@ class Mos:
         gates = ["S"] * self.dummies + ["G"] * self.fingers + ["S"] * self.dummies
         regions = ["S"] * (self.dummies + 1)
         regions += ["D" if i % 2 == 0 else "S" for i in range(self.fingers)]
-        regions += ["S"] * self.dummies
+        regions += ["S" if self.fingers % 2 == 0 else None] * self.dummies
         draw_row(drawing, self.model, to_nm(self.w, "w"), to_nm(self.l, "l"), gates, regions,
                  source="S", gate="G", drain="D", bulk="B")
         return drawing

@@ -7,10 +7,16 @@ from pathlib import Path
 from louver.geometry import Drawing
 
 
+def number(value: float) -> str:
+    """Every digit of a size, where :g would round 1000.005 to 1000."""
+    text = repr(float(value))
+    return text[:-2] if text.endswith(".0") else text
+
+
 def subcircuit(drawing: Drawing) -> str:
     lines = [f".subckt {drawing.name} {' '.join(drawing.ports)}"]
     for element in drawing.elements:
-        params = " ".join(f"{key}={value:g}" for key, value in element.params)
+        params = " ".join(f"{key}={number(value)}" for key, value in element.params)
         lines.append(f"X{element.name} {' '.join(element.nets)} {element.model} {params}".rstrip())
     lines.append(f".ends {drawing.name}")
     return "\n".join(lines) + "\n"

@@ -36,12 +36,12 @@ signoff run signoff/controller.toml
 | `louver/ringcheck.py` | the guard-ring rule, run on a built GDS |
 | `louver/writers/` | the SPICE, GDS and LEF writers |
 | `louver/ports.py` | the check that LEF pins follow the subcircuit's ports |
-| `designs/` | the cells of this release: primitives in `primitives.py`, the ramp core in `rrg.py` |
+| `designs/` | the cells of this release: primitives in `primitives.py`, the ramp core in `rrg.py`, and rows at the edges of what the generator accepts in `edges.py` |
 | `benches/study/` | short decks run by `tools/study.py`, among them `rrg_core_op.sp`, the ramp core's operating point |
 | `tools/` | `bins.py`, which writes `louver/bins.py`, and `study.py`, which runs a deck of `benches/study/` at one corner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with our inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the report on the ring fault and, later, the datasheets |
+| `doc/` | the design review table, the notes on the finger row and the ring fault and, later, the datasheets |
 
 ## Cells
 
@@ -55,8 +55,11 @@ signoff run signoff/controller.toml
 | `rrg_inv` | the ramp core's threshold inverter, 0.559 V at tt, an nfet row beside a pfet row, each in its ring |
 | `ring_dnw` | the deep n-well ring on its own: a p-tap loop for the isolated p-well inside an n-tap loop on an n-well ring over the deep n-well's edge |
 | `rrg_core` | the ramp core: M1 and its branch switch, the fold and charging mirrors, the reset switch, C_R (1.51 pF), the threshold inverter and two buffer stages, its NMOS in a deep n-well |
+| `edge_*` | rows at the edges of what the generator accepts: dummies at the least length of each model, the tallest rows of 20.2 um fingers that the ring alone keeps within the latch-up reach, and a 1000.005 um wide finger |
 
 A `Mos` row has the ports `D G S B`, a `Mirror` `IN OUT S B` (IN is the diode-connected reference), a `Ring` `B` (a `dnw` ring `B N`, N being the deep n-well's tap), a `MimArray` `TOP BOT B` (top plate first), and a `ThresholdInverter` `IN OUT VDD VSS`. Dummy fingers have their gates on `S`.
+
+Every source and drain column of a row carries metal1 over its contacts, joined to the source bus below the row or the drain bus above it. The gates are contacted at the top. With an odd finger count the diffusion stops at the last drain and the dummies on that side stand on field oxide, so that no dummy sits beside a drain. A row whose source or drain would lie more than 14.915 um from every contact of its ring (LU.2, LU.3) is refused, because a row has no tap inside its ring. `doc/finger_row.rst` gives the reasons and sets our rows beside the kit's own device generator.
 
 | `rrg_core` port | Function |
 |---|---|
