@@ -1,6 +1,6 @@
 # louver
 
-louver is a Python generator of SKY130 analog layout primitives. Each cell is a typed, frozen dataclass (a MOS row, a current mirror, a tap ring, a MIM array, a threshold inverter, an assembly of placed cells, and later differential pairs, poly resistors and delay cells) that refuses an illegal size before anything is drawn. `make` turns every cell into one SPICE subcircuit, one GDS cell drawn with `klayout.db` on the sky130A layers, and one LEF macro. No kit PCell, kit cell or Magic device generator is used.
+louver is a Python generator of SKY130 analog layout primitives. Each cell is a typed, frozen dataclass (a MOS row, a current mirror, a tap ring, a MIM array, a threshold inverter, an assembly of placed cells, and later differential pairs, poly resistors and delay cells) that refuses an illegal size before anything is drawn. `make` turns every cell into one SPICE subcircuit, one GDS cell drawn with `klayout.db` on the sky130A layers, and one LEF macro. No kit PCell, kit cell or Magic device generator is used in a cell. `tools/kit_compare.py` runs the kit's Magic generator only to set our rows beside its own for the record.
 
 We prove the generator on a real block: the comparator-less reactive-ramp PWM modulator of a 30 MHz buck controller on a 1.5 V rail, and its supply monitor.
 
@@ -38,7 +38,7 @@ signoff run signoff/controller.toml
 | `louver/ports.py` | the check that LEF pins follow the subcircuit's ports |
 | `designs/` | the cells of this release: primitives in `primitives.py`, the ramp core in `rrg.py`, and rows at the edges of what the generator accepts in `edges.py` |
 | `benches/study/` | short decks run by `tools/study.py`, among them `rrg_core_op.sp`, the ramp core's operating point |
-| `tools/` | `bins.py`, which writes `louver/bins.py`, and `study.py`, which runs a deck of `benches/study/` at one corner |
+| `tools/` | `bins.py`, which writes `louver/bins.py`, `study.py`, which runs a deck of `benches/study/` at one corner, and `kit_compare.py`, which sets our rows beside the kit's generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with our inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the notes on the finger row and the ring fault and, later, the datasheets |
