@@ -9,7 +9,7 @@ endif
 SOURCES := $(wildcard louver/*.py louver/*/*.py designs/*.py)
 VIEWS := $(foreach cell,$(CELLS),build/spice/$(cell).spice build/gds/$(cell).gds build/lef/$(cell).lef)
 
-.PHONY: all test lock signoff ringcheck clean
+.PHONY: all test lock signoff ringcheck prelayout clean
 
 all: build/louver.gds
 
@@ -28,6 +28,10 @@ lock:
 
 signoff: all
 	signoff run signoff/controller.toml
+
+# the sweep on the schematics at the three corners, before extraction
+prelayout: all
+	signoff sim signoff/controller.toml sweep --schematic --samples 0
 
 ringcheck: all
 	$(PYTHON) -m louver ringcheck $(foreach cell,$(CELLS),build/gds/$(cell).gds)

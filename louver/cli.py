@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from louver import LouverError, ports, ringcheck
+from louver import LouverError, ports, ringcheck, rrg
 from louver.writers import gds, lef, spice
 
 VIEWS = ("spice", "gds", "lef")
@@ -142,6 +142,25 @@ def check_ports(out: Path, names: list[str]) -> None:
         print(f"{name}: {' '.join(order)}")
 
 
+def size_lines() -> list[str]:
+    """Predicted duty and gain over the V_EA range, then the feasibility findings."""
+    corners = ("tt", "ss", "ff")
+    points = [round(0.30 + 0.075 * index, 3) for index in range(11)]
+    lines = ["V_EA (V)  " + "".join(f"{name:>16}" for name in corners),
+             "          " + "".join(f"{'D':>7} {'dD/dV':>8}" for _ in corners)]
+    for vea in points:
+        cells = "".join(f"{rrg.duty(name, vea):7.3f} {rrg.gain(name, vea):8.3f}"
+                        for name in corners)
+        lines.append(f"{vea:8.3f}  {cells}")
+    findings = rrg.feasible(corners)
+    lines += ["", *(findings or ["duty_low and duty_high hold at tt, ss and ff"])]
+    doubled = [line for line in rrg.feasible(corners, ratio=2.0) if "duty_high" in line]
+    broken = ", ".join(line.split(":")[0] for line in doubled)
+    lines.append(f"doubled ratio: duty_high {'breaks at ' + broken if doubled else 'holds'}")
+    lines += [f"  {line}" for line in doubled]
+    return lines
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m louver")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -155,6 +174,7 @@ def main(argv: list[str] | None = None) -> int:
     order.add_argument("--out", type=Path, default=Path("build"))
     rings = sub.add_parser("ringcheck", help="check the guard rings of built GDS cells")
     rings.add_argument("gds", type=Path, nargs="+")
+    sub.add_parser("size", help="predict the ramp core's duty at tt, ss and ff")
     args = parser.parse_args(argv)
     try:
         if args.command == "list":
@@ -171,6 +191,8 @@ def main(argv: list[str] | None = None) -> int:
                 print("\n".join(result.lines()))
             if any(result.findings for result in results):
                 return 1
+        elif args.command == "size":
+            print("\n".join(size_lines()))
         else:
             check_ports(args.out, list(load_cells()))
     except (LouverError, OSError) as error:

@@ -84,6 +84,7 @@ class Mirror:
                               f"{self.output_units} B units")
         if self.pattern == "common_centroid" and not balanced(order):
             raise LouverError(f"order: {order!r} does not balance as a common centroid")
+        # drawn once here, so that a row the layout cannot hold is refused on construction
         self.draw()
 
     @property

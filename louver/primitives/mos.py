@@ -36,6 +36,7 @@ class Mos:
         check_size(self.model, to_nm(self.l, "l"), to_nm(self.w, "w"))
         whole(self.fingers, "fingers", 1)
         whole(self.dummies, "dummies", 0)
+        # drawn once here, so that a row the layout cannot hold is refused on construction
         self.draw()
 
     @property

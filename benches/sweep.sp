@@ -1,0 +1,17 @@
+* PWM duty against V_EA: a staircase of V_EA into the ramp core at one corner
+.include {header}
+.include {netlist}
+
+Vdd vdd 0 {vdd}
+Vclkp clkp 0 PULSE(0 {vdd} 0 {edge} {edge} {width} {period})
+Vea vea 0 PWL({staircase})
+Xdut vea clkp pwm ramp vdd 0 {cell}
+Cload pwm 0 {cload}
+
+.control
+set num_threads=1
+set filetype=binary
+tran {tstep} {tstop}
+write {raw} v(pwm) v(vea) v(clkp) v(ramp) i(vdd)
+.endc
+.end

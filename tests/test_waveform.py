@@ -1,0 +1,294 @@
+"""The raw file reader against ngspice's own printout, and the sweep figures on known waveforms."""
+
+import math
+import re
+import shutil
+import struct
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from louver import waveform
+from louver.waveform import WaveformError
+
+CASES = Path(__file__).parent / "cases"
+PRINTED = re.compile(r"^(\S+)\s+=\s+(\S+)", re.M)
+ERROR = re.compile(r"\berror\b|could not find|no such", re.I)
+FORMS = ["binary", "ascii"]
+PERIOD = 33.3e-9
+PS = 1e-12
+
+
+def simulate(deck: str, folder: Path, **values: str) -> dict[str, float]:
+    """Run a deck from tests/cases in `folder` and return what it printed."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed"
+    text = (CASES / deck).read_text()
+    for key, value in values.items():
+        text = text.replace("{" + key + "}", value)
+    (folder / deck).write_text(text)
+    result = subprocess.run([ngspice, "-b", deck], cwd=folder, capture_output=True, text=True,
+                            timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and not ERROR.search(output), output
+    return {name: float(value) for name, value in PRINTED.findall(result.stdout)}
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """rc.raw and the printout of raw_rc.sp, for each file type."""
+    runs = {}
+    for form in FORMS:
+        folder = tmp_path_factory.mktemp(form)
+        runs[form] = folder / "rc.raw", simulate("raw_rc.sp", folder, filetype=form)
+    return runs
+
+
+@pytest.fixture(scope="module")
+def pulse(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pulse")
+    printed = simulate("raw_pulse.sp", folder)
+    return waveform.read_raw(folder / "pulse.raw"), printed
+
+
+# reader
+
+@pytest.mark.parametrize("form", FORMS)
+def test_reader_matches_the_printout(written, form):
+    path, printed = written[form]
+    operating, transient = waveform.read_plots(path)
+    assert operating.plotname == "Operating Point" and len(operating.vector("v(out)")) == 1
+    assert waveform.read_raw(path) == transient
+    assert transient.title == "* pulse into an rc, written as a raw file and printed at fixed times"
+    assert transient.plotname == "Transient Analysis"
+    assert transient.variables == ["time", "v(in)", "v(out)", "i(vin)"]
+    assert {len(column) for column in transient.columns.values()} == {201}
+
+    # .options interp puts sample k at k * 100 ps
+    for index in (0, 25, 80, 117, 200):
+        assert transient.vector("time")[index] == pytest.approx(index * 100 * PS, abs=1e-20)
+        for name in ("time", "v(out)", "i(vin)"):
+            expected = printed[f"{name}[{index}]"]
+            assert transient.vector(name)[index] == pytest.approx(expected, rel=1e-13,
+                                                                  abs=1e-25), name
+
+
+def test_vector_names(written):
+    raw = waveform.read_raw(written["binary"][0])
+    assert raw.vector("V(OUT)") is raw.columns["v(out)"]
+    with pytest.raises(WaveformError) as caught:
+        raw.vector("v(ramp)")
+    assert "'v(ramp)'" in str(caught.value)
+    assert "time, v(in), v(out), i(vin)" in str(caught.value)
+
+
+def last_value(data: bytes, form: str, value: str) -> bytes:
+    if form == "binary":
+        return data[:-8] + struct.pack("<d", float(value))
+    head, _ = data.rstrip().rsplit(b"\t", 1)
+    return head + b"\t" + value.encode() + b"\n\n"
+
+
+def first_plot_short(data: bytes, form: str) -> bytes:
+    # one value less in the operating point, which comes first
+    second = data.index(b"Title:", 1)
+    if form == "binary":
+        return data[:second - 8] + data[second:]
+    head, _ = data[:second].rstrip().rsplit(b"\n", 1)
+    return head + b"\n\n" + data[second:]
+
+
+FAULTS = [
+    ("truncated", "binary", lambda data: data[:-100],
+     "plot 2: truncated, the data holds 197 of 201 points"),
+    ("truncated", "ascii", lambda data: data[:-100],
+     "plot 2: truncated, the data holds 200 of 201 points"),
+    ("variable count", "both", lambda data: data.replace(b"No. Variables: 4", b"No. Variables: 5"),
+     "plot 2: No. Variables is 5 but 4 variables are listed"),
+    ("fewer points", "both", lambda data: data.replace(b"No. Points: 201", b"No. Points: 202"),
+     "plot 2: truncated, the data holds 201 of 202 points"),
+    ("complex", "both", lambda data: data.replace(b"Flags: real", b"Flags: complex"),
+     "plot 1: Flags 'complex' is not a real plot"),
+    ("first plot short", "binary", lambda data: first_plot_short(data, "binary"),
+     "plot 1: the data does not end at the next plot"),
+    ("first plot short", "ascii", lambda data: first_plot_short(data, "ascii"),
+     "plot 1: truncated, the data holds 0 of 1 points"),
+    ("nan", "both", "nan", "plot 2: i(vin) at point 200 is nan"),
+    ("inf", "both", "inf", "plot 2: i(vin) at point 200 is inf"),
+    ("misnumbered", "ascii", lambda data: data.replace(b"\n 117\t", b"\n 118\t"),
+     "plot 2: point 117 is numbered '118'"),
+    ("word", "ascii", "7.8e-O8", "plot 2: i(vin) at point 200 reads '7.8e-O8', not a number"),
+]
+DAMAGED = [pytest.param(form, edit, says, id=f"{fault}-{form}")
+           for fault, forms, edit, says in FAULTS
+           for form in (FORMS if forms == "both" else [forms])]
+
+
+@pytest.mark.parametrize("form, edit, says", DAMAGED)
+def test_reader_refuses_a_damaged_file(written, tmp_path, form, edit, says):
+    # a string is written over the last value of the file
+    data = written[form][0].read_bytes()
+    damaged = tmp_path / "damaged.raw"
+    damaged.write_bytes(last_value(data, form, edit) if isinstance(edit, str) else edit(data))
+    assert damaged.read_bytes() != data
+    with pytest.raises(WaveformError) as caught:
+        waveform.read_raw(damaged)
+    assert str(caught.value).startswith(f"{damaged}: {says}"), str(caught.value)
+
+
+def test_reader_refuses_a_missing_file(tmp_path):
+    with pytest.raises(WaveformError, match=r"absent.raw: cannot be read"):
+        waveform.read_raw(tmp_path / "absent.raw")
+
+
+# duty and average against ngspice
+
+def test_duty_of_a_known_pulse(pulse):
+    raw, printed = pulse
+    time, signal = raw.vector("time"), raw.vector("v(pwm)")
+
+    # 9 ns flat top and 100 ps edges cross 0.75 V half way up each edge
+    hand = (9e-9 + 50 * PS + 50 * PS) / PERIOD
+    duties = waveform.cycle_duties(time, signal, 0.75, 1e-9, PERIOD, 3)
+    assert duties == pytest.approx([hand] * 3, abs=1e-4)
+    assert duties[1] == pytest.approx(printed["high_s"] / PERIOD, abs=1e-4)
+
+
+def test_average_of_a_known_current(pulse):
+    raw, printed = pulse
+    time, current = raw.vector("time"), raw.vector("i(vpwm)")
+
+    # 1.5 V into 1 kohm for 5.78 ns of the first pulse and 9.1 ns of the second
+    mean = waveform.average(time, current, 5.37e-9, 61.9e-9)
+    assert mean == pytest.approx(-1.5e-3 * 14.88e-9 / 56.53e-9, rel=1e-6)
+    assert mean == pytest.approx(printed["supply_a"], rel=1e-3)
+
+
+# duty on drawn waveforms
+
+def square(toggles: list[float], stop: float, high: bool = False) -> tuple[list, list]:
+    """0 to 1 V, passing 0.5 V at each toggle over a 10 ps edge."""
+    time, signal = [0.0], [float(high)]
+    for instant in toggles:
+        time += [instant - 5 * PS, instant + 5 * PS]
+        signal += [float(high), float(not high)]
+        high = not high
+    return time + [stop], signal + [float(high)]
+
+
+P = PERIOD
+DUTIES = {
+    "0.3001 of the period": ([0.1 * P, 0.4001 * P], False, P, 0, 1, [0.3001]),
+    "0.2999 of the period": ([0.1 * P, 0.3999 * P], False, P, 0, 1, [0.2999]),
+    "fall 1 ps before the period ends": ([0.5 * P, P - PS], False, 2 * P, 0, 2,
+                                         [0.5 - PS / P, 0.0]),
+    "fall 1 ps before the last period ends": ([0.5 * P, P - PS], False, 2 * P, 0, 1,
+                                              [0.5 - PS / P]),
+    "fall 1 ps after the period ends": ([0.5 * P, P + PS], False, 2 * P, 0, 2, [0.5, PS / P]),
+    "rise 1 ps before the period ends": ([P - PS, 1.5 * P], False, 2 * P, 0, 2, [PS / P, 0.5]),
+    "high throughout": ([], True, 2 * P, 0, 2, [1.0, 1.0]),
+    "rises and never falls": ([0.4 * P], False, 2 * P, 0, 2, [0.6, 1.0]),
+    "high at the start": ([0.25 * P], True, P, 0, 1, [0.25]),
+    "two high pulses": ([0.1 * P, 0.2 * P, 0.5 * P, 0.7 * P], False, P, 0, 1, [0.3]),
+    "rise 1 ps after a later start": ([0.2 * P + PS, 0.6 * P], False, 1.2 * P, 0.2 * P, 1,
+                                      [0.4 - PS / P]),
+    "periods from a later start": ([0.5 * P, 0.9 * P], False, 1.2 * P, 0.2 * P, 1, [0.4]),
+    "samples end 0.5 ps short": ([0.5 * P], False, 2 * P - 0.5 * PS, 0, 2, [0.5, 1.0]),
+}
+
+
+@pytest.mark.parametrize("case", DUTIES)
+def test_cycle_duties(case):
+    toggles, high, stop, start, count, expected = DUTIES[case]
+    time, signal = square(toggles, stop, high)
+    duties = waveform.cycle_duties(time, signal, 0.5, start, P, count)
+    assert duties == pytest.approx(expected, abs=1e-9)
+
+
+def test_duty_just_past_a_row():
+    above = waveform.cycle_duties(*square([0.1 * P, 0.4001 * P], P), 0.5, 0, P, 1)[0]
+    below = waveform.cycle_duties(*square([0.1 * P, 0.3999 * P], P), 0.5, 0, P, 1)[0]
+    assert below < 0.30 < above
+
+
+@pytest.mark.parametrize("stop, start, period, count", [
+    (2 * P - 2 * PS, 0, P, 2),
+    (2 * P, -2 * PS, P, 2),
+    (2 * P, 0, P, 0),
+    (2 * P, 0, 0.0, 1),
+    (2 * P, 0, -P, 1),
+])
+def test_too_few_cycles(stop, start, period, count):
+    time, signal = square([0.5 * P], stop)
+    with pytest.raises(WaveformError, match="fewer whole cycles than asked"):
+        waveform.cycle_duties(time, signal, 0.5, start, period, count)
+
+
+def test_crossings_are_interpolated():
+    time, signal = [0, 1, 2, 3, 4], [0, 1, 0, 1, 1]
+    assert waveform.crossings(time, signal, 0.25, rising=True) == [0.25, 2.25]
+    assert waveform.crossings(time, signal, 0.25, rising=False) == [1.75]
+    assert waveform.crossings([0, 1, 2], [0, 0.5, 1], 0.5, rising=True) == [1.0]
+
+
+@pytest.mark.parametrize("start, stop, expected", [
+    (0.25, 0.75, 0.5),
+    (0.5, 1.5, 1.0),
+    (0.0, 2.0, 1.0),
+])
+def test_average_interpolates_both_ends(start, stop, expected):
+    assert waveform.average([0, 1, 2], [0, 1, 2], start, stop) == pytest.approx(expected)
+
+
+# figures over the V_EA steps
+
+FIGURES = [
+    ("duty_min", ([0.31, 0.2999],), 0.2999),
+    ("duty_min", ([0.2999, 0.31],), 0.2999),
+    ("duty_max", ([0.69, 0.7001],), 0.7001),
+    ("duty_max", ([0.7001, 0.69],), 0.7001),
+    ("duty_drop_max", ([0.5, 0.4899],), 0.0101),
+    ("duty_drop_max", ([0.5, 0.45, 0.6, 0.5899],), 0.05),
+    ("duty_drop_max", ([0.5, 0.4899, 0.6, 0.55],), 0.05),
+    ("duty_drop_max", ([0.1, 0.2, 0.2],), 0.0),
+    ("supply_ua", ([119.99e-6, 120.01e-6],), 120.01),
+    ("supply_ua", ([120.01e-6, 119.99e-6],), 120.01),
+    # 0.45 V and 0.6 V are equally far from 0.525 V, so the lower wins
+    ("duty_mid", ([0.3, 0.45, 0.6, 0.75], [0.2, 0.4, 0.6, 0.8], 0.3, 0.75), 0.4),
+    ("duty_mid", ([0.3, 0.45, 0.6, 0.75], [0.8, 0.6, 0.4, 0.2], 0.3, 0.75), 0.6),
+    ("duty_mid", ([0.2, 0.5, 0.9], [0.1, 0.5, 0.9], 0.2, 0.9), 0.5),
+    ("duty_mid", ([0.2, 0.45, 0.6], [0.1, 0.5, 0.9], 0.2, 0.9), 0.9),
+]
+
+
+@pytest.mark.parametrize("figure, args, expected", FIGURES)
+def test_figures(figure, args, expected):
+    assert getattr(waveform, figure)(*args) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("figure, args, says", [
+    ("duty_min", ([],), "needs 1 step or more"),
+    ("duty_max", ([],), "needs 1 step or more"),
+    ("duty_drop_max", ([0.5],), "needs 2 steps or more"),
+    ("duty_mid", ([0.1, 0.2], [0.5], 0.1, 0.2), "2 V_EA steps but 1 duties"),
+    ("duty_mid", ([], [], 0.1, 0.2), "needs 1 step or more"),
+    ("supply_ua", ([],), "needs 1 step or more"),
+    ("duty_min", ([0.5, math.nan],), "is nan"),
+    ("duty_max", ([math.inf],), "is inf"),
+    ("duty_drop_max", ([0.5, -math.inf],), "is -inf"),
+    ("duty_mid", ([0.1, math.nan], [0.5, 0.6], 0.1, 0.2), "is nan"),
+    ("duty_mid", ([0.1, 0.2], [0.5, 0.6], 0.1, math.inf), "is inf"),
+    ("supply_ua", ([1e-4, math.nan],), "is nan"),
+    ("crossings", ([0, 1], [0, math.nan], 0.5, True), "is nan"),
+    ("crossings", ([0, 2, 1], [0, 1, 0], 0.5, True), "time runs backwards"),
+    ("cycle_duties", ([0, 1], [0, 1], math.nan, 0, 1, 1), "is nan"),
+    ("average", ([0, 1], [0, math.inf], 0, 1), "is inf"),
+    ("average", ([0, 1, 2], [0, 1, 2], 1, 1), "is empty"),
+    ("average", ([0, 1, 2], [0, 1, 2], 0.5, 2.1), "outside the samples"),
+    ("average", ([0, 1, 2], [0, 1, 2], -0.1, 1), "outside the samples"),
+])
+def test_figure_refusals(figure, args, says):
+    with pytest.raises(WaveformError) as caught:
+        getattr(waveform, figure)(*args)
+    assert str(caught.value).startswith(f"{figure}: ") and says in str(caught.value)

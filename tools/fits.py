@@ -1,0 +1,426 @@
+"""Write louver/rrg_fits.py from DC, AC and transient runs of the ramp core at every corner."""
+
+from __future__ import annotations
+
+import argparse
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from louver.rrg import (CORNERS, RAMP_STEP, RAMP_TOP, VEA_BOTTOM, VEA_STEP,  # noqa: E402
+                        interpolate, ramp_time, slope)
+from study import ERROR, FIGURE  # noqa: E402
+
+CORE = ROOT / "build" / "spice" / "rrg_core.spice"
+OUT = ROOT / "louver" / "rrg_fits.py"
+LIMIT = 300
+WORKERS = 3
+
+# Capacitor and resistor files of the kit that go with each capacitor setting
+CAP_FILES = {"nominal": ("nom", "res_typical__cap_typical"),
+             "high": ("high", "res_high__cap_high"),
+             "low": ("low", "res_low__cap_low")}
+
+# The decks sweep at half the table's steps, and the points in between must agree with
+# the model's interpolation to within MATCH_LIMIT wherever the charging current is at
+# least MATCH_FLOOR.
+MATCH_LIMIT = 0.01
+MATCH_FLOOR = 1e-7
+
+# Transient conditions, as in the sweep bench
+FCLK = 30e6
+TCLKP = 2e-9
+EDGE = 50e-12
+CLOAD = 1e-13
+FAST_VEA = 0.30
+SLOW_DUTY = 0.5
+PERIODS = 3
+
+# RAMP biases of the capacitance runs. Biases within CAP_CLEAR of the threshold are dropped,
+# because there the inverter's gain multiplies its gate-drain capacitance, and the ramp
+# passes that point too fast for it to count.
+CAP_BIASES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+CAP_CLEAR = 0.1
+CAP_FREQUENCY = 1e6
+
+PROBLEM = re.compile(ERROR.pattern + r"|timestep too small|singular matrix", re.I)
+
+MODELS = """\
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include {kit}/continuous/parameters_fet_{process}.spice
+.include {kit}/continuous/parameters_res_{cap}.spice
+.include {kit}/continuous/parameters_cap_{cap}.spice
+.include {kit}/continuous/models_global.spice
+.include {kit}/continuous/models_fet.spice
+.include {kit}/continuous/models_bjt.spice
+.include {kit}/continuous/models_diodes.spice
+.include {kit}/continuous/models_resistors.spice
+.include {kit}/continuous/models_capacitors.spice
+.include {kit}/corners/{process}.spice
+.include {kit}/corners/{process}/specialized_cells.spice
+.include {kit}/rescap/{rescap}.spice
+.include {kit}/rescap/{rescap}__lin.spice
+"""
+
+# The branch switch is held on through the core's own node xdut.pwmb, so the charging
+# current can be swept past the threshold, where PWM would otherwise open the switch.
+DC_DECK = """\
+* Ramp core fits: charging current, threshold and capacitance on RAMP
+{models}
+.include {netlist}
+.option temp={temp}
+Vdd vdd 0 {vdd}
+Vea vea 0 {vea_bottom}
+Vclkp clkp 0 0
+Vramp ramp 0 0 ac 1
+Vswitch xdut.pwmb 0 0
+Xdut vea clkp pwm ramp vdd 0 rrg_core
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* charging current, V_EA inner and V_RAMP outer
+dc Vea {vea_bottom} {vea_top} {vea_step} Vramp 0 {ramp_top} {ramp_step}
+wrdata charge.txt v(ramp) i(Vramp)
+
+* threshold: the ramp voltage at which the inverter's output crosses VDD/2
+dc Vramp 0 {vdd} 0.5m
+wrdata inverter.txt v(xdut.th)
+
+* capacitance with the reset switch and the charging branch off
+alter Vea dc={vdd}
+{cap_runs}
+.endc
+.end
+"""
+
+CAP_RUN = """\
+alter Vramp dc={bias}
+ac lin 1 {frequency} {frequency}
+let cap_f = -imag(i(Vramp)) / (2 * pi * {frequency})
+print cap_f
+"""
+
+TRAN_DECK = """\
+* Ramp core fits: the ramp at PWM's fall, at a fast and a slow ramp
+{models}
+.include {netlist}
+.option temp={temp}
+Vdd vdd 0 {vdd}
+Vclkp clkp 0 PULSE(0 {vdd} 0 {edge} {edge} {width} {period})
+Vea vea 0 {fast}
+Xdut vea clkp pwm ramp vdd 0 rrg_core
+Cload pwm 0 {cload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+tran 10p {stop} 0 20p
+wrdata fast.txt v(pwm) v(ramp)
+alter Vea dc={slow}
+tran 10p {stop} 0 20p
+wrdata slow.txt v(pwm) v(ramp)
+.endc
+.end
+"""
+
+
+def fail(message: str) -> None:
+    raise SystemExit(f"fits: {message}")
+
+
+def kit() -> Path:
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    combined = root / "libs.tech" / "combined"
+    for name in ("sky130.lib.spice", "spinit"):
+        if not (combined / name).is_file():
+            fail(f"{combined / name} not found")
+    return combined
+
+
+def ngspice(text: str, outputs: list[str], label: str) -> tuple[str, dict[str, str]]:
+    program = shutil.which("ngspice")
+    if program is None:
+        fail("ngspice is not installed")
+    with tempfile.TemporaryDirectory() as folder:
+        shutil.copy(kit() / "spinit", Path(folder) / ".spiceinit")
+        (Path(folder) / "deck.sp").write_text(text)
+        try:
+            result = subprocess.run([program, "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                    text=True, timeout=LIMIT)
+        except subprocess.TimeoutExpired:
+            fail(f"ngspice ran past {LIMIT} s at {label}")
+        log = result.stdout + result.stderr
+        if result.returncode != 0 or PROBLEM.search(log):
+            problem = next((line for line in log.splitlines() if PROBLEM.search(line)),
+                           f"exit status {result.returncode}")
+            fail(f"ngspice failed at {label}: {problem.strip()}")
+        files = {}
+        for name in outputs:
+            path = Path(folder) / name
+            if not path.is_file():
+                fail(f"ngspice wrote no {name} at {label}")
+            files[name] = path.read_text()
+    return result.stdout, files
+
+
+def columns(text: str, count: int, name: str) -> list[list[float]]:
+    """The rows of a wrdata file under its header line, every row `count` numbers."""
+    lines = text.strip().splitlines()
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            fail(f"{name}: unparsed line {line.strip()!r}")
+        if len(row) != count or not all(math.isfinite(value) for value in row):
+            fail(f"{name}: unparsed line {line.strip()!r}")
+        rows.append(row)
+    if not rows:
+        fail(f"{name}: no data")
+    return rows
+
+
+def grid(bottom: float, top: float, step: float) -> list[float]:
+    return [round(bottom + index * step, 6) for index in range(round((top - bottom) / step) + 1)]
+
+
+def check_grid(found: list[float], expected: list[float], name: str) -> None:
+    if len(found) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(found, expected)):
+        fail(f"{name}: the sweep points are not the {len(expected)} expected")
+
+
+def crossing(inputs: list[float], outputs: list[float], level: float, name: str,
+             rising: bool | None = None) -> float:
+    """The first input at which the output passes `level`, in either direction unless told."""
+    for index in range(1, len(outputs)):
+        low, high = outputs[index - 1], outputs[index]
+        if rising is not None and (high > low) != rising:
+            continue
+        if (low - level) * (high - level) <= 0 and low != high:
+            share = (low - level) / (low - high)
+            return inputs[index - 1] + share * (inputs[index] - inputs[index - 1])
+    fail(f"{name}: the output never crosses {level:g} V")
+
+
+def models(name: str) -> str:
+    corner = CORNERS[name]
+    setting, rescap = CAP_FILES[corner.cap]
+    return MODELS.format(kit=kit(), process=corner.process, cap=setting, rescap=rescap)
+
+
+def figures(stdout: str, name: str) -> list[float]:
+    found = [float(match.group(2)) for match in map(FIGURE.match, stdout.splitlines())
+             if match and match.group(1) == name]
+    if not found:
+        fail(f"no {name} printed")
+    return found
+
+
+def corner_fits(name: str, netlist: Path) -> dict:
+    corner = CORNERS[name]
+    vea = grid(VEA_BOTTOM, corner.vdd, VEA_STEP / 2)
+    ramp = grid(0.0, RAMP_TOP, RAMP_STEP / 2)
+    cap_runs = "".join(CAP_RUN.format(bias=bias, frequency=f"{CAP_FREQUENCY:g}")
+                       for bias in CAP_BIASES)
+    text = DC_DECK.format(models=models(name), netlist=netlist, temp=f"{corner.temp:g}",
+                          vdd=f"{corner.vdd:g}", vea_bottom=VEA_BOTTOM,
+                          vea_top=f"{vea[-1] + VEA_STEP / 4:g}", vea_step=VEA_STEP / 2,
+                          ramp_top=f"{RAMP_TOP + RAMP_STEP / 4:g}", ramp_step=RAMP_STEP / 2,
+                          cap_runs=cap_runs)
+    stdout, files = ngspice(text, ["charge.txt", "inverter.txt"], name)
+
+    # charging current, V_EA inner and V_RAMP outer
+    rows = columns(files["charge.txt"], 3, f"{name} charge")
+    if len(rows) != len(vea) * len(ramp):
+        fail(f"{name} charge: {len(rows)} points, not {len(vea) * len(ramp)}")
+    check_grid([row[0] for row in rows[:len(vea)]], vea, f"{name} charge")
+    check_grid([row[1] for row in rows[::len(vea)]], ramp, f"{name} charge")
+    charge = [[rows[outer * len(vea) + inner][2] for outer in range(len(ramp))]
+              for inner in range(len(vea))]
+    if min(min(row) for row in charge) <= 0:
+        fail(f"{name}: no charging current somewhere in the V_EA and V_RAMP range")
+
+    # threshold and capacitance
+    rows = columns(files["inverter.txt"], 2, f"{name} inverter")
+    vth = crossing([row[0] for row in rows], [row[1] for row in rows], corner.vdd / 2,
+                   f"{name} inverter")
+    caps = figures(stdout, "cap_f")
+    if len(caps) != len(CAP_BIASES) or min(caps) <= 0:
+        fail(f"{name}: the capacitance runs gave {caps}")
+    caps = [cap for cap, bias in zip(caps, CAP_BIASES) if abs(bias - vth) >= CAP_CLEAR]
+
+    fits = {"charge": [row[::2] for row in charge[::2]], "vth": vth,
+            "cap": sum(caps) / len(caps)}
+    worst = interpolation_error(fits, vea, ramp, charge)
+    if worst > MATCH_LIMIT:
+        fail(f"{name}: the tables miss the points between them by {100 * worst:.1f} %")
+    fits["match"] = worst
+    fits["spread"] = max(caps) / min(caps) - 1
+    fits["crossing"] = transient_points(name, netlist, fits)
+    return fits
+
+
+def slow_vea(name: str, fits: dict) -> float:
+    """The first V_EA on the table's grid at which the ramp to V_th alone takes SLOW_DUTY of
+    the period, so the slow point keeps clear of a duty of 1 at every corner."""
+    top = CORNERS[name].vdd
+    for vea in grid(FAST_VEA + VEA_STEP, top, VEA_STEP):
+        if (TCLKP + ramp_time(fits, vea, fits["vth"])) * FCLK >= SLOW_DUTY:
+            return vea
+    fail(f"{name}: the ramp never takes {SLOW_DUTY:g} of the period")
+
+
+def transient_points(name: str, netlist: Path, fits: dict) -> list[tuple[float, ...]]:
+    """(slope, crossing voltage, lag) at a fast and a slow ramp.
+
+    The lag is what the transient's high time holds beyond the clock pulse and the model's
+    ramp time to the crossing voltage. It is the ramp's late start after CLKP falls less
+    PWM's own delay in rising, and it is negative wherever PWM rises after CLKP has fallen.
+    """
+    corner = CORNERS[name]
+    period = 1 / FCLK
+    slow = slow_vea(name, fits)
+    text = TRAN_DECK.format(models=models(name), netlist=netlist, temp=f"{corner.temp:g}",
+                            vdd=f"{corner.vdd:g}", edge=f"{EDGE:g}",
+                            width=f"{TCLKP - EDGE:g}", period=f"{period:.9g}",
+                            fast=FAST_VEA, slow=slow, cload=f"{CLOAD:g}",
+                            stop=f"{PERIODS * period:.9g}")
+    _, files = ngspice(text, ["fast.txt", "slow.txt"], f"{name} transient")
+
+    points = []
+    for label, vea in (("fast", FAST_VEA), ("slow", slow)):
+        rows = columns(files[f"{label}.txt"], 3, f"{name} {label} transient")
+        instants = [row[0] for row in rows]
+        pwm = [row[1] for row in rows]
+        ramp = [row[2] for row in rows]
+
+        # last period only, so the start from the operating point has settled
+        begin = (PERIODS - 1) * period
+        first = next(index for index, instant in enumerate(instants) if instant >= begin)
+        rise = crossing(instants[first:], pwm[first:], corner.vdd / 2, f"{name} {label} PWM rise",
+                        rising=True)
+        after = next(index for index, instant in enumerate(instants) if instant >= rise)
+        fall = crossing(instants[after:], pwm[after:], corner.vdd / 2, f"{name} {label} PWM fall",
+                        rising=False)
+        if fall > begin + period:
+            fail(f"{name} {label}: PWM stays high through the period at V_EA = {vea:g} V")
+        index = next(index for index, instant in enumerate(instants) if instant >= fall)
+        share = (fall - instants[index - 1]) / (instants[index] - instants[index - 1])
+        level = ramp[index - 1] + share * (ramp[index] - ramp[index - 1])
+        if not fits["vth"] < level <= RAMP_TOP:
+            fail(f"{name} {label}: PWM falls at a ramp of {level:.3f} V, outside "
+                 f"{fits['vth']:.3f} V to {RAMP_TOP:g} V")
+        lag = fall - rise - TCLKP - ramp_time(fits, vea, level)
+        points.append((slope(fits, vea), level, lag))
+    return points
+
+
+def interpolation_error(fits: dict, vea: list[float], ramp: list[float],
+                        charge: list[list[float]]) -> float:
+    """Largest relative miss of the model's interpolation at the points the tables drop."""
+    worst = 0.0
+    for row, gate in enumerate(vea):
+        for column, level in enumerate(ramp):
+            direct = charge[row][column]
+            if (row % 2 or column % 2) and direct >= MATCH_FLOOR:
+                found = interpolate(fits["charge"], gate, level)
+                worst = max(worst, abs(found / direct - 1))
+    return worst
+
+
+def numbers(values: list[float]) -> str:
+    return ", ".join(f"{value:.5g}" for value in values)
+
+
+def write(fits: dict[str, dict], netlist: Path) -> str:
+    try:
+        source = netlist.resolve().relative_to(ROOT)
+    except ValueError:
+        source = netlist.resolve()
+    digest = hashlib.sha256(netlist.read_bytes()).hexdigest()[:16]
+    lines = [
+        f"# Written by tools/fits.py from {source} and the kit's models. Do not edit by hand.",
+        f"# Netlist sha256 {digest}.",
+        "# Per corner: the charging current into RAMP (A) at V_EA from VEA_BOTTOM to VDD in",
+        "# VEA_STEP and at V_RAMP from 0 to RAMP_TOP in RAMP_STEP, rrg_inv's DC threshold (V),",
+        "# the capacitance on RAMP (F), and at a fast and a slow ramp the slope (V/s), the ramp",
+        "# at PWM's fall (V) and the lag beyond the clock pulse and the ramp time (s).",
+        "",
+        "FITS = {",
+    ]
+    for name, corner in CORNERS.items():
+        fit = fits[name]
+        points = ", ".join(f"({numbers(point)})" for point in fit["crossing"])
+        lines += [
+            f"    {name!r}: {{",
+            f"        \"corner\": ({corner.process!r}, {corner.vdd!r}, {corner.temp!r}, "
+            f"{corner.cap!r}),",
+            "        \"charge\": (",
+            *[f"            ({numbers(row)})," for row in fit["charge"]],
+            "        ),",
+            f"        \"vth\": {fit['vth']:.6g},",
+            f"        \"cap\": {fit['cap']:.6g},",
+            f"        \"crossing\": ({points}),",
+            "    },",
+        ]
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="tools/fits.py")
+    parser.add_argument("--netlist", type=Path, default=CORE,
+                        help="a netlist that defines the subcircuit rrg_core")
+    parser.add_argument("--out", type=Path, default=OUT)
+    args = parser.parse_args(argv)
+    if not args.netlist.is_file():
+        fail(f"{args.netlist} not found")
+    if not re.search(r"^\s*\.subckt\s+rrg_core\s", args.netlist.read_text(), re.M | re.I):
+        fail(f"{args.netlist} does not define the subcircuit rrg_core")
+    netlist = args.netlist.resolve()
+    start = time.monotonic()
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {name: pool.submit(corner_fits, name, netlist) for name in CORNERS}
+        try:
+            fits = {name: job.result() for name, job in jobs.items()}
+        except SystemExit:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+    args.out.write_text(write(fits, netlist))
+    for name, fit in fits.items():
+        (fast, fast_level, fast_lag), (slow, slow_level, slow_lag) = fit["crossing"]
+        print(f"{name}: vth {fit['vth']:.4f} V, C {fit['cap'] * 1e12:.4f} pF "
+              f"(spread {100 * fit['spread']:.1f} %), crossing {fast_level:.4f} V and "
+              f"{slow_level:.4f} V, lag {fast_lag * 1e9:.2f} ns and {slow_lag * 1e9:.2f} ns "
+              f"at {fast * 1e-6:.0f} and {slow * 1e-6:.0f} mV/ns, tables within "
+              f"{100 * fit['match']:.2f} % between their points")
+    print(f"fits: wrote {args.out} in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,6 +15,8 @@ make test   # runs the tests (pytest)
 
 `make ringcheck` holds every built cell to the guard-ring rule of `louver/ringcheck.py`, which extraction cannot see: each tap loop closed on tap and on its li1 strap, nfets in a p-tap loop, pfets in an n-well closed by an n-tap loop, a deep n-well's p-tap loop inside its n-tap loop, and every device inside a loop. It prints `ring open` or `device outside ring` with the cell and place, and fails.
 
+`make prelayout` runs the sweep bench on the schematics at tt, ss and ff (`signoff sim signoff/controller.toml sweep --schematic --samples 0`), and `python -m louver size` prints the duty model's prediction against V_EA at each corner with the modulator gain dD/dV_EA.
+
 `make lock` copies the locked specification from `../shared/lock` without its pending list. `.ci/run` is what CI runs: it installs what it needs, builds, tests, runs the ring rule, prints `signoff/pending` and signs off.
 
 ## Sign-off
@@ -24,6 +26,18 @@ The project needs the `signoff` command, which runs the kit's KLayout and Magic 
 ```
 signoff run signoff/controller.toml
 ```
+
+## Benches
+
+`signoff` runs each bench once for every corner and mismatch sample, on the extracted netlist. The `sweep` bench steps VEA into `rrg_core` from `vea_lo` to `vea_hi` in 75 mV steps (50 mV with `-D form=full`). Each step is held for two clock periods to settle and three to measure (three and five in the full form). A second run then fills in 10 mV steps inside every interval whose duty reaches between 0.80 and 1. `benches/sweep.py` reads the raw files with `louver/waveform.py`, so no figure comes from a `.meas`.
+
+| Figure | Meaning |
+|---|---|
+| `duty_min`, `duty_max` | least and greatest step duty, a step's duty being the mean over its measured periods of the time PWM spends above VDD/2 |
+| `duty_drop_max` | largest fall of duty from one step to the next, in rising VEA order, 0 where it never falls |
+| `duty_mid` | duty at the step nearest the middle of the VEA range |
+| `supply_ua` | largest average VDD current over the measured periods of any one step |
+| `model_error_pct` | at tt only, the largest error of `louver/rrg.py` against the steps whose duty is below 1 |
 
 ## Layout of the repository
 
@@ -37,8 +51,11 @@ signoff run signoff/controller.toml
 | `louver/writers/` | the SPICE, GDS and LEF writers |
 | `louver/ports.py` | the check that LEF pins follow the subcircuit's ports |
 | `designs/` | the cells of this release: primitives in `primitives.py`, the ramp core in `rrg.py`, and rows at the edges of what the generator accepts in `edges.py` |
+| `louver/waveform.py` | our reader of ngspice raw files, and the duty and supply figures computed from the samples |
+| `louver/rrg.py` | the duty model (Eq. 2 to 4 of the paper with the reset time), on device tables in `louver/rrg_fits.py` that `tools/fits.py` writes |
+| `benches/` | the signoff benches: `sweep.py` fills `sweep.sp` with a staircase of V_EA and computes the figures |
 | `benches/study/` | short decks run by `tools/study.py`, among them `rrg_core_op.sp`, the ramp core's operating point |
-| `tools/` | `bins.py`, which writes `louver/bins.py`, `study.py`, which runs a deck of `benches/study/` at one corner, and `kit_compare.py`, which sets our rows beside the kit's generator |
+| `tools/` | `bins.py`, which writes `louver/bins.py`, `study.py`, which runs a deck of `benches/study/` at one corner, `fits.py`, which writes the duty model's tables, `crossings.py`, which runs the sweep at the corner crossings, and `kit_compare.py`, which sets our rows beside the kit's generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with our inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the notes on the finger row and the ring fault and, later, the datasheets |
