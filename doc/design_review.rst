@@ -34,7 +34,7 @@ First review
      - The doubled-ratio fault can only break duty_high at ff, because tt and ss sit at a duty of 1 at the top of the range.
      - minor
      - M1 at L = 0.5 um, and the fault entry expects the catch at ff.
-     - Not yet covered. The fault entry ``mirror_ratio_doubled`` will. The mirror generator already draws k = 2 from whole units (``tests/test_mirror.py``).
+     - The fault entry ``mirror_ratio_doubled`` is caught by duty_high at ff (duty_max 0.613, ``doc/crossings.rst``), and the sizing code reports that the doubled ratio breaks duty_high at ff only (``tests/test_rrg_model.py``, test_doubled_ratio_breaks_duty_high_at_ff_only). The mirror generator draws k = 2 from whole units (``tests/test_mirror.py``).
    * - O5
      - nfet_03v3_nvt has models only up to L = 0.908 um, so a longer native simulates nothing.
      - minor
@@ -44,7 +44,7 @@ First review
      - A rail-referred V-to-I cannot meet duty_low, duty_high and a crossing at ss at once.
      - serious
      - The crossing at ss is not required (as O1). The sizing code checks the two remaining bounds at the locked corners first.
-     - Not yet covered. The test of the sizing code at the three corners will cover it.
+     - ``tests/test_rrg_model.py`` checks duty_low and duty_high at the three corners by the model, with a case just past each bound. On the extracted core it fails at ss (0.33 against 0.30) and stays in as the listed miss ``louver:miss:rrg_ss_duty_low``.
    * - L2
      - trnoise does not repeat under a seed, so the jitter figure would change from run to run.
      - serious
@@ -74,7 +74,7 @@ First review
      - At ff the ramp core draws over 400 uA at V_EA = 0.30 V, and a mean over the staircase would hide it.
      - serious
      - The branch limit of O2, and supply_ua is the largest average of any one V_EA step.
-     - Partly. ``rrg_core`` switches the M1 branch off once PWM has fallen. The supply_current row at ff will cover the figure.
+     - ``rrg_core`` switches the M1 branch off once PWM has fallen, and the supply_current row holds at the three corners and in 30 samples (164.6 uA at ff, ``doc/crossings.rst``).
    * - B3
      - No floor current works at both ss and ff.
      - serious
@@ -183,3 +183,26 @@ The deck holds RAMP with a source and reads V_th as the RAMP voltage at which PW
      - 1
 
 V_th lies in the 0.50 V to 0.60 V that the budget asks at tt, and in 0.41 V to 0.68 V at every point run. At ss, duty_low needs 109 uA, so M1 gives 1.31 times what ss needs. A larger M1 would break duty_high at ff, where the estimate of 0.86 is already close to the 0.85 bound. At the three corners, from the start of the ramp to 90% of V_th, the current into RAMP falls by under 3% at V_EA = 0.30 V and by 6% to 8% at 1.05 V, where the mirrors carry a few microamperes. The charging mirror at L = 1 um copies far more evenly over the ramp than the first 4/0.5 um mirror, whose output fell by about 15% (finding R1). As the plan expects, the bare M1 fails the two crossings run here: ff at 125 C would give a duty near 0.31 at the top of the range (the pending row ``cross_ff_hot_duty_high``), and ss at -40 C a duty near 0.33 at the bottom.
+
+Later findings
+--------------
+
+The review of the first cells and the review of the transconductor change raised findings of their own. The two that the sweep bench and the duty model answer are below. The rest (V1, V2, V4, V5) wait for the transconductor, the step bench and the monitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - The first charging mirror (4/0.5 um units) gave 1.40 times its input with its output at 0.05 V and 1.19 times at 0.55 V, so the ramp's current fell by about 15% and the duty model was off.
+     - The core's mirrors use 4/1 um units, and the duty model integrates the charging current over the ramp from a table of the current into RAMP against V_EA and V_RAMP, fitted from the extracted core at each corner (``tools/fits.py``).
+     - ``tests/test_charge_mirror.py`` runs the charging mirror at 20 uA at tt, ss and ff and holds its ratio at 0.555 V between 1.0 and 1.1 and its fall from 0.05 V under 8% (1.095 to 1.036 at tt). model_agreement holds at tt, 2.08% on the extracted core (``signoff run`` on the tree of e0bd031).
+   * - V3
+     - The supply was judged at the ends of the range, where the worst point lies just below a duty of 1.
+     - The sweep fills in 10 mV steps wherever the duty lies between 0.80 and 1, and supply_ua is the largest average of any one step.
+     - supply_current on the refined sweep at the three corners and in 30 samples, and the refinement's tests in ``tests/test_sweep.py``. The sizing code's supply sum comes with the transconductor, whose tail flows at a duty of 1.
+
