@@ -1,8 +1,9 @@
-"""MOS rows, tap rings, a MIM array and the ramp generator's charging mirror."""
+"""MOS rows, tap rings, a MIM array, poly resistors and the ramp generator's charging mirror."""
 
 from louver.primitives.mimcap import MimArray
 from louver.primitives.mirror import Mirror
 from louver.primitives.mos import Mos
+from louver.primitives.resistor import Resistor
 from louver.primitives.rings import Ring
 
 NFET = "nfet_01v8_lvt"
@@ -19,6 +20,8 @@ _cells = [
     Ring("ring_ptap", "ptap", inner_w=4.0, inner_h=3.0),
     Ring("ring_ntap", "ntap", inner_w=4.0, inner_h=3.0),
     MimArray("mim_2x2_w5", rows=2, columns=2, w=5.0, l=5.0),
+    Resistor("res_w035_l0705_s5", width=0.35, length=0.705, segments=5),
+    Resistor("res_w141_l10_s1", width=1.41, length=10.0, segments=1),
 ]
 
 CELLS = {cell.name: cell for cell in _cells}

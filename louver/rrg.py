@@ -165,3 +165,494 @@ def feasible(corners=("tt", "ss", "ff"), vea_lo: float = 0.30, vea_hi: float = 1
             failures.append(f"{corner}: duty_high fails, D = {top:.3f} at V_EA = {vea_hi:.2f} V "
                             f"is below {high:.2f}")
     return failures
+
+
+# Transconductor candidates, from the tables that tools/candidates.py writes to
+# louver/pair_fits.py
+
+PAIR_VEA_BOTTOM = 0.24
+PAIR_VEA_TOP = 1.10
+PAIR_VEA_STEP = 0.02
+
+# Conditions and rows
+PERIOD_FCLK = 30e6
+PULSE = 2e-9
+VEA_LO = 0.30
+VEA_HI = 1.05
+DUTY_LOW = 0.30
+DUTY_HIGH = 0.85
+RATIO_FLOOR = (DUTY_HIGH - PULSE * PERIOD_FCLK) / (DUTY_LOW - PULSE * PERIOD_FCLK)
+HEADROOM = 0.15
+SUPPLY_LIMIT = 400e-6
+THRESHOLDS = (0.50, 0.60)
+LOCKED = ("tt", "ss", "ff")
+
+# C_R by capacitor setting, and the share that the extracted RAMP node adds
+RAMP_CAP = {"nominal": 1.51e-12, "high": 1.73e-12, "low": 1.31e-12}
+EXTRACTED = 1.09
+
+# The two switch commands load 0.1 pF each and switch once a cycle
+OUTPUT_CAP = 2 * 0.1e-12
+
+# V_R's share of the jitter: the 23 ps target less the chain's 20 ps (review B1), in
+# quadrature
+VR_JITTER = math.sqrt(23e-12 ** 2 - 20e-12 ** 2)
+BOLTZMANN = 1.380649e-23
+
+# Duties at which the supply is summed, up to and including 1
+SUPPLY_DUTIES = tuple(round(0.85 + 0.01 * step, 2) for step in range(15)) + (0.995, 0.999, 1.0)
+
+
+@dataclass(frozen=True)
+class Reference:
+    """V_R from a res_xhigh_po divider across VDD, drawing `current` at tt, with `filter`
+    farads of MIM on V_R."""
+
+    name: str
+    fraction: float = 0.40
+    current: float = 50e-6
+    filter: float = 0.0
+
+
+@dataclass(frozen=True)
+class Candidate:
+    pair: str
+    generator: str
+    units: int
+    reference: Reference
+    crowbar: float | None = None
+
+    @property
+    def name(self) -> str:
+        return f"{self.pair}, {self.generator} x{self.units}, {self.reference.name}"
+
+
+REFERENCES = (
+    Reference("0.40 VDD, 50 uA"),
+    Reference("0.40 VDD, 70 uA", current=70e-6),
+    Reference("0.40 VDD, 10 uA + 2.6 pF", current=10e-6, filter=2.6e-12),
+    Reference("0.35 VDD, 50 uA", fraction=0.35),
+)
+
+ALL = tuple(CORNERS)
+
+
+def pair_tables():
+    try:
+        from louver import pair_fits
+    except ImportError as error:
+        raise LouverError("pair fits: louver/pair_fits.py is missing, run "
+                          "tools/candidates.py") from error
+    for name, conditions in CORNERS.items():
+        point = pair_fits.PAIRS.get(name)
+        if point is None or point["corner"] != (conditions.process, conditions.vdd,
+                                                conditions.temp, conditions.cap):
+            raise LouverError(f"pair fits: the table for {name} is missing or stale, "
+                              "run tools/candidates.py")
+    return pair_fits
+
+
+# Rows from figures per point. Each takes figures keyed by point and names the worst.
+
+def rate_ratio(lows: dict[str, float], highs: dict[str, float]) -> tuple[float, str, str]:
+    """The least ramp rate at vea_lo over the greatest at vea_hi, with where each is."""
+    if not lows or not highs:
+        raise LouverError("ratio: no points")
+    low = min(lows, key=lows.get)
+    high = max(highs, key=highs.get)
+    return lows[low] / highs[high], low, high
+
+
+def least_headroom(headrooms: dict[str, float]) -> tuple[float, str]:
+    if not headrooms:
+        raise LouverError("headroom: no points")
+    point = min(headrooms, key=headrooms.get)
+    return headrooms[point], point
+
+
+def supply_at(duty: float, tail: float, gate: float, charge: float, mirror: float,
+              divider: float, bias: float, crowbar: float, vdd: float,
+              fclk: float = PERIOD_FCLK, tclkp: float = PULSE) -> float:
+    """Average supply current (A) at a duty below or at 1.
+
+    Below 1 the tail runs from CLKP's fall to PWM's fall and its gate is switched once a
+    cycle, the gated mirror draws `charge` (C_R V_th) twice a cycle, the inverter's crowbar
+    flows while RAMP is parked past V_th, and the outputs switch. At 1 the tail and the
+    mirror (`mirror`, its continuous current) run all the time and nothing switches.
+    """
+    if not 0 < duty <= 1:
+        raise LouverError(f"duty: {duty!r} is not in (0, 1]")
+    steady = divider + bias
+    if duty >= 1:
+        return steady + tail + 2 * mirror
+    on = max(duty - tclkp * fclk, 0.0)
+    return (steady + tail * on + gate * fclk + 2 * charge * fclk + crowbar * (1 - duty)
+            + OUTPUT_CAP * vdd * fclk)
+
+
+def worst_supply(sums: dict[str, dict[float, float]]) -> tuple[float, str, float]:
+    """The greatest supply over points and duties, with the point and duty."""
+    if not sums:
+        raise LouverError("supply: no points")
+    best = None
+    for point, by_duty in sums.items():
+        for duty, value in by_duty.items():
+            if best is None or value > best[0]:
+                best = (value, point, duty)
+    return best
+
+
+def vr_noise(resistance: float, filter: float, window: float, temp: float) -> float:
+    """rms of V_R's thermal noise averaged over the ramp (V).
+
+    The ramp integrates I_A, so the edge sees V_R's noise averaged over the ramp time
+    `window`. V_R is a first-order node (the divider's Thevenin resistance and `filter`),
+    whose average over a window has the variance kT/C 2 (tau/window)^2 (window/tau - 1 +
+    exp(-window/tau)): kT/C for a slow node and 4kTR over a bandwidth of 1/(2 window) for a
+    fast one. With no filter we take the fast limit, since the pair's own gate capacitance
+    only lowers it.
+    """
+    kelvin = temp + 273.15
+    if filter <= 0:
+        return math.sqrt(2 * BOLTZMANN * kelvin * resistance / window)
+    tau = resistance * filter
+    share = 2 * (tau / window) ** 2 * (window / tau - 1 + math.exp(-window / tau))
+    return math.sqrt(BOLTZMANN * kelvin / filter * share)
+
+
+# Candidates on the tables
+
+class Point:
+    """One candidate at one point, its resistor setting given."""
+
+    def __init__(self, fits, candidate: Candidate, name: str, setting: str):
+        self.name = name
+        self.conditions = CORNERS[name]
+        self.vdd = self.conditions.vdd
+        self.fits = fits
+        self.candidate = candidate
+        pair = fits.PAIRS[name][candidate.pair]
+        index = fits.FRACTIONS.index(candidate.reference.fraction)
+        self.steer = [curves[index] for curves in pair["steer"]]
+        self.source = [curves[index] for curves in pair["source"]]
+        tails = fits.TAILS[name][setting]
+        self.unit = tails[candidate.generator]
+        self.probe = tails["probe"]
+        self.cap = RAMP_CAP[self.conditions.cap] * EXTRACTED
+
+    def _curve(self, tables, tail: float, vea: float, logarithm: bool) -> float:
+        """A table at (tail, vea), linear in log tail, and in V_EA linear in the value or its
+        logarithm."""
+        count = len(tables[0])
+        row, across = vea_grid(count, vea)
+        logs = [math.log(value) for value in self.fits.TAIL_CURRENTS]
+        column, along = between(logs, math.log(tail))
+        found = []
+        for curve in (tables[column], tables[column + 1]):
+            lower, upper = curve[row], curve[row + 1]
+            if logarithm:
+                found.append(math.log(lower) + across * (math.log(upper) - math.log(lower)))
+            else:
+                found.append(lower + across * (upper - lower))
+        if logarithm:
+            # across tails we interpolate I_A's share of the tail, not I_A itself
+            shares = [found[0] - logs[column], found[1] - logs[column + 1]]
+            return math.exp(shares[0] + along * (shares[1] - shares[0]) + math.log(tail))
+        return found[0] + along * (found[1] - found[0])
+
+    def charge_current(self, tail: float, vea: float) -> float:
+        return self._curve(self.steer, tail, vea, True)
+
+    def common_source(self, tail: float, vea: float) -> float:
+        return self._curve(self.source, tail, vea, False)
+
+    def tail_at(self, drop: float) -> float:
+        """The tail's current (A) with `drop` across it."""
+        per_unit = self.unit["unit"]
+        drops = self.fits.TAIL_VSD
+        if drop <= 0:
+            return 0.0
+        if drop < drops[0]:
+            value = per_unit[0] * drop / drops[0]
+        else:
+            index, share = between(list(drops), drop)
+            value = per_unit[index] + share * (per_unit[index + 1] - per_unit[index])
+        return max(value, 0.0) * self.candidate.units
+
+    def floor(self) -> float:
+        return self.tail_at(HEADROOM)
+
+    def settle(self, vea: float) -> tuple[float, float]:
+        """The tail current where it meets the pair's common source, and the headroom."""
+        low, high = 0.0, self.tail_at(self.vdd)
+        for _ in range(30):
+            middle = (low + high) / 2
+            drop = self.vdd - self.common_source(max(middle, 1e-9), vea)
+            if self.tail_at(drop) > middle:
+                low = middle
+            else:
+                high = middle
+        current = max((low + high) / 2, 1e-9)
+        return current, self.vdd - self.common_source(current, vea)
+
+    def _settled(self) -> list[tuple[float, float, float, float]]:
+        """(V_EA, tail, headroom, I_A) on the table's V_EA grid, worked out once."""
+        if not hasattr(self, "_grid"):
+            self._grid = []
+            for index in range(len(self.steer[0])):
+                vea = round(PAIR_VEA_BOTTOM + index * PAIR_VEA_STEP, 6)
+                tail, room = self.settle(vea)
+                self._grid.append((vea, tail, room, self.charge_current(tail, vea)))
+        return self._grid
+
+    def tail(self, vea: float) -> tuple[float, float]:
+        """The settled tail current and headroom at `vea`, between the grid's points."""
+        grid = self._settled()
+        index, share = vea_grid(len(grid), vea)
+        (_, tail0, room0, _), (_, tail1, room1, _) = grid[index], grid[index + 1]
+        return tail0 + share * (tail1 - tail0), room0 + share * (room1 - room0)
+
+    def vea_for(self, rate: float) -> float | None:
+        """V_EA at which I_A / C is `rate`, with the tail where it settles, or None outside
+        the table."""
+        grid = self._settled()
+        target = math.log(rate * self.cap)
+        logs = [math.log(row[3]) for row in grid]
+        for index in range(len(grid) - 1):
+            upper, lower = logs[index], logs[index + 1]
+            if lower <= target <= upper and upper > lower:
+                share = (upper - target) / (upper - lower)
+                return grid[index][0] + share * PAIR_VEA_STEP
+        return None
+
+    def divider(self) -> float:
+        tt = self.fits.TAILS["tt"]["nominal"]["probe"]
+        return self.candidate.reference.current * self.vdd / 1.5 * tt / self.probe
+
+    def thevenin(self) -> float:
+        fraction = self.candidate.reference.fraction
+        return fraction * (1 - fraction) * self.vdd / self.divider()
+
+
+def vea_grid(count: int, vea: float) -> tuple[int, float]:
+    top = PAIR_VEA_BOTTOM + (count - 1) * PAIR_VEA_STEP
+    if not PAIR_VEA_BOTTOM - 1e-9 <= vea <= top + 1e-9:
+        raise LouverError(f"vea: {vea:g} V is outside the pair table, {PAIR_VEA_BOTTOM:g} V "
+                          f"to {top:g} V")
+    return between([PAIR_VEA_BOTTOM + index * PAIR_VEA_STEP for index in range(count)], vea)
+
+
+def settings(name: str, apart: bool) -> tuple[str, ...]:
+    return ("nominal", "high", "low") if apart else (CORNERS[name].cap,)
+
+
+def duty_of(rate: float, fclk: float = PERIOD_FCLK, tclkp: float = PULSE) -> float:
+    """Eq. 4 with the reset time, from I_CHG / (C_R V_th)."""
+    return min(1.0, (tclkp + 1 / rate) * fclk)
+
+
+def figures(candidate: Candidate, points=ALL, apart: bool = True) -> dict:
+    """Every figure that decides a candidate, per point."""
+    fits = pair_tables()
+    for point in points:
+        if point not in CORNERS:
+            raise LouverError(f"point: {point!r} is not one of {', '.join(CORNERS)}")
+    if candidate.pair not in fits.PAIR_NAMES:
+        raise LouverError(f"pair: {candidate.pair!r} is not one of {', '.join(fits.PAIR_NAMES)}")
+    if candidate.generator not in fits.GENERATORS:
+        raise LouverError(f"generator: {candidate.generator!r} is not one of "
+                          f"{', '.join(fits.GENERATORS)}")
+    if candidate.reference.fraction not in fits.FRACTIONS:
+        raise LouverError(f"fraction: {candidate.reference.fraction!r} is not one of "
+                          f"{fits.FRACTIONS}")
+    if candidate.units < 1:
+        raise LouverError(f"units: {candidate.units!r} is not a count of tail units")
+
+    low_vth, high_vth = THRESHOLDS
+    found = {"lows": {}, "highs": {}, "duty_lo": {}, "duty_hi": {}, "headroom": {},
+             "supply": {}, "jitter": {}, "doubled": {}, "floor": {}, "largest": {},
+             "vea_85": {}}
+    for name in points:
+        vdd = CORNERS[name].vdd
+        each = [Point(fits, candidate, name, setting) for setting in settings(name, apart)]
+        crowbar = (fits.PAIRS[name]["crowbar"] if candidate.crowbar is None
+                   else candidate.crowbar)
+
+        # ramp rates at both ends: the tail's floor at vea_lo, its largest at vea_hi
+        floor = min(point.floor() for point in each)
+        at_top = [(point.tail(VEA_HI)[0], point) for point in each]
+        largest, strongest = max(at_top, key=lambda pair: pair[0])
+        weakest = min(each, key=lambda point: point.floor())
+        lows = weakest.charge_current(floor, VEA_LO) / (weakest.cap * high_vth)
+        highs = strongest.charge_current(largest, VEA_HI) / (strongest.cap * low_vth)
+        found["lows"][name], found["highs"][name] = lows, highs
+        found["duty_lo"][name] = duty_of(lows)
+        found["duty_hi"][name] = duty_of(highs)
+        found["doubled"][name] = duty_of(2 * highs)
+        found["floor"][name], found["largest"][name] = floor, largest
+
+        # headroom at vea_lo and at the duty of 0.85, and V_R's jitter there
+        rate_85 = PERIOD_FCLK / (DUTY_HIGH - PULSE * PERIOD_FCLK)
+        window = (DUTY_HIGH - PULSE * PERIOD_FCLK) / PERIOD_FCLK
+        headrooms, jitters, places = [], [], []
+        for point in each:
+            headrooms.append(point.tail(VEA_LO)[1])
+            for vth in THRESHOLDS:
+                vea = point.vea_for(rate_85 * vth)
+                if vea is None:
+                    headrooms.append(-math.inf)
+                    continue
+                places.append(vea)
+                tail = point.tail(vea)
+                headrooms.append(tail[1])
+                step = 0.005
+                lower = point.charge_current(tail[0], max(vea - step, PAIR_VEA_BOTTOM))
+                upper = point.charge_current(tail[0], min(vea + step, PAIR_VEA_TOP))
+                sensitivity = abs(math.log(lower / upper)) / (2 * step)
+                noise = vr_noise(point.thevenin(), candidate.reference.filter, window,
+                                 CORNERS[name].temp)
+                jitters.append(window * sensitivity * noise)
+        found["headroom"][name] = min(headrooms)
+        found["jitter"][name] = max(jitters) if jitters else math.inf
+        found["vea_85"][name] = max(places) if places else math.nan
+
+        # supply from a duty of 0.85 up to 1
+        sums = {}
+        for duty in SUPPLY_DUTIES:
+            value = 0.0
+            for point in each:
+                gate = point.unit["gate"] * candidate.units
+                bias = point.unit["bias"]
+                if duty < 1:
+                    rate = PERIOD_FCLK / (duty - PULSE * PERIOD_FCLK)
+                    vea = point.vea_for(rate * low_vth)
+                    if vea is None:
+                        continue
+                    tail = point.tail(vea)[0]
+                    value = max(value, supply_at(duty, tail, gate, point.cap * high_vth, 0.0,
+                                                 point.divider(), bias, crowbar, vdd))
+                else:
+                    tail = point.tail(VEA_HI)[0]
+                    mirror = point.charge_current(tail, VEA_HI)
+                    value = max(value, supply_at(duty, tail, gate, 0.0, mirror,
+                                                 point.divider(), bias, crowbar, vdd))
+            sums[duty] = value
+        found["supply"][name] = sums
+    return found
+
+
+def feasibility(candidate: Candidate, points=ALL, apart: bool = True,
+                ratio_floor: float = RATIO_FLOOR, headroom: float = HEADROOM,
+                supply_limit: float = SUPPLY_LIMIT, jitter_limit: float = VR_JITTER) -> list[str]:
+    """Every miss of a candidate at the points, one a line; empty if it holds."""
+    found = figures(candidate, points, apart)
+    lines = []
+    ratio, low, high = rate_ratio(found["lows"], found["highs"])
+    if ratio < ratio_floor:
+        lines.append(f"ratio {ratio:.2f} is below {ratio_floor:.2f} (least at vea_lo at {low}, "
+                     f"greatest at vea_hi at {high})")
+    fits = pair_tables()
+    bottom, top = fits.TAIL_CURRENTS[0], fits.TAIL_CURRENTS[-1]
+    for name in points:
+        if not (bottom <= found["floor"][name] and found["largest"][name] <= top):
+            lines.append(f"{name}: the tail runs from {found['floor'][name] * 1e6:.0f} uA to "
+                         f"{found['largest'][name] * 1e6:.0f} uA, outside the pair table's "
+                         f"{bottom * 1e6:.0f} uA to {top * 1e6:.0f} uA")
+        if found["duty_lo"][name] > DUTY_LOW:
+            lines.append(f"{name}: duty_low fails, D = {found['duty_lo'][name]:.3f} at "
+                         f"V_EA = {VEA_LO:.2f} V with the tail's floor of "
+                         f"{found['floor'][name] * 1e6:.0f} uA")
+        if found["duty_hi"][name] < DUTY_HIGH:
+            lines.append(f"{name}: duty_high fails, D = {found['duty_hi'][name]:.3f} at "
+                         f"V_EA = {VEA_HI:.2f} V")
+        if math.isinf(found["headroom"][name]):
+            lines.append(f"{name}: the duty never reaches {DUTY_HIGH:.2f} inside the table")
+        elif found["headroom"][name] < headroom:
+            lines.append(f"{name}: {found['headroom'][name]:.3f} V across the tail, below "
+                         f"{headroom:.2f} V")
+    peak, where, duty = worst_supply(found["supply"])
+    if peak > supply_limit:
+        lines.append(f"{where}: supply {peak * 1e6:.0f} uA at a duty of {duty:g}, above "
+                     f"{supply_limit * 1e6:.0f} uA")
+    for name in points:
+        if name in LOCKED and found["jitter"][name] > jitter_limit:
+            lines.append(f"{name}: V_R's jitter {found['jitter'][name] * 1e12:.1f} ps, above "
+                         f"{jitter_limit * 1e12:.1f} ps")
+    return lines
+
+
+def doubled_ratio_breaks(found: dict) -> list[str]:
+    """The locked corners at which the doubled mirror still crosses at vea_hi."""
+    return [name for name in LOCKED if name in found["doubled"]
+            and found["doubled"][name] < 1]
+
+
+def least_units(pair: str, generator: str, reference: Reference, points=ALL,
+                apart: bool = True, most: int = 400) -> int | None:
+    """The fewest tail units whose floor gives duty_low at every point."""
+    fits = pair_tables()
+    need = []
+    for name in points:
+        for setting in settings(name, apart):
+            point = Point(fits, Candidate(pair, generator, 1, reference), name, setting)
+            rate = PERIOD_FCLK / (DUTY_LOW - PULSE * PERIOD_FCLK)
+            need.append((point, rate * point.cap * THRESHOLDS[1]))
+    for units in range(1, most + 1):
+        if all(point.charge_current(point.floor() * units, VEA_LO) >= current
+               for point, current in need):
+            return units
+    return None
+
+
+def candidates(points=ALL, apart: bool = True) -> list[tuple[Candidate, dict, list[str]]]:
+    """Every pair, generator and V_R choice, with the fewest tail units that meet duty_low."""
+    fits = pair_tables()
+    rows = []
+    for pair in fits.PAIR_NAMES:
+        for generator in fits.GENERATORS:
+            for reference in REFERENCES:
+                units = least_units(pair, generator, reference, points, apart)
+                if units is None:
+                    continue
+                candidate = Candidate(pair, generator, units, reference)
+                rows.append((candidate, figures(candidate, points, apart),
+                             feasibility(candidate, points, apart)))
+    return rows
+
+
+def table_lines(rows) -> list[str]:
+    lines = [f"{'pair':14} {'tail':18} {'V_R':26} {'ratio':>6} {'D_lo':>6} {'D_hi':>5} "
+             f"{'room':>6} {'supply':>7} {'VR ps':>6} {'2x':>4}  misses"]
+    for candidate, found, misses in rows:
+        ratio, _, _ = rate_ratio(found["lows"], found["highs"])
+        room, _ = least_headroom(found["headroom"])
+        peak, _, _ = worst_supply(found["supply"])
+        jitter = max(found["jitter"][name] for name in found["jitter"] if name in LOCKED) \
+            if any(name in LOCKED for name in found["jitter"]) else math.nan
+        doubled = "yes" if doubled_ratio_breaks(found) else "no"
+        where = sorted({line.split(":")[0] for line in misses if ":" in line
+                        and not line.startswith("ratio")})
+        lines.append(f"{candidate.pair:14} {candidate.generator + ' x' + str(candidate.units):18} "
+                     f"{candidate.reference.name:26} {min(ratio, 999):6.1f} "
+                     f"{max(found['duty_lo'].values()):6.3f} {min(found['duty_hi'].values()):5.3f} "
+                     f"{'none' if math.isinf(room) else f'{room:.3f}':>6} {peak * 1e6:7.0f} {jitter * 1e12:6.1f} {doubled:>4}  "
+                     f"{'holds' if not misses else str(len(misses)) + ' at ' + ', '.join(where)}")
+    return lines
+
+
+if __name__ == "__main__":
+    import sys
+
+    if sys.argv[1:] != ["candidates"]:
+        sys.exit("usage: python3 -m louver.rrg candidates")
+    rows = candidates()
+    print("\n".join(table_lines(rows)))
+    holding = [candidate.name for candidate, _, misses in rows if not misses]
+    print("holds at every point: " + ("; ".join(holding) if holding else "none"))
+    for candidate, found, misses in sorted(rows, key=lambda row: len(row[2]))[:3]:
+        print(f"\n{candidate.name}: {len(misses)} misses")
+        print("\n".join(f"  {line}" for line in misses))
+        floor = min(found["floor"].values())
+        largest = max(found["largest"].values())
+        print(f"  tail from {floor * 1e6:.0f} uA to {largest * 1e6:.0f} uA "
+              f"({largest / floor:.2f} times)")

@@ -24,6 +24,8 @@ LAYERS: dict[str, tuple[int, int]] = {
     "nsdm": (93, 44),
     "lvtn": (125, 44),
     "poly": (66, 20),
+    "polyres": (66, 13),
+    "urpm": (79, 20),
     "npc": (95, 20),
     "licon1": (66, 44),
     "li1": (67, 20),

@@ -1,0 +1,179 @@
+"""Transconductor candidates on their committed tables: headroom, supply and ratio at their
+bounds, and the worst point picked whatever the order."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from louver import LouverError, rrg
+
+ROOT = Path(__file__).resolve().parents[1]
+LEADING = rrg.Candidate("16/0.5x5 rail", "vgs/r", 119, rrg.REFERENCES[1])
+COLD = ("tt", "sf_cold_1v35")
+FCLK = 30e6
+
+
+@pytest.fixture(scope="module")
+def found():
+    return rrg.figures(LEADING, COLD)
+
+
+def test_table_says_it_is_generated_and_from_what():
+    first = (ROOT / "louver" / "pair_fits.py").read_text().splitlines()[0]
+    assert first.startswith("# Written by tools/candidates.py from DC runs")
+    assert "Do not edit by hand" in first
+
+
+def test_every_point_has_its_tables():
+    fits = rrg.pair_tables()
+    for name in rrg.CORNERS:
+        assert set(fits.PAIR_NAMES) <= set(fits.PAIRS[name])
+        assert set(fits.TAILS[name]) >= {"nominal", "high", "low", "corner"}
+
+
+# Headroom
+
+@pytest.mark.parametrize("rooms, worst", [
+    ({"tt": 0.31, "sf_cold_1v35": 0.05}, ("sf_cold_1v35", 0.05)),
+    ({"sf_cold_1v35": 0.31, "tt": 0.05}, ("tt", 0.05)),
+])
+def test_least_headroom_picks_the_worst_in_either_order(rooms, worst):
+    value, point = rrg.least_headroom(rooms)
+    assert (point, value) == worst
+
+
+def test_headroom_just_past_its_bound(found):
+    least, point = rrg.least_headroom(found["headroom"])
+    assert point == "sf_cold_1v35"
+
+    def room_lines(bound):
+        return [line for line in rrg.feasibility(LEADING, COLD, headroom=bound)
+                if "across the tail" in line]
+
+    assert room_lines(least - 0.001) == []
+    lines = room_lines(least + 0.001)
+    assert len(lines) == 1 and lines[0].startswith("sf_cold_1v35:")
+
+
+# Supply
+
+def test_supply_sum_by_hand():
+    # tail 200 uA on for 0.9 - 0.06 of the cycle, 10 pC of gate a cycle, C_R V_th of
+    # 1 pC twice a cycle, 50 uA divider, 10 uA bias, 5 uA crowbar for the last 0.1, outputs
+    by_hand = (50e-6 + 10e-6 + 200e-6 * 0.84 + 10e-12 * FCLK + 2 * 1e-12 * FCLK
+               + 5e-6 * 0.1 + 0.2e-12 * 1.5 * FCLK)
+    assert rrg.supply_at(0.9, 200e-6, 10e-12, 1e-12, 0.0, 50e-6, 10e-6, 5e-6, 1.5) == \
+        pytest.approx(by_hand, rel=1e-9)
+    # at a duty of 1 the tail and the mirror run all the time and nothing switches
+    assert rrg.supply_at(1.0, 200e-6, 10e-12, 1e-12, 3e-6, 50e-6, 10e-6, 5e-6, 1.5) == \
+        pytest.approx(50e-6 + 10e-6 + 200e-6 + 6e-6, rel=1e-9)
+
+
+def test_supply_just_below_a_duty_of_one_can_pass_the_ends():
+    terms = (350e-6, 0.0, 1.2e-12, 1e-9, 10e-6, 5e-6, 2e-6, 1.5)
+    below = rrg.supply_at(0.99, *terms)
+    assert below > rrg.supply_at(1.0, *terms)
+    assert below > rrg.supply_at(0.85, *terms)
+
+
+@pytest.mark.parametrize("sums, worst", [
+    ({"tt": {0.9: 300e-6, 1.0: 310e-6}, "ff": {0.9: 390e-6, 0.99: 420e-6}},
+     (420e-6, "ff", 0.99)),
+    ({"ff": {0.9: 300e-6, 1.0: 310e-6}, "tt": {0.9: 390e-6, 0.99: 420e-6}},
+     (420e-6, "tt", 0.99)),
+])
+def test_worst_supply_picks_the_worst_in_either_order(sums, worst):
+    assert rrg.worst_supply(sums) == worst
+
+
+def test_supply_just_past_its_bound(found):
+    peak, point, _ = rrg.worst_supply(found["supply"])
+
+    def supply_lines(limit):
+        return [line for line in rrg.feasibility(LEADING, COLD, supply_limit=limit)
+                if "supply" in line]
+
+    assert supply_lines(peak * 1.001) == []
+    lines = supply_lines(peak * 0.999)
+    assert len(lines) == 1 and lines[0].startswith(f"{point}:")
+
+
+def test_supply_is_summed_up_to_one(found):
+    for sums in found["supply"].values():
+        assert min(sums) == pytest.approx(0.85) and max(sums) == 1.0
+
+
+# Ratio of the ramp rates
+
+@pytest.mark.parametrize("lows, highs, worst", [
+    ({"tt": 9e7, "ss": 6e7}, {"tt": 1e7, "ff": 2e7}, (3.0, "ss", "ff")),
+    ({"ss": 9e7, "tt": 6e7}, {"ff": 1e7, "tt": 2e7}, (3.0, "tt", "tt")),
+])
+def test_ratio_picks_the_worst_in_either_order(lows, highs, worst):
+    value, low, high = rrg.rate_ratio(lows, highs)
+    assert value == pytest.approx(worst[0]) and (low, high) == worst[1:]
+
+
+def test_ratio_floor_is_the_architectures():
+    assert rrg.RATIO_FLOOR == pytest.approx((0.85 - 0.06) / (0.30 - 0.06))
+
+
+def test_ratio_just_past_its_bound(found):
+    ratio, _, _ = rrg.rate_ratio(found["lows"], found["highs"])
+
+    def ratio_lines(floor):
+        return [line for line in rrg.feasibility(LEADING, COLD, ratio_floor=floor)
+                if line.startswith("ratio")]
+
+    assert ratio_lines(ratio * 0.999) == []
+    assert len(ratio_lines(ratio * 1.001)) == 1
+
+
+def test_duty_is_eq4_with_the_reset_time():
+    rate = 1 / (0.24 / FCLK)
+    assert rrg.duty_of(rate) == pytest.approx(0.30)
+    assert rrg.duty_of(rate / 100) == 1.0
+
+
+# V_R's noise
+
+@pytest.mark.parametrize("sensitivity", [9, 10])
+def test_vr_noise_matches_the_architectures_divider(sensitivity):
+    # a 36 kohm divider alone gives 24 ps to 29 ps at a pair sensitivity of about 10 per volt
+    window = (0.85 - 0.06) / FCLK
+    jitter = window * sensitivity * rrg.vr_noise(36e3, 0.0, window, 27)
+    assert 24e-12 <= jitter <= 29e-12
+
+
+def test_vr_noise_of_a_slow_filter_is_kt_over_c():
+    window = (0.85 - 0.06) / FCLK
+    slow = rrg.vr_noise(1e9, 2.6e-12, window, 27)
+    assert slow == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 2.6e-12), rel=0.01)
+    assert rrg.vr_noise(36e3, 2.6e-12, window, 27) < rrg.vr_noise(36e3, 0.0, window, 27)
+
+
+# The doubled-ratio fault and refusals
+
+def test_doubled_ratio_lists_locked_corners_that_still_cross():
+    assert rrg.doubled_ratio_breaks({"doubled": {"tt": 1.0, "ss": 1.0, "ff": 0.7,
+                                                 "fs_hot_1v65": 0.5}}) == ["ff"]
+    assert rrg.doubled_ratio_breaks({"doubled": {"tt": 1.0, "ff": 1.0}}) == []
+
+
+@pytest.mark.parametrize("candidate, says", [
+    (rrg.Candidate("9/9x9", "vgs/r", 10, rrg.REFERENCES[0]), "pair"),
+    (rrg.Candidate("16/0.5x5", "zener", 10, rrg.REFERENCES[0]), "generator"),
+    (rrg.Candidate("16/0.5x5", "vgs/r", 0, rrg.REFERENCES[0]), "units"),
+    (rrg.Candidate("16/0.5x5", "vgs/r", 10, rrg.Reference("half", fraction=0.5)), "fraction"),
+])
+def test_refusals(candidate, says):
+    with pytest.raises(LouverError, match=says):
+        rrg.figures(candidate, ("tt",))
+
+
+@pytest.mark.xfail(strict=True, reason="louver:miss:transconductor_tail the review's pair with "
+                   "the V_GS/R tail misses the tail's headroom at the cold 1.35 V crossings, "
+                   "the ratio and the supply at fs, 125 C and 1.65 V")
+def test_leading_candidate_holds_at_every_point():
+    assert rrg.feasibility(LEADING) == []
