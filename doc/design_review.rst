@@ -206,3 +206,63 @@ The review of the first cells and the review of the transconductor change raised
      - The sweep fills in 10 mV steps wherever the duty lies between 0.80 and 1, and supply_ua is the largest average of any one step.
      - supply_current on the refined sweep at the three corners and in 30 samples, and the refinement's tests in ``tests/test_sweep.py``. The sizing code's supply sum comes with the transconductor, whose tail flows at a duty of 1.
 
+
+The transconductor's candidates
+-------------------------------
+
+Before the transconductor is sized, ``louver/rrg.py`` checks each candidate at the three corners and the twelve crossings, with the resistor corner taken apart from the transistors. A candidate is a pfet_01v8_lvt pair, a tail generator with as many units as duty_low needs at the weakest point, and a V_R (a divider at 0.35 VDD or 0.40 VDD of 50 uA or 70 uA, or 10 uA filtered by 2.6 pF). At each point it checks the feasibility ratio against 3.3, the duty at both ends of the range, 0.15 V across the tail, the supply summed at every duty from 0.85 to 1, V_R's share of the jitter (11.4 ps, the 23 ps target less the 20 ps that finding B1 expects of the rest), and whether the doubled ratio can still break duty_high. The device tables come from ngspice DC runs:
+
+.. code-block:: sh
+
+   python3 tools/candidates.py            # writes louver/pair_fits.py, 28 s on 3 workers
+   python3 -m louver.rrg candidates       # the table, 96 candidates
+
+No candidate holds at every point (commit c97945a). The best rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Tail
+     - V_R
+     - Ratio
+     - Tail headroom
+     - Supply
+     - V_R jitter
+     - Points missed
+   * - five 16/0.5 um a side, n-well at the rail
+     - V_GS/R, 119 units
+     - 0.40 VDD, 70 uA
+     - 2.8
+     - 0.048 V
+     - 943 uA
+     - 14.8 ps
+     - tt, ff, ss and sf at -40 C and 1.35 V, fs at 125 C and 1.65 V
+   * - the same
+     - V_GS/R, 128 units
+     - 0.35 VDD, 50 uA
+     - 5.3
+     - 0.077 V
+     - 957 uA
+     - 16.9 ps
+     - tt, ss, ff, ss and sf at -40 C and 1.35 V, fs at 125 C
+   * - five 16/0.5 um a side, n-well at the source
+     - V_GS/R, 119 units
+     - 10 uA and 2.6 pF
+     - 2.1
+     - none
+     - 898 uA
+     - 11.7 ps
+     - ff, ss and sf at -40 C and 1.35 V, fs at 125 C
+   * - any pair
+     - resistor-defined, 181 to 383 units
+     - any
+     - 0.2 to 0.8
+     - none
+     - 1.7 mA to 2.9 mA
+     - 10 ps to 18 ps
+     - most points
+
+The tail decides it. With its real drop, the V_GS/R tail runs from 127 uA (sf, -40 C, 1.35 V) to 732 uA (fs, 125 C, 1.65 V), 5.8 times, where duty_low and the supply row together allow about 2.6. Its generator alone spreads 2.6 (3.2 with the resistor corner apart), and the 20/0.5 um tail units copy only 50% to 70% of their reference with 0.15 V across them. This quick sizing does not reproduce the 1.7 of the tail study in the review, so the generator's sizing is the next thing to try. The resistor-defined tail spreads 6.8 times. Headroom is a matter of the pair: at sf, -40 C and 1.35 V, six 16/0.35 um units a side leave exactly 0.15 V where the review's five 16/0.5 um units leave 0.048 V. Note that ngspice on this machine drops the temperature coefficient of the kit's res_xhigh_po body (a 0.35 by 35 um body reads 257.94 kOhm at -40 C and 257.91 kOhm at 125 C), so the tool applies it by hand.
+
+For no candidate can the doubled ratio break duty_high at tt, ss or ff, by the tool's own check. The fault ``mirror_ratio_doubled`` is caught today only because the bare M1 still crosses at ff. ``tests/test_candidates.py`` keeps the review's pair as a listed miss (``louver:miss:transconductor_tail``).
