@@ -1,8 +1,10 @@
-"""MOS rows, tap rings, a MIM array, poly resistors and the ramp generator's charging mirror."""
+"""MOS rows, differential pairs, tap rings, a MIM array, poly resistors and the ramp generator's
+charging mirror."""
 
 from louver.primitives.mimcap import MimArray
 from louver.primitives.mirror import Mirror
 from louver.primitives.mos import Mos
+from louver.primitives.pair import DiffPair
 from louver.primitives.resistor import Resistor
 from louver.primitives.rings import Ring
 
@@ -17,6 +19,9 @@ _cells = [
     Mos("pfet_w2_l05_f4", PFET, w=2.0, l=0.5, fingers=4, dummies=1),
     Mirror("rrg_mirror", PFET, w=4.0, l=0.5, units=2, ratio=1, dummies=1,
            pattern="common_centroid"),
+    DiffPair("pair_pfet_w4_l035_u4", PFET, w=4.0, l=0.35, units=4, dummies=1),
+    DiffPair("pair_nfet_w2_l05_u2", NFET, w=2.0, l=0.5, units=2, dummies=2,
+             pattern="interdigitated"),
     Ring("ring_ptap", "ptap", inner_w=4.0, inner_h=3.0),
     Ring("ring_ntap", "ntap", inner_w=4.0, inner_h=3.0),
     MimArray("mim_2x2_w5", rows=2, columns=2, w=5.0, l=5.0),

@@ -1,7 +1,7 @@
 The finger row
 ==============
 
-Every ``Mos`` and ``Mirror`` is one row of gate fingers on shared diffusion, drawn by ``louver/primitives/row.py`` inside its own tap ring. The fingers sit at a pitch of 0.29 um plus L. Each source and drain region carries a column of licon cuts on li1 and, over it, a metal1 strap with its own mcon cuts. Source straps run down into the source bus below the row, and drain straps up into the drain bus above it. The gates rise past the drain bus into a poly strip whose contacts land on the gate bus. Every bus runs the whole length of the row, so that a wire can land anywhere along it.
+Every ``Mos``, ``Mirror`` and ``DiffPair`` is one row of gate fingers on shared diffusion, drawn by ``louver/primitives/row.py`` inside its own tap ring. The fingers sit at a pitch of 0.29 um plus L. Each source and drain region carries a column of licon cuts on li1 and, over it, a metal1 strap with its own mcon cuts. Source straps run down into the source bus below the row, and drain straps up into the drain bus above it. The gates rise past the drain bus into a poly strip whose contacts land on the gate bus. Every bus runs the whole length of the row, so that a wire can land anywhere along it.
 
 A diode region (the reference of a mirror) climbs on li1 to the gate strip. Its metal1 strap stays over its diffusion, because the drain bus lies between, and it is drawn 0.29 um wide where a short strap would fall under m1.6.
 
@@ -17,6 +17,29 @@ With an odd finger count the row ends on a drain. The diffusion then stops 0.06 
 The n-well of a pfet row ends 0.18 um outside its n-tap ring (difftap.10). It cannot be trimmed inside the ring: a hole between the diffusion's 0.18 um and the ring's 0.18 um would be 0.80 um high above the row and 0.42 um below it, well under the 1.27 um of nwell.2a.
 
 The netlist states every size with all its digits, so a finger of 1000.005 um is written ``w=1000.005``.
+
+Two sides in one row
+--------------------
+
+A ``DiffPair`` (``louver/primitives/pair.py``) puts both sides of a source-coupled pair in one row, on one diffusion and one source bus. Each unit is two fingers sharing a drain between two sources, as in the mirror. The units follow ABBA repeated for the common centroid, or AB for the interdigitated pattern, and the dummies stand at both ends with their gates on S. An odd count of units per side is refused for the common centroid, because the positions of an odd count of A and B units never add up alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - ``GA``, ``GB``
+     - gates of side A and side B
+   * - ``DA``, ``DB``
+     - drains of side A and side B
+   * - ``S``
+     - common source
+   * - ``B``
+     - bulk, on the ring
+
+Above the diffusion the row stacks a bus per net, from the bottom DA, DB, GA, GB. The drain buses keep the metal1 pitch of 0.43 um, and the gate buses sit 0.54 um apart. Each finger rises to its own net's level, and neighbouring fingers of one net share a poly pad and a li1 strip there, with a contact each. Below L = 0.27 um a pad is wider than its finger, and at the bus pitch the pads of two neighbouring fingers on the two levels would come within 0.197 um of each other corner to corner, under poly.2. One npc opening covers both gate levels, because openings per level would be 0.17 um apart.
+
+The DA columns carry their metal1 straps up into the DA bus, as in any row. A DB strap would have to cross the DA bus, so it stays over its diffusion and the DB column climbs in li1 under the DA bus to its contacts on the DB bus. The two sides are therefore not drawn alike above the diffusion. In the 4-unit pfet pair of 4/0.35 um, Magic extracts 7.57 fF of wiring on DA and 8.46 fF on DB, and 7.24 fF and 7.39 fF on GA and GB. ``tests/test_pair.py`` keeps this as the strict xfail ``louver:miss:pair_drain_asymmetry``.
 
 Latch-up reach
 --------------

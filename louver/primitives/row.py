@@ -48,22 +48,40 @@ assert GATE_CUT[0] - (DRAIN_BUS[1] - RULES.met1_mcon_enclosure_end) >= RULES.li_
 assert REGION * (RULES.mcon + 2 * RULES.met1_mcon_enclosure_end) >= RULES.met1_area
 assert REGION + RULES.poly_width - (REGION + STRAP) // 2 >= RULES.met1_space
 
+# A row with two drain nets stacks a second drain bus one pitch above the first, and a row
+# with two gate nets puts a gate bus per net above the drain buses. The gate levels sit
+# further apart than the bus pitch, so that the contact pads of neighbouring fingers on
+# different levels keep poly.2 even where a pad is wider than its finger (L < 0.27 um).
+DRAIN_PITCH = BUS + RULES.met1_space
+GATE_PITCH = max(BUS + RULES.met1_space,
+                 RULES.licon + 2 * RULES.licon_poly_enclosure_end + RULES.poly_space)
+
+# stacked levels keep m1.2 between buses, li.3 and ct.2 between contact rows, and poly.2
+# between the pads of two levels
+assert DRAIN_PITCH - BUS >= RULES.met1_space
+assert GATE_PITCH - BUS >= RULES.met1_space
+assert GATE_PITCH - RULES.licon >= max(RULES.li_space, RULES.mcon_space)
+assert GATE_PITCH - (RULES.licon + 2 * RULES.licon_poly_enclosure_end) >= RULES.poly_space
+
 # Gates are contacted at the top end only. The poly of one finger, taken from one end, adds
 # about 48 ohm/sq times w/(3 l): 270 ohm for the ramp core's reset switch (2.5/0.15 um),
 # under a picosecond with its gate capacitance, which no block clocked at 30 MHz can see.
 
 
 def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
-             regions: list[str | None], source: str, gate: str, drain: str | None,
-             bulk: str) -> None:
-    """Draw fingers whose gates carry `gates` (the gate net, or the source net for a dummy)
+             regions: list[str | None], source: str, gate: str | tuple[str, ...],
+             drain: str | tuple[str, ...] | None, bulk: str) -> None:
+    """Draw fingers whose gates carry `gates` (a gate net, or the source net for a dummy)
     and whose regions carry `regions`, then close the row in its ring.
 
     A region on the source net is strapped down to the source bus, one on the gate net
-    up into the gate strip (a diode), and one on the drain net up to the drain bus. A region
-    of None has no diffusion, so the dummies around it stand on field oxide.
+    up into the gate strip (a diode), and one on a drain net up to its drain bus. A region
+    of None has no diffusion, so the dummies around it stand on field oxide. A tuple of
+    gate or drain nets stacks a bus per net, the first net lowest.
     """
     dev = device(model)
+    gate_nets = (gate,) if isinstance(gate, str) else tuple(gate)
+    drain_nets = () if drain is None else (drain,) if isinstance(drain, str) else tuple(drain)
     if len(regions) != len(gates) + 1:
         raise LouverError(f"{drawing.name}: {len(gates)} gates need {len(gates) + 1} regions")
     drawn = [i for i, net in enumerate(regions) if net is not None]
@@ -96,6 +114,15 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
     def on_diffusion(i: int) -> bool:
         return regions[i] is not None and regions[i + 1] is not None
 
+    # bus heights above the diffusion, one level per drain net and then per gate net
+    def drain_level(net: str) -> tuple[int, int]:
+        shift = drain_nets.index(net) * DRAIN_PITCH
+        return w + DRAIN_BUS[0] + shift, w + DRAIN_BUS[1] + shift
+
+    def gate_level(net: str) -> tuple[int, int]:
+        shift = max(len(drain_nets) - 1, 0) * DRAIN_PITCH + gate_nets.index(net) * GATE_PITCH
+        return w + GATE_CUT[0] + shift, w + GATE_CUT[1] + shift
+
     # diffusion, implant and threshold adjust
     diff = drawing.add("diff", Box(region_x0[drawn[0]], 0, region_x0[drawn[-1]] + REGION, w))
     drawing.add(dev.implant, diff.grow(RULES.implant_enclosure))
@@ -103,43 +130,59 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
         drawing.add(dev.vt_layer, diff.grow(RULES.lvtn_gate_enclosure))
 
     # gates
-    real = [i for i, net in enumerate(gates) if net == gate]
-    if not real:
-        raise LouverError(f"{drawing.name}: no gate on net {gate}")
+    real = [i for i, net in enumerate(gates) if net in gate_nets]
+    for net in gate_nets:
+        if net not in gates:
+            raise LouverError(f"{drawing.name}: no gate on net {net}")
     for i, net in enumerate(gates):
         x0 = gate_x0[i]
-        if net == gate:
+        if net in gate_nets:
             if not on_diffusion(i):
-                raise LouverError(f"{drawing.name}: gate {i} on {gate} has no diffusion beside it")
-            drawing.add("poly", Box(x0, -ENDCAP, x0 + l, w + GATE_CUT[1] + RULES.licon_poly_enclosure_end))
+                raise LouverError(f"{drawing.name}: gate {i} on {net} has no diffusion beside it")
+            top = gate_level(net)[1] + RULES.licon_poly_enclosure_end
+            drawing.add("poly", Box(x0, -ENDCAP, x0 + l, top))
         elif net != source:
-            raise LouverError(f"{drawing.name}: gate {i} on {net}, neither {gate} nor {source}")
+            raise LouverError(f"{drawing.name}: gate {i} on {net}, neither "
+                              f"{' nor '.join(gate_nets)} nor {source}")
     dummies = [i for i, net in enumerate(gates) if net == source]
     for group in _runs(dummies):
         _dummy_gates(drawing, [gate_x0[i] for i in group], [contact_x(i) for i in group], l, w)
 
-    # gate strip
-    first, last = contact_x(real[0]), contact_x(real[-1])
-    cut_y0, cut_y1 = w + GATE_CUT[0], w + GATE_CUT[1]
-    strip_x0 = min(gate_x0[real[0]], first - RULES.licon_poly_enclosure_end)
-    strip_x1 = max(gate_x0[real[-1]] + l, last + RULES.licon + RULES.licon_poly_enclosure_end)
-    drawing.add("poly", Box(strip_x0, cut_y0 - RULES.licon_poly_enclosure_end,
-                            strip_x1, cut_y1 + RULES.licon_poly_enclosure_end))
-    drawing.add("li1", Box(first - RULES.li_licon_enclosure_end, cut_y0,
-                           last + RULES.licon + RULES.li_licon_enclosure_end, cut_y1))
-    drawing.add("npc", Box(first - RULES.npc_licon_enclosure, cut_y0 - RULES.npc_licon_enclosure,
-                           last + RULES.licon + RULES.npc_licon_enclosure,
-                           cut_y1 + RULES.npc_licon_enclosure))
-    for i in real:
-        x = contact_x(i)
-        drawing.add("licon1", Box(x, cut_y0, x + RULES.licon, cut_y1))
-        drawing.add("mcon", Box(x, cut_y0, x + RULES.mcon, cut_y1))
+    # gate strip, or a pad per run of fingers on one net when there are several
+    if len(gate_nets) == 1:
+        first, last = contact_x(real[0]), contact_x(real[-1])
+        cut_y0, cut_y1 = gate_level(gate_nets[0])
+        strip_x0 = min(gate_x0[real[0]], first - RULES.licon_poly_enclosure_end)
+        strip_x1 = max(gate_x0[real[-1]] + l, last + RULES.licon + RULES.licon_poly_enclosure_end)
+        drawing.add("poly", Box(strip_x0, cut_y0 - RULES.licon_poly_enclosure_end,
+                                strip_x1, cut_y1 + RULES.licon_poly_enclosure_end))
+        drawing.add("li1", Box(first - RULES.li_licon_enclosure_end, cut_y0,
+                               last + RULES.licon + RULES.li_licon_enclosure_end, cut_y1))
+        drawing.add("npc", Box(first - RULES.npc_licon_enclosure, cut_y0 - RULES.npc_licon_enclosure,
+                               last + RULES.licon + RULES.npc_licon_enclosure,
+                               cut_y1 + RULES.npc_licon_enclosure))
+        for i in real:
+            x = contact_x(i)
+            drawing.add("licon1", Box(x, cut_y0, x + RULES.licon, cut_y1))
+            drawing.add("mcon", Box(x, cut_y0, x + RULES.mcon, cut_y1))
+    else:
+        for net in gate_nets:
+            _gate_pads(drawing, [i for i in real if gates[i] == net], gate_x0,
+                       [contact_x(i) for i in range(len(gates))], l, gate_level(net))
+        # One npc opening covers every gate level, because openings per level would be
+        # 0.17 um apart (npc.2). It lies far above the diffusion, so npc.4 still holds.
+        xs = [contact_x(i) for i in real]
+        drawing.add("npc", Box(min(xs), gate_level(gate_nets[0])[0], max(xs) + RULES.licon,
+                               gate_level(gate_nets[-1])[1]).grow(RULES.npc_licon_enclosure))
     # every bus runs the whole row, so that a wire can land anywhere along it
     span = (region_x(0) - RULES.met1_mcon_enclosure_end,
             region_x(len(regions) - 1) + RULES.mcon + RULES.met1_mcon_enclosure_end)
-    gate_bus = Box(span[0], w + GATE_BUS[0], span[1], w + GATE_BUS[1])
-    drawing.add("met1", gate_bus)
-    drawing.pins.append(Pin(gate, "met1", gate_bus))
+    for net in gate_nets:
+        cut_y0, cut_y1 = gate_level(net)
+        gate_bus = Box(span[0], cut_y0 - RULES.met1_mcon_enclosure_end,
+                       span[1], cut_y1 + RULES.met1_mcon_enclosure_end)
+        drawing.add("met1", gate_bus)
+        drawing.pins.append(Pin(net, "met1", gate_bus))
 
     # source and drain columns, each on li1 and metal1
     ys = cuts(RULES.licon_diff_enclosure, w - RULES.licon_diff_enclosure, RULES.licon, RULES.licon_space)
@@ -155,14 +198,21 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
             drawing.add("licon1", Box(x, y, x + RULES.licon, y + RULES.licon))
         if net == source:
             column = Box(x, SOURCE_CUT[0], x + RULES.licon, top)
-        elif net == gate:
-            column = Box(x, bottom, x + RULES.licon, cut_y1)
-        elif net == drain:
-            column = Box(x, bottom, x + RULES.licon, w + DRAIN_BUS[1] - RULES.met1_mcon_enclosure_end)
+        elif net in gate_nets and len(gate_nets) == 1:
+            column = Box(x, bottom, x + RULES.licon, gate_level(net)[1])
+        elif net in drain_nets:
+            column = Box(x, bottom, x + RULES.licon, drain_level(net)[1] - RULES.met1_mcon_enclosure_end)
+        elif net in gate_nets:
+            raise LouverError(f"{drawing.name}: region {i} on gate net {net}, but a row of "
+                              "several gate nets draws no diode")
         else:
             raise LouverError(f"{drawing.name}: region {i} on {net}, not a net of the row")
         drawing.add("li1", column)
-        _column_strap(drawing, net, x, ys, w, source, gate)
+        # A drain strap joins its bus only where no other drain bus lies between, that
+        # is on the lowest drain net. The columns of a higher drain net keep their
+        # metal1 over the diffusion and reach their bus through the li1 below the others.
+        joins = drain_level(net)[1] if drain_nets and net == drain_nets[0] else None
+        _column_strap(drawing, x, ys, w, net == source, joins)
         columns.setdefault(net, []).append(x)
 
     # source strap
@@ -180,18 +230,19 @@ def draw_row(drawing: Drawing, model: str, w: int, l: int, gates: list[str],
     drawing.add("met1", source_bus)
     drawing.pins.append(Pin(source, "met1", source_bus))
 
-    # drain strap
-    if drain is not None:
-        xs = columns.get(drain, [])
+    # drain straps
+    for net in drain_nets:
+        xs = columns.get(net, [])
         if not xs:
-            raise LouverError(f"{drawing.name}: no region on the drain net {drain}")
-        y0 = w + DRAIN_BUS[0] + RULES.met1_mcon_enclosure_end
-        y1 = w + DRAIN_BUS[1] - RULES.met1_mcon_enclosure_end
+            raise LouverError(f"{drawing.name}: no region on the drain net {net}")
+        bus_y0, bus_y1 = drain_level(net)
+        y0 = bus_y0 + RULES.met1_mcon_enclosure_end
+        y1 = bus_y1 - RULES.met1_mcon_enclosure_end
         for x in xs:
             drawing.add("mcon", Box(x, y0, x + RULES.mcon, y1))
-        drain_bus = Box(span[0], w + DRAIN_BUS[0], span[1], w + DRAIN_BUS[1])
+        drain_bus = Box(span[0], bus_y0, span[1], bus_y1)
         drawing.add("met1", drain_bus)
-        drawing.pins.append(Pin(drain, "met1", drain_bus))
+        drawing.pins.append(Pin(net, "met1", drain_bus))
 
     # ring around everything drawn so far, bar the implants
     core = [box for layer, box in drawing.shapes if layer in ("diff", "poly", "npc", "li1", "met1")]
@@ -237,12 +288,32 @@ def _dummy_gates(drawing: Drawing, gates_x0: list[int], cuts_x: list[int], l: in
     drawing.add("npc", Box(cuts_x[0], y0, cuts_x[-1] + RULES.licon, y1).grow(RULES.npc_licon_enclosure))
 
 
-def _column_strap(drawing: Drawing, net: str, x: int, ys: list[int], w: int,
-                  source: str, gate: str) -> None:
+def _gate_pads(drawing: Drawing, fingers: list[int], gates_x0: list[int], cuts_x: list[int],
+               l: int, level: tuple[int, int]) -> None:
+    """Neighbouring fingers of one gate net share a poly pad and a li1 strip at their
+    level, with a contact each. The pad keeps licon.8 at its sides, not licon.8a, so that
+    a finger of the other net passing beside it keeps poly.2."""
+    y0, y1 = level
+    for run in _runs(fingers):
+        first, last = cuts_x[run[0]], cuts_x[run[-1]]
+        drawing.add("poly", Box(min(gates_x0[run[0]], first - RULES.licon_poly_enclosure),
+                                y0 - RULES.licon_poly_enclosure_end,
+                                max(gates_x0[run[-1]] + l, last + RULES.licon + RULES.licon_poly_enclosure),
+                                y1 + RULES.licon_poly_enclosure_end))
+        drawing.add("li1", Box(first - RULES.li_licon_enclosure_end, y0,
+                               last + RULES.licon + RULES.li_licon_enclosure_end, y1))
+        for i in run:
+            drawing.add("licon1", Box(cuts_x[i], y0, cuts_x[i] + RULES.licon, y1))
+            drawing.add("mcon", Box(cuts_x[i], y0, cuts_x[i] + RULES.mcon, y1))
+
+
+def _column_strap(drawing: Drawing, x: int, ys: list[int], w: int, to_source: bool,
+                  bus_top: int | None) -> None:
     """Metal1 over the contacts of one column. A source column joins the source bus below
-    and a drain column the drain bus above; a diode column stays over its diffusion."""
-    low = STRAP_LOW if net != source else SOURCE_BUS[1]
-    high = w + STRAP_HIGH if net == source or net == gate else w + DRAIN_BUS[1]
+    and a drain column the drain bus above that ends at `bus_top`; any other column (a
+    diode, or a drain under another drain bus) stays over its diffusion."""
+    low = SOURCE_BUS[1] if to_source else STRAP_LOW
+    high = w + STRAP_HIGH if bus_top is None else bus_top
     lo = max(ys[0], low + RULES.met1_mcon_enclosure_end)
     hi = min(ys[-1] + RULES.licon, high - RULES.met1_mcon_enclosure_end)
     spots = cuts(lo, hi, RULES.mcon, RULES.mcon_space)
@@ -250,11 +321,11 @@ def _column_strap(drawing: Drawing, net: str, x: int, ys: list[int], w: int,
         raise LouverError(f"w: {um(w)} um leaves no room for a metal1 contact")
     for y in spots:
         drawing.add("mcon", Box(x, y, x + RULES.mcon, y + RULES.mcon))
-    y0 = SOURCE_BUS[0] if net == source else spots[0] - RULES.met1_mcon_enclosure_end
-    y1 = w + DRAIN_BUS[1] if net not in (source, gate) else spots[-1] + RULES.mcon + \
+    y0 = SOURCE_BUS[0] if to_source else spots[0] - RULES.met1_mcon_enclosure_end
+    y1 = bus_top if bus_top is not None else spots[-1] + RULES.mcon + \
         RULES.met1_mcon_enclosure_end
     width = STRAP
-    if net == gate and width * (y1 - y0) < RULES.met1_area:
+    if not to_source and bus_top is None and width * (y1 - y0) < RULES.met1_area:
         width = REGION
     x0 = x + RULES.mcon // 2 - width // 2
     drawing.add("met1", Box(snap_down(x0), y0, snap_down(x0) + width, y1))
