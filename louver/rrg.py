@@ -588,7 +588,7 @@ def doubled_ratio_breaks(found: dict) -> list[str]:
 
 
 def least_units(pair: str, generator: str, reference: Reference, points=ALL,
-                apart: bool = True, most: int = 400) -> int | None:
+                apart: bool = True, most: int = 1500) -> int | None:
     """The fewest tail units whose floor gives duty_low at every point."""
     fits = pair_tables()
     need = []

@@ -177,3 +177,12 @@ def test_refusals(candidate, says):
                    "the ratio and the supply at fs, 125 C and 1.65 V")
 def test_leading_candidate_holds_at_every_point():
     assert rrg.feasibility(LEADING) == []
+
+
+@pytest.mark.xfail(strict=True, reason="louver:miss:transconductor_tail_sized the sized V_GS/R "
+                   "tail spreads only 2.05 times, but the pair needs about 300 uA at fs, 125 C "
+                   "and 1.35 V, so 426 units of 8/2 um miss the cold headroom and draw about "
+                   "800 uA with their gate charge")
+def test_sized_candidate_holds_at_every_point():
+    sized = rrg.Candidate("16/0.5x5 rail", "vgs/r 8/2", 426, rrg.REFERENCES[1])
+    assert rrg.feasibility(sized) == []

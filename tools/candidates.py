@@ -12,6 +12,7 @@ import sys
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,18 +45,39 @@ FRACTIONS = (0.35, 0.40)
 # The V_EA side's drain sinks into a diode of the fold's own units (designs/rrg.py).
 FOLD_W, FOLD_L, FOLD_UNITS = 4.0, 1.0, 2
 
-# Tail generators. Every tail unit is a pfet_01v8_lvt of TAIL_W/TAIL_L, and so is every unit
-# of the generator's reference diode, so the tail copies the reference's current density.
-TAIL_W, TAIL_L = 20.0, 0.5
-TAIL_VSD = (0.05, 0.10, 0.15, 0.20, 0.30, 0.50)
+# Tail generators. The generator's reference diode is built of tail units, so every tail
+# unit copies one reference unit's current.
+TAIL_VSD = (0.05, 0.10, 0.15, 0.20, 0.30, 0.50, 0.80)
 ON = TAIL_VSD.index(0.15)
-WEAK_W, WEAK_L, WEAK_UNITS = 10.0, 0.5, 8
+
+
+@dataclass(frozen=True)
+class Generator:
+    """A tail generator: `reference` pfet_01v8_lvt units of `tail` (w, l) in its diode and as
+    many in its own copy, a res_xhigh_po of `resistor` um, and for a V_GS/R loop, `nfet`
+    (w, l, units) for each of its two nfet_01v8_lvt devices."""
+
+    name: str
+    kind: str
+    reference: int
+    resistor: float
+    tail: tuple[float, float] = (20.0, 0.5)
+    nfet: tuple[float, float, int] = (10.0, 0.5, 8)
+
+
 GENERATORS = (
-    # name, kind, reference units, resistor length (um)
-    ("resistor", "resistor", 2, 26.0),
-    ("resistor sparse", "resistor", 4, 26.0),
-    ("vgs/r", "weak", 2, 10.0),
-    ("vgs/r sparse", "weak", 4, 10.0),
+    Generator("resistor", "resistor", 2, 26.0),
+    Generator("resistor sparse", "resistor", 4, 26.0),
+    Generator("vgs/r", "weak", 2, 10.0),
+    Generator("vgs/r sparse", "weak", 4, 10.0),
+
+    # Sized for the loop: n1 near 20 nA per square at tt, where V_GS falls about 0.9 mV/K
+    # and cancels the resistor, and a reference of 3 uA in four units. The reference units
+    # run near 400 nA per square, because at a lower density the lvt pfet's diode sits
+    # under 0.1 V at fs and 125 C and its copies gain up to 2 times.
+    Generator("vgs/r 8/2", "weak", 4, 16.0, (8.0, 2.0), (10.0, 1.0, 16)),
+    Generator("vgs/r 4/2", "weak", 4, 16.0, (4.0, 2.0), (10.0, 1.0, 16)),
+    Generator("vgs/r 2/1", "weak", 4, 16.0, (2.0, 1.0), (10.0, 1.0, 16)),
 )
 
 # A generator drawing less than this rests in its zero-current state
@@ -406,49 +428,63 @@ def crossing(inputs: list[float], outputs: list[float], level: float, name: str)
 
 # Tail generators
 
-def generator(index: int, kind: str, reference: int, drawn: float, setting: str, temp: float,
-              vdd: float, by_hand: bool) -> tuple[str, str]:
+def generator(index: int, spec: Generator, setting: str, temp: float, vdd: float,
+              by_hand: bool) -> tuple[str, str]:
     """Netlist of one generator, its tail units and its gate-charge replica, and its
     nodeset."""
     gate = f"g{index}"
     rail = f"rail{index}"
-    resistor = length(drawn, setting, temp, by_hand)
-    lines = [f"* generator {index}: {kind}", f"Vbias{index} vdd {rail} 0"]
-    if kind == "resistor":
-        lines += [units(f"r{index}", reference, f"{gate} {gate} {rail} {rail}", PFET, TAIL_W,
-                        TAIL_L),
+    resistor = length(spec.resistor, setting, temp, by_hand)
+    width, long = spec.tail
+    lines = [f"* generator {index}: {spec.name}", f"Vbias{index} vdd {rail} 0"]
+    if spec.kind == "resistor":
+        lines += [units(f"r{index}", spec.reference, f"{gate} {gate} {rail} {rail}", PFET,
+                        width, long),
                   f"Xres{index} {gate} 0 0 {RESISTOR} l={resistor:.6g}"]
         nodeset = f".nodeset v({gate})={vdd - 0.6:.3f}"
     else:
         # V_GS/R: n1 sets the current through its gate-source voltage across the resistor,
         # n2 closes the loop, and a pfet copy of the reference feeds n1
-        lines += [units(f"p{index}", reference, f"{gate} {gate} {rail} {rail}", PFET, TAIL_W,
-                        TAIL_L),
-                  units(f"q{index}", reference, f"y{index} {gate} {rail} {rail}", PFET, TAIL_W,
-                        TAIL_L),
-                  units(f"n{index}", WEAK_UNITS, f"y{index} x{index} 0 0", NFET, WEAK_W, WEAK_L),
-                  units(f"m{index}", WEAK_UNITS, f"{gate} y{index} x{index} 0", NFET, WEAK_W,
-                        WEAK_L),
+        nfet_w, nfet_l, count = spec.nfet
+        lines += [units(f"p{index}", spec.reference, f"{gate} {gate} {rail} {rail}", PFET,
+                        width, long),
+                  units(f"q{index}", spec.reference, f"y{index} {gate} {rail} {rail}", PFET,
+                        width, long),
+                  units(f"n{index}", count, f"y{index} x{index} 0 0", NFET, nfet_w, nfet_l),
+                  units(f"m{index}", count, f"z{index} y{index} x{index} 0", NFET, nfet_w,
+                        nfet_l),
+                  f"Vloop{index} {gate} z{index} 0",
                   f"Xres{index} x{index} 0 0 {RESISTOR} l={resistor:.6g}"]
         # The loop also rests with no current at all, so the study starts it from the
         # working point; silicon needs a start-up circuit.
-        nodeset = (f".nodeset v({gate})={vdd - 0.5:.3f} v(x{index})=0.35 "
+        nodeset = (f".nodeset v({gate})={vdd - 0.65:.3f} v(x{index})=0.35 "
                    f"v(y{index})=0.8")
     for position, drop in enumerate(TAIL_VSD):
         lines += [f"Xt{index}_{position} t{index}_{position} {gate} vdd vdd {PFET} "
-                  f"w={TAIL_W:g} l={TAIL_L:g}",
+                  f"w={width:g} l={long:g}",
                   f"Vt{index}_{position} t{index}_{position} 0 {vdd - drop:.6g}"]
-    lines += [f"Xoff{index} off{index} vdd vdd vdd {PFET} w={TAIL_W:g} l={TAIL_L:g}",
+    lines += [f"Xoff{index} off{index} vdd vdd vdd {PFET} w={width:g} l={long:g}",
               f"Voff{index} off{index} 0 {vdd - TAIL_VSD[ON]:.6g}"]
     return "\n".join(lines), nodeset
 
 
-def tail_point(name: str, setting: str, by_hand: bool) -> dict:
+def loop_prints(spec: Generator, index: int) -> str:
+    """The voltages across the loop's pfet copy and across n2, for the headroom at 1.35 V,
+    and the resistor's current."""
+    if spec.kind != "weak":
+        return (f"let copy_{index} = v(vdd) - v(g{index})\nlet close_{index} = copy_{index}\n"
+                f"let loop_{index} = i(Vbias{index})")
+    return (f"let copy_{index} = v(vdd) - v(y{index})\n"
+            f"let close_{index} = v(g{index}) - v(x{index})\n"
+            f"let loop_{index} = i(Vloop{index})")
+
+
+def tail_point(name: str, setting: str, by_hand: bool, generators=None) -> dict:
     corner = CORNERS[name]
+    generators = GENERATORS if generators is None else generators
     circuits, nodesets, prints, charges = [], [], [], []
-    for index, (_, kind, reference, drawn) in enumerate(GENERATORS):
-        netlist, nodeset = generator(index, kind, reference, drawn, setting, corner.temp,
-                                     corner.vdd, by_hand)
+    for index, spec in enumerate(generators):
+        netlist, nodeset = generator(index, spec, setting, corner.temp, corner.vdd, by_hand)
         circuits.append(netlist)
         nodesets.append(nodeset)
         names = [f"bias_{index}"] + [f"unit_{index}_{position}"
@@ -456,7 +492,8 @@ def tail_point(name: str, setting: str, by_hand: bool) -> dict:
         prints += [f"let bias_{index} = i(Vbias{index})"]
         prints += [f"let unit_{index}_{position} = i(Vt{index}_{position})"
                    for position in range(len(TAIL_VSD))]
-        prints += [f"let vg_{index} = v(g{index})", f"print {' '.join(names)} vg_{index}"]
+        prints += [f"let vg_{index} = v(g{index})", loop_prints(spec, index),
+                   f"print {' '.join(names)} vg_{index} copy_{index} close_{index} loop_{index}"]
         charges.append(CHARGE.format(index=index, pfet=PFET, on=ON))
     prints += [f"let probe_ohm = -{PROBE_V} / i(Vprobe)", "print probe_ohm"]
     text = TAIL_DECK.format(models=models(corner.process, setting), temp=f"{corner.temp:g}",
@@ -469,8 +506,9 @@ def tail_point(name: str, setting: str, by_hand: bool) -> dict:
     printed, _ = ngspice(text, [], label)
 
     found = {}
-    for index, (generator_name, *_) in enumerate(GENERATORS):
-        keys = [f"bias_{index}", f"vg_{index}", f"gate_{index}"] + \
+    for index, spec in enumerate(generators):
+        keys = [f"bias_{index}", f"vg_{index}", f"gate_{index}", f"copy_{index}",
+                f"close_{index}", f"loop_{index}"] + \
                [f"unit_{index}_{position}" for position in range(len(TAIL_VSD))]
         missing = [key for key in keys if key not in printed]
         if missing:
@@ -478,13 +516,14 @@ def tail_point(name: str, setting: str, by_hand: bool) -> dict:
         current = [printed[f"unit_{index}_{position}"] for position in range(len(TAIL_VSD))]
         gate = abs(printed[f"gate_{index}"])
         if min(current) <= 0 or gate <= 0:
-            fail(f"{label}: {generator_name} has no working point "
+            fail(f"{label}: {spec.name} has no working point "
                  f"(bias {printed[f'bias_{index}']:.3g} A, units {current})")
         if printed[f"bias_{index}"] < BIAS_FLOOR:
-            fail(f"{label}: {generator_name} rests with no current "
+            fail(f"{label}: {spec.name} rests with no current "
                  f"({printed[f'bias_{index}'] * 1e9:.2f} nA)")
-        found[generator_name] = {"unit": current, "bias": printed[f"bias_{index}"],
-                                 "gate": gate}
+        found[spec.name] = {"unit": current, "bias": printed[f"bias_{index}"], "gate": gate,
+                            "room": min(printed[f"copy_{index}"], printed[f"close_{index}"]),
+                            "reference": printed[f"loop_{index}"]}
     if "probe_ohm" not in printed:
         fail(f"{label}: probe_ohm not printed")
     return {"tails": found, "probe": printed["probe_ohm"]}
@@ -505,7 +544,9 @@ def write(pairs: dict, tails: dict, by_hand: bool) -> str:
         "# current just past it (A).",
         "# TAILS, per point and resistor setting: the current (A) of one tail unit at each",
         "# voltage across it, the generator's own supply current (A), the gate charge (C) that",
-        "# switching one unit off and on moves, and the probe resistor (ohm).",
+        "# switching one unit off and on moves, the least voltage across the generator's own",
+        "# pfet copy or its loop nfet (V), the current (A) that defines it (the resistor's, or",
+        "# the loop's), and the probe resistor (ohm).",
         "",
         f"TEMPERATURE_BY_HAND = {by_hand!r}",
         f"PAIR_NAMES = {tuple(pair[0] for pair in PAIRS)!r}",
@@ -514,9 +555,9 @@ def write(pairs: dict, tails: dict, by_hand: bool) -> str:
         f"TAIL_CURRENTS = ({numbers(TAILS)})",
         f"FRACTIONS = ({numbers(FRACTIONS)})",
         f"TAIL_VSD = ({numbers(TAIL_VSD)})",
-        f"TAIL_UNIT = ({TAIL_W!r}, {TAIL_L!r})",
-        "GENERATORS = {" + ", ".join(f"{name!r}: ({kind!r}, {reference!r}, {drawn!r})"
-                                     for name, kind, reference, drawn in GENERATORS) + "}",
+        "GENERATORS = {" + ", ".join(f"{spec.name!r}: ({spec.kind!r}, {spec.reference!r}, "
+                                     f"{spec.resistor!r}, {spec.tail!r}, {spec.nfet!r})"
+                                     for spec in GENERATORS) + "}",
         f"PROBE_LENGTH = {PROBE_L!r}",
         "",
         "PAIRS = {",
@@ -548,7 +589,9 @@ def write(pairs: dict, tails: dict, by_hand: bool) -> str:
             lines += [f"        {setting!r}: {{", f"            \"probe\": {point['probe']:.6g},"]
             for generator_name, tail in point["tails"].items():
                 lines.append(f"            {generator_name!r}: {{\"unit\": ({numbers(tail['unit'])}), "
-                             f"\"bias\": {tail['bias']:.5g}, \"gate\": {tail['gate']:.5g}}},")
+                             f"\"bias\": {tail['bias']:.5g}, \"gate\": {tail['gate']:.5g}, "
+                             f"\"room\": {tail['room']:.4g}, "
+                             f"\"reference\": {tail['reference']:.5g}}},")
             lines.append("        },")
         lines.append("    },")
     lines.append("}")
@@ -582,7 +625,7 @@ def main(argv: list[str] | None = None) -> int:
         point = pairs[name]
         spread = ", ".join(f"{generator_name} {min(tails[(name, s)]['tails'][generator_name]['unit'][ON] for s in CAP_FILES) * 1e6:.2f} to "
                            f"{max(tails[(name, s)]['tails'][generator_name]['unit'][ON] for s in CAP_FILES) * 1e6:.2f}"
-                           for generator_name, *_ in GENERATORS)
+                           for generator_name in (spec.name for spec in GENERATORS))
         print(f"{name}: inverter {point['vth']:.3f} V and {point['crowbar'] * 1e6:.1f} uA, "
               f"steering within {100 * point['match']:.2f} %, tail unit at 0.15 V (uA) {spread}")
     print(f"candidates: wrote {args.out} in {time.monotonic() - start:.0f} s")
