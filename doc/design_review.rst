@@ -210,14 +210,16 @@ The review of the first cells and the review of the transconductor change raised
 The transconductor's candidates
 -------------------------------
 
-Before the transconductor is sized, ``louver/rrg.py`` checks each candidate at the three corners and the twelve crossings, with the resistor corner taken apart from the transistors. A candidate is a pfet_01v8_lvt pair, a tail generator with as many units as duty_low needs at the weakest point, and a V_R (a divider at 0.35 VDD or 0.40 VDD of 50 uA or 70 uA, or 10 uA filtered by 2.6 pF). At each point it checks the feasibility ratio against 3.3, the duty at both ends of the range, 0.15 V across the tail, the supply summed at every duty from 0.85 to 1, V_R's share of the jitter (11.4 ps, the 23 ps target less the 20 ps that finding B1 expects of the rest), and whether the doubled ratio can still break duty_high. The device tables come from ngspice DC runs:
+Before the transconductor is sized, ``louver/rrg.py`` checks each candidate at the three corners and the twelve crossings, with the resistor corner taken apart from the transistors. A candidate is a pfet_01v8_lvt pair, a tail generator with as many units as duty_low needs at the weakest point, and a V_R (a divider at 0.35 VDD or 0.40 VDD of 50 uA or 70 uA, or 10 uA filtered by 2.6 pF). At each point it checks the feasibility ratio against 3.3, the duty at both ends of the range, 0.15 V across the tail, the supply summed at every duty from 0.85 to 1 (with the tail's gate charge, since the tail is switched at its gate), V_R's share of the jitter (11.4 ps, the 23 ps target less the 20 ps that finding B1 expects of the rest), and whether the doubled ratio can still break duty_high. The device tables come from ngspice DC runs:
 
 .. code-block:: sh
 
-   python3 tools/candidates.py            # writes louver/pair_fits.py, 28 s on 3 workers
-   python3 -m louver.rrg candidates       # the table, 96 candidates
+   python3 tools/candidates.py            # writes louver/pair_fits.py, 33 s on 3 workers
+   python3 -m louver.rrg candidates       # the table, 168 rows, about 2 minutes
 
-No candidate holds at every point (commit c97945a). The best rows:
+The tail generator is a V_GS/R current: an nfet_01v8_lvt in weak inversion (16 units of 10/1 um at about 20 nA per square) holds its V_GS across a res_xhigh_po resistor (16 um, about 91 kOhm), so that V_GS's fall of about 0.9 mV/K cancels most of the resistor's. Its reference of about 3 uA is mirrored from four units into the tail units. Over the 15 points it spreads 1.33 times (1.80 with the resistor corner apart), better than the 1.7 of the review's tail study. A first sizing with two 20/0.5 um reference units spread 2.6 times, mostly because those units ran so sparsely at fs and 125 C that their copies carried up to twice their current. Tail units of 8/2 um copy 0.88 to 0.94 of their reference with 0.15 V across them, and the tail as a whole spreads 2.05 times, inside the 2.6 that duty_low and the supply row allow together.
+
+No candidate holds at every point (commit c7c75a5). The best rows:
 
 .. list-table::
    :header-rows: 1
@@ -231,29 +233,29 @@ No candidate holds at every point (commit c97945a). The best rows:
      - V_R jitter
      - Points missed
    * - five 16/0.5 um a side, n-well at the rail
-     - V_GS/R, 119 units
+     - V_GS/R, 426 units of 8/2 um
      - 0.40 VDD, 70 uA
-     - 2.8
-     - 0.048 V
-     - 943 uA
-     - 14.8 ps
-     - tt, ff, ss and sf at -40 C and 1.35 V, fs at 125 C and 1.65 V
+     - 10.0
+     - 0.030 V
+     - 824 uA
+     - 14.6 ps
+     - tt, ff, ss and sf at -40 C with both supplies
    * - the same
-     - V_GS/R, 128 units
-     - 0.35 VDD, 50 uA
-     - 5.3
-     - 0.077 V
-     - 957 uA
-     - 16.9 ps
-     - tt, ss, ff, ss and sf at -40 C and 1.35 V, fs at 125 C
-   * - five 16/0.5 um a side, n-well at the source
-     - V_GS/R, 119 units
+     - the same
      - 10 uA and 2.6 pF
-     - 2.1
+     - 10.0
+     - 0.030 V
+     - 758 uA
+     - 12.3 ps
+     - the same
+   * - six 8/0.35 um a side
+     - V_GS/R, 766 units of 8/2 um
+     - 10 uA and 2.6 pF
+     - 1.6
      - none
-     - 898 uA
-     - 11.7 ps
-     - ff, ss and sf at -40 C and 1.35 V, fs at 125 C
+     - 1.3 mA
+     - 11.5 ps
+     - most points
    * - any pair
      - resistor-defined, 181 to 383 units
      - any
@@ -263,6 +265,6 @@ No candidate holds at every point (commit c97945a). The best rows:
      - 10 ps to 18 ps
      - most points
 
-The tail decides it. With its real drop, the V_GS/R tail runs from 127 uA (sf, -40 C, 1.35 V) to 732 uA (fs, 125 C, 1.65 V), 5.8 times, where duty_low and the supply row together allow about 2.6. Its generator alone spreads 2.6 (3.2 with the resistor corner apart), and the 20/0.5 um tail units copy only 50% to 70% of their reference with 0.15 V across them. This quick sizing does not reproduce the 1.7 of the tail study in the review, so the generator's sizing is the next thing to try. The resistor-defined tail spreads 6.8 times. Headroom is a matter of the pair: at sf, -40 C and 1.35 V, six 16/0.35 um units a side leave exactly 0.15 V where the review's five 16/0.5 um units leave 0.048 V. Note that ngspice on this machine drops the temperature coefficient of the kit's res_xhigh_po body (a 0.35 by 35 um body reads 257.94 kOhm at -40 C and 257.91 kOhm at 125 C), so the tool applies it by hand.
+With the sized tail the feasibility ratio and duty_high hold, and the limit moves to the pair. At fs, 125 C and 1.35 V the pair passes only 108 of 240 uA to the ramp at V_EA = 0.30 V, because the fold diode on the V_EA side (two 4/1 um nfet units) drops enough to take the pfet out of saturation. The tail must then give about 300 uA there, which takes 426 units. They leave only 0.030 V across the tail at -40 C and 1.35 V, and with about 11.5 pC of gate charge a cycle they draw 824 uA in all against the 400 uA row. Their 6,800 um2 of gate is also more than the block's area budget. The next candidates are therefore a fold that keeps the pair in saturation at 1.35 V, smaller tail units at L = 1 um (464 units of 2/1 um cost about 50 uA of gate charge), and a pair of wider units at L = 0.35 um for headroom: at sf, -40 C and 1.35 V, six 16/0.35 um units a side leave exactly 0.15 V where the review's five 16/0.5 um units leave 0.048 V. Note that ngspice on this machine drops the temperature coefficient of the kit's res_xhigh_po body (a 0.35 by 35 um body reads 257.94 kOhm at -40 C and 257.91 kOhm at 125 C), so the tool applies it by hand.
 
-For no candidate can the doubled ratio break duty_high at tt, ss or ff, by the tool's own check. The fault ``mirror_ratio_doubled`` is caught today only because the bare M1 still crosses at ff. ``tests/test_candidates.py`` keeps the review's pair as a listed miss (``louver:miss:transconductor_tail``).
+For no candidate can the doubled ratio break duty_high at tt, ss or ff, by the tool's own check. The fault ``mirror_ratio_doubled`` is caught today only because the bare M1 still crosses at ff. ``tests/test_candidates.py`` keeps the review's candidate and the sized one as listed misses (``louver:miss:transconductor_tail`` and ``louver:miss:transconductor_tail_sized``).
