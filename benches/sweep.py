@@ -53,6 +53,37 @@ def number(name: str) -> float:
         fail(f"SIGNOFF_{name} is {text!r}, not a number")
 
 
+# the node each port of the cell meets in the deck; EN is held high
+NODES = {"VEA": "vea", "CLKP": "clkp", "EN": "vdd", "PWM": "pwm", "RAMP": "ramp", "VDD": "vdd",
+         "VSS": "0"}
+
+
+def port_nodes(netlist: Path, cell: str) -> str:
+    """The deck's nodes in the order of the cell's .subckt line in `netlist`."""
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        fail(f"cannot read the netlist {netlist} ({error})")
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            ports = [port for port in ports if "=" not in port]
+            unknown = [port for port in ports if port.upper() not in NODES]
+            if unknown:
+                fail(f"{cell} has ports that the bench does not drive: {' '.join(unknown)}")
+            missing = sorted(set(NODES) - {"EN"} - {port.upper() for port in ports})
+            if missing:
+                fail(f"{cell} lacks the ports {' '.join(missing)}")
+            return " ".join(NODES[port.upper()] for port in ports)
+    fail(f"no .subckt {cell} in {netlist}")
+
+
 def staircase(lo: float, hi: float, step: float) -> list[float]:
     count = round((hi - lo) / step)
     if count < 1 or abs(lo + count * step - hi) > 1e-9:
@@ -83,6 +114,7 @@ def simulate(veas: list[float], tag: str, cell: str, settle: int, measure: int,
         "header": setting("HEADER"), "netlist": setting("NETLIST"), "vdd": f"{vdd}",
         "edge": f"{EDGE:.3e}", "width": f"{number('TCLKP') - EDGE:.4e}", "period": f"{period:.6e}",
         "staircase": " ".join(corners), "cell": cell, "cload": setting("CLOAD"),
+        "ports": port_nodes(Path(setting("NETLIST")), cell),
         "tstep": f"{TSTEP:.3e}", "tstop": f"{len(veas) * length:.6e}", "raw": str(raw),
     }
     text = (ROOT / "benches/sweep.sp").read_text()

@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Vclkp clkp 0 PULSE(0 {vdd} 0 {edge} {edge} {width} {period})
 Vea vea 0 PWL({staircase})
-Xdut vea clkp pwm ramp vdd 0 {cell}
+Xdut {ports} {cell}
 Cload pwm 0 {cload}
 
 .control

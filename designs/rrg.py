@@ -5,12 +5,14 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from louver import LouverError
-from louver.assembly import SLOT, TRACK, Assembly, Channels, Instance, Tap, Via, Wire
+from louver.assembly import SLOT, TRACK, TRACK_PITCH, Assembly, Channels, Instance, Tap, Via, Wire
 from louver.geometry import Box
 from louver.primitives.inverter import ThresholdInverter
 from louver.primitives.mimcap import MimArray
 from louver.primitives.mirror import Mirror
 from louver.primitives.mos import Mos
+from louver.primitives.pair import DiffPair
+from louver.primitives.resistor import Resistor
 from louver.primitives.rings import DNW_GAP, DNW_NWELL, Ring
 from louver.tech import RULES, check_name
 
@@ -34,15 +36,47 @@ EDGE = 300
 
 @dataclass(frozen=True)
 class RampCore:
-    """M1 turns VEA into a current that the fold and the charging mirror copy into C_R while
-    PWM is high. CLKP holds RAMP at ground. The threshold inverter and two buffer stages
-    give PWM, and PWMB switches the M1 branch off once the ramp has crossed."""
+    """A pfet pair compares VEA with V_R, and the current of its VEA side folds through an
+    nfet mirror and a switch into the charging mirror, which charges C_R while PWM is high.
+    The tail copies a V_GS/R reference and runs while EN is high. CLKP, or EN low, holds
+    RAMP at ground. The threshold inverter and two buffer stages give PWM."""
 
     name: str = "rrg_core"
-    switch: Mos = Mos("rrg_core_switch", PFET, w=4.0, l=0.35, fingers=4)
-    m1: Mos = Mos("rrg_core_m1", PFET, w=2.4, l=0.5, fingers=4)
-    fold: Mirror = Mirror("rrg_core_fold", NFET, w=4.0, l=1.0, units=2, ratio=1, dummies=1)
-    charge: Mirror = Mirror("rrg_core_charge", PFET, w=4.0, l=1.0, units=2, ratio=1, dummies=1)
+
+    # transconductor
+    pair: DiffPair = DiffPair("rrg_core_pair", PFET, w=8.0, l=0.35, units=8, dummies=1)
+    tail: Mos = Mos("rrg_core_tail", PFET, w=8.0, l=1.0, fingers=32, dummies=1)
+    tails: int = 2
+    fold: Mirror = Mirror("rrg_core_fold", NFET, w=4.0, l=1.0, units=4, ratio=1, dummies=1)
+    gate: Mos = Mos("rrg_core_gate", NFET, w=4.0, l=0.15, fingers=2)
+    charge: Mirror = Mirror("rrg_core_charge", PFET, w=4.0, l=1.0, units=4, ratio=1, dummies=1)
+
+    # V_R: a divider of about 10 uA at 0.40 VDD with 2.6 pF of gate on it
+    lower: Resistor = Resistor("rrg_core_vr_lower", width=0.35, length=10.5)
+    upper: Resistor = Resistor("rrg_core_vr_upper", width=0.35, length=15.75)
+    filter: Mos = Mos("rrg_core_vr_filter", PFET, w=10.0, l=4.0, fingers=8)
+
+    # V_GS/R reference: N1 holds its V_GS across R, N2 closes the loop, P and Q mirror it
+    diode: Mos = Mos("rrg_core_ref_p", PFET, w=8.0, l=1.0, fingers=1, dummies=1)
+    loop: Mos = Mos("rrg_core_ref_n", NFET, w=10.0, l=1.0, fingers=16)
+    resistor: Resistor = Resistor("rrg_core_ref_r", width=0.35, length=16.0)
+
+    # start-up: while the reference carries nothing, the stack holds START low and KICK
+    # lifts Y; once it runs, SENSE (a copy of P) pulls START up
+    pulldown: Mos = Mos("rrg_core_start_pull", NFET, w=0.42, l=16.0)
+    kick: Mos = Mos("rrg_core_start_kick", PFET, w=0.42, l=1.0)
+
+    # enable: EN low parks the tail's gate at VDD and holds RAMP at ground. PARK is long
+    # because it leaks into BIAS through the pass gate while EN is high.
+    logic: ThresholdInverter = ThresholdInverter(
+        "rrg_core_logic_inv", nmos_w=0.42, nmos_l=0.15, nmos_fingers=2, pmos_w=0.42,
+        pmos_l=0.35, pmos_fingers=2)
+    pass_n: Mos = Mos("rrg_core_en_passn", NFET, w=1.0, l=0.15, fingers=2)
+    pass_p: Mos = Mos("rrg_core_en_passp", PFET, w=1.0, l=0.35, fingers=2)
+    park: Mos = Mos("rrg_core_en_park", PFET, w=0.42, l=4.0)
+    hold: Mos = Mos("rrg_core_en_hold", NFET, w=1.0, l=0.15, fingers=2)
+
+    # ramp, threshold and buffers
     reset: Mos = Mos("rrg_core_reset", NFET, w=2.5, l=0.15, fingers=4)
     threshold: ThresholdInverter = THRESHOLD
     buffer1: ThresholdInverter = ThresholdInverter(
@@ -51,42 +85,80 @@ class RampCore:
     buffer2: ThresholdInverter = ThresholdInverter(
         "rrg_core_buf2", nmos_w=2.0, nmos_l=0.15, nmos_fingers=2,
         pmos_w=2.0, pmos_l=0.35, pmos_fingers=4)
-    capacitor: MimArray = MimArray("rrg_core_cap", rows=2, columns=7, w=7.2, l=7.2, ring=False)
+    capacitor: MimArray = MimArray("rrg_core_cap", rows=2, columns=6, w=7.2, l=7.2, ring=False)
 
     def __post_init__(self) -> None:
         check_name(self.name)
-        for field, model in (("switch", PFET), ("m1", PFET), ("fold", NFET),
-                             ("charge", PFET), ("reset", NFET)):
+        for field, model in (("pair", PFET), ("tail", PFET), ("fold", NFET), ("gate", NFET),
+                             ("charge", PFET), ("filter", PFET), ("diode", PFET),
+                             ("loop", NFET), ("pulldown", NFET), ("kick", PFET),
+                             ("pass_n", NFET), ("pass_p", PFET), ("park", PFET),
+                             ("hold", NFET), ("reset", NFET)):
             if getattr(self, field).model != model:
                 raise LouverError(f"{field}: {getattr(self, field).model} is not {model}")
+        if (self.tail.w, self.tail.l) != (self.diode.w, self.diode.l):
+            raise LouverError(f"tail: {self.tail.w}/{self.tail.l} um fingers do not copy the "
+                              f"reference's {self.diode.w}/{self.diode.l} um")
+        if isinstance(self.tails, bool) or not isinstance(self.tails, int) or self.tails < 1:
+            raise LouverError(f"tails: {self.tails!r} is not a count of tail rows")
         if self.capacitor.ring:
             raise LouverError("capacitor: the core's guard ring encloses C_R, so its own "
                               "ring must be off")
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return ("VEA", "CLKP", "PWM", "RAMP", "VDD", "VSS")
+        return ("VEA", "CLKP", "EN", "PWM", "RAMP", "VDD", "VSS")
+
+    @property
+    def tail_names(self) -> tuple[str, ...]:
+        return tuple(f"TAIL{index}" for index in range(1, self.tails + 1))
 
     def nets(self) -> dict[str, tuple[str, ...]]:
+        tails = self.tail_names
         return {
-            "VEA": ("M1.G",),
+            "VEA": ("PAIR.GA",),
             "CLKP": ("RESET.G",),
-            "PWM": ("BUF2.OUT",),
-            "RAMP": ("CHARGE.OUT", "RESET.D", "INV.IN", "CAP.TOP"),
-            "PWMB": ("SWITCH.G", "BUF1.OUT", "BUF2.IN"),
+            "EN": ("ENINV.IN", "PASSN.G", "PARK.G"),
+            "PWM": ("BUF2.OUT", "GATE.G"),
+            "RAMP": ("CHARGE.OUT", "RESET.D", "HOLD.D", "INV.IN", "CAP.TOP"),
+            "ENB": ("ENINV.OUT", "PASSP.G", "HOLD.G"),
+            "PWMB": ("BUF1.OUT", "BUF2.IN"),
             "TH": ("INV.OUT", "BUF1.IN"),
-            "X": ("SWITCH.D", "M1.S"),
-            "FOLD": ("M1.D", "FOLD.IN"),
-            "MIRROR": ("FOLD.OUT", "CHARGE.IN"),
-            "VDD": ("SWITCH.S", "SWITCH.B", "M1.B", "CHARGE.S", "CHARGE.B", "INV.VDD",
-                    "BUF1.VDD", "BUF2.VDD", "TUB.N"),
-            "VSS": ("FOLD.S", "FOLD.B", "RESET.S", "RESET.B", "INV.VSS", "BUF1.VSS",
-                    "BUF2.VSS", "TUB.B", "CAP.BOT", "GUARD.B"),
+            "VR": ("PAIR.GB", "LOWER.Z", "UPPER.A", "FILTER.G"),
+            "CS": ("PAIR.S",) + tuple(f"{name}.D" for name in tails),
+            "TG": tuple(f"{name}.G" for name in tails) + ("PASSN.D", "PASSP.D", "PARK.D"),
+            "BIAS": ("P.D", "P.G", "Q.G", "N2.D", "PASSN.S", "PASSP.S", "SENSE.G", "PULL1.G",
+                     "PULL2.G", "PULL3.G"),
+            "Y": ("Q.D", "N1.D", "N2.G", "KICK.D"),
+            "X": ("N1.G", "N2.S", "R.A"),
+            "START": ("SENSE.D", "PULL1.D", "KICK.G"),
+            "K1": ("PULL1.S", "PULL2.D"),
+            "K2": ("PULL2.S", "PULL3.D"),
+            "FOLD": ("PAIR.DA", "FOLD.IN"),
+            "FOLDOUT": ("FOLD.OUT", "GATE.S"),
+            "MIRROR": ("GATE.D", "CHARGE.IN"),
+            "VDD": ("PAIR.B",) + tuple(f"{name}.{port}" for name in tails for port in "SB")
+                   + ("UPPER.Z", "FILTER.D", "FILTER.S", "FILTER.B", "P.S", "P.B", "Q.S",
+                      "Q.B", "SENSE.S", "SENSE.B", "KICK.S", "KICK.B", "PASSP.B", "PARK.S",
+                      "PARK.B", "CHARGE.S", "CHARGE.B", "ENINV.VDD", "INV.VDD", "BUF1.VDD",
+                      "BUF2.VDD", "TUB.N"),
+            "VSS": ("PAIR.DB", "LOWER.A", "LOWER.B", "UPPER.B", "R.Z", "R.B", "N1.S", "N1.B",
+                    "N2.B", "PULL1.B", "PULL2.B", "PULL3.S", "PULL3.B", "PASSN.B", "FOLD.S",
+                    "FOLD.B", "GATE.B", "RESET.S", "RESET.B", "HOLD.S", "HOLD.B", "ENINV.VSS",
+                    "INV.VSS", "BUF1.VSS", "BUF2.VSS", "TUB.B", "CAP.BOT", "GUARD.B"),
         }
 
     def assembly(self) -> Assembly:
-        row = [("SWITCH", self.switch), ("M1", self.m1), ("FOLD", self.fold),
-               ("CHARGE", self.charge), ("RESET", self.reset), ("INV", self.threshold),
+        tails = [(name, self.tail) for name in self.tail_names]
+        half = (len(tails) + 1) // 2
+        row = [("FILTER", self.filter), ("UPPER", self.upper), ("LOWER", self.lower),
+               ("ENINV", self.logic), ("PARK", self.park), ("PASSP", self.pass_p),
+               ("PASSN", self.pass_n), ("KICK", self.kick), ("PULL1", self.pulldown),
+               ("PULL2", self.pulldown), ("PULL3", self.pulldown), ("SENSE", self.diode),
+               ("R", self.resistor), ("N1", self.loop), ("N2", self.loop), ("Q", self.diode),
+               ("P", self.diode), *tails[:half], ("PAIR", self.pair), *tails[half:],
+               ("FOLD", self.fold), ("GATE", self.gate), ("CHARGE", self.charge),
+               ("HOLD", self.hold), ("RESET", self.reset), ("INV", self.threshold),
                ("BUF1", self.buffer1), ("BUF2", self.buffer2)]
         boxes = {name: cell.draw().at_origin().bbox() for name, cell in row}
 
@@ -102,12 +174,26 @@ class RampCore:
         outer = inside.grow(TUB)
         instances.append(Instance(tub, "TUB", outer.x0 / 1000, outer.y0 / 1000))
 
-        # tracks above and below the tub
+        # tracks above and below the tub, counted on the row alone
         upper = outer.y1 + CHANNEL_GAP
         lower = outer.y0 - CHANNEL_GAP
-        order = ("PWMB", "TH", "X", "FOLD", "MIRROR", "VEA", "CLKP", "PWM", "RAMP",
-                 "X", "VDD", "VSS")
-        lowest = lower - 2 * (TRACK + RULES.met3_space) - TRACK // 2
+        order = ("PWMB", "TH", "X", "Y", "K1", "K2", "START", "BIAS", "TG", "CS", "FOLD",
+                 "FOLDOUT", "MIRROR", "VR", "ENB", "VEA", "CLKP", "EN", "PWM", "RAMP", "VDD",
+                 "VSS")
+        nets = self.nets()
+        fixed = {"TUB.B": inside.x0 + 400, "TUB.N": inside.x0 + 400 + SLOT}
+        taps = [Tap(net, *member.split("."), x=fixed.get(member))
+                for net, members in nets.items() for member in members
+                if member.split(".")[0] not in ("CAP", "GUARD")]
+        row_nets = {net: tuple(member for member in members
+                               if member.split(".")[0] not in ("CAP", "GUARD"))
+                    for net, members in nets.items()}
+        probe = Assembly(self.name, (), tuple(instances), row_nets)
+        placements = {p.name: p for p in probe.draw().placements}
+        counted = Channels(placements, taps, upper=upper, lower=lower, order=order)
+        counted.extra("RAMP", "upper", 0)
+        counted.extra("VSS", "lower", 0)
+        lowest = counted.bottom
 
         # C_R below the tracks
         cap_box = self.capacitor.draw().at_origin().bbox()
@@ -118,7 +204,7 @@ class RampCore:
         right = outer.x1 + 1000
         stubs = right + 5 * SLOT
         guard_inside = Box(outer.x0 - GUARD_GAP - 2 * SLOT, cap_y - GUARD_GAP,
-                           stubs + GUARD_GAP, upper + 9 * (TRACK + RULES.met3_space))
+                           stubs + GUARD_GAP, counted.top + 2 * TRACK_PITCH)
         guard = Ring(f"{self.name}_guard", "ptap", guard_inside.width / 1000,
                      guard_inside.height / 1000)
         instances.append(Instance(guard, "GUARD", (guard_inside.x0 - RULES.tap_width) / 1000,
@@ -126,14 +212,9 @@ class RampCore:
         top = guard_inside.y1 + RULES.tap_width + EDGE + 500
         bottom = guard_inside.y0 - RULES.tap_width - EDGE - 500
 
-        nets = self.nets()
         probe = Assembly(self.name, (), tuple(instances), nets)
         placements = {p.name: p for p in probe.draw().placements}
-        fixed = {"TUB.B": inside.x0 + 400, "TUB.N": inside.x0 + 400 + SLOT,
-                 "GUARD.B": guard_inside.x0 + 400}
-        taps = [Tap(net, *member.split("."), x=fixed.get(member))
-                for net, members in nets.items() for member in members
-                if not member.startswith("CAP.")]
+        taps.append(Tap("VSS", "GUARD", "B", x=guard_inside.x0 + 400))
         channels = Channels(placements, taps, upper=upper, lower=lower, order=order)
         if channels.top > guard_inside.y1 - 500:
             raise LouverError(f"{self.name}: the tracks run into the guard ring")
@@ -160,9 +241,9 @@ class RampCore:
                                           (vss_x / 1000, (vss_y + TRACK // 2 - 500) / 1000)), 1.0))
         channels.extra("VSS", "lower", vss_x)
 
-        pins = channels.route(gaps[:1], {
-            "VEA": (right, top), "CLKP": (right + SLOT, top), "PWM": (right + 2 * SLOT, top),
-            "RAMP": (right + 3 * SLOT, top),
+        pins = channels.route(gaps, {
+            "VEA": (right, top), "CLKP": (right + SLOT, top), "EN": (right + 2 * SLOT, top),
+            "PWM": (right + 3 * SLOT, top), "RAMP": (right + 4 * SLOT, top),
             "VDD": (right, bottom), "VSS": (right + SLOT, bottom),
         })
         return Assembly(self.name, self.ports, tuple(instances), nets,

@@ -12,6 +12,8 @@ from louver.tech import RULES, check_name, to_nm
 # cut layer between each metal and the one above: size, space, and the enclosure that
 # both metals need on every side and on two opposite sides
 CUTS = {
+    "li1": ("mcon", RULES.mcon, RULES.mcon_space, RULES.met1_mcon_enclosure,
+            RULES.met1_mcon_enclosure_end),
     "met1": ("via", RULES.via, RULES.via_space,
              max(RULES.met1_via_enclosure, RULES.met2_via_enclosure),
              max(RULES.met1_via_enclosure_end, RULES.met2_via_enclosure_end)),
@@ -24,7 +26,7 @@ CUTS = {
 }
 WIDTHS = {"met1": 140, "met2": RULES.met2_width, "met3": RULES.met3_width,
           "met4": RULES.met4_width}
-STACK = ("met1", "met2", "met3", "met4")
+STACK = ("li1", "met1", "met2", "met3", "met4")
 
 
 @dataclass(frozen=True)
@@ -212,8 +214,8 @@ TRACK_PITCH = TRACK + RULES.met3_space
 
 def landing(layer: str) -> int:
     """Width across a drop of the via pad between `layer` and met2."""
-    _, size, _, _, end = CUTS[min((layer, "met2"), key=STACK.index)]
-    return size + 2 * end
+    low, high = sorted((STACK.index(layer), STACK.index("met2")))
+    return max(CUTS[cut][1] + 2 * CUTS[cut][4] for cut in STACK[low:max(high, low + 1)])
 
 
 @dataclass(frozen=True)
@@ -336,6 +338,9 @@ class Channels:
         left = max(pin.box.x0 for pin in pins) + half
         right = min(pin.box.x1 for pin in pins) - half
         chosen = [tap.x for tap in taps if tap.x is not None]
+        free = [tap for tap, pin in zip(taps, pins) if tap.x is None and pin.layer != "met2"]
+        # pins that share too little span each take a slot within their own
+        alone = right - left < (len(free) - 1) * SLOT
         xs, x = [], left
         for tap, pin in zip(taps, pins):
             if tap.x is not None:
@@ -346,6 +351,8 @@ class Channels:
                 xs.append(snap_down(pin.box.centre[0]))
                 chosen.append(xs[-1])
                 continue
+            if alone:
+                x, right = pin.box.x0 + half, pin.box.x1 - half
             while any(abs(x - other) < SLOT for other in chosen):
                 x += SLOT
             if x > right:

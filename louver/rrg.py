@@ -214,6 +214,14 @@ class Reference:
     filter: float = 0.0
 
 
+# Where the charging path is switched off once PWM has fallen: at the tail's gate, or in
+# the fold's output with the tail left running
+GATINGS = ("tail", "fold")
+
+# The fold of the first tables: two 4/1 um nfet units a side into the drawn charging mirror
+FIRST_FOLD = "2x4/1"
+
+
 @dataclass(frozen=True)
 class Candidate:
     pair: str
@@ -221,10 +229,13 @@ class Candidate:
     units: int
     reference: Reference
     crowbar: float | None = None
+    fold: str = FIRST_FOLD
+    gating: str = "tail"
 
     @property
     def name(self) -> str:
-        return f"{self.pair}, {self.generator} x{self.units}, {self.reference.name}"
+        return (f"{self.pair}, fold {self.fold}, {self.generator} x{self.units}, "
+                f"{self.reference.name}" + (", fold gated" if self.gating == "fold" else ""))
 
 
 REFERENCES = (
@@ -272,21 +283,27 @@ def least_headroom(headrooms: dict[str, float]) -> tuple[float, str]:
 
 def supply_at(duty: float, tail: float, gate: float, charge: float, mirror: float,
               divider: float, bias: float, crowbar: float, vdd: float,
-              fclk: float = PERIOD_FCLK, tclkp: float = PULSE) -> float:
+              fclk: float = PERIOD_FCLK, tclkp: float = PULSE, gating: str = "tail") -> float:
     """Average supply current (A) at a duty below or at 1.
 
-    Below 1 the tail runs from CLKP's fall to PWM's fall and its gate is switched once a
-    cycle, the gated mirror draws `charge` (C_R V_th) twice a cycle, the inverter's crowbar
-    flows while RAMP is parked past V_th, and the outputs switch. At 1 the tail and the
-    mirror (`mirror`, its continuous current) run all the time and nothing switches.
+    Below 1 the gated mirror draws `charge` (C_R V_th) twice a cycle, the inverter's crowbar
+    flows while RAMP is parked past V_th, and the outputs switch. With `gating` "tail" the
+    tail runs from CLKP's fall to PWM's fall and its gate is switched once a cycle; with
+    "fold" the tail runs all the time and only the fold's output is switched. At 1 the tail
+    and the mirror (`mirror`, its continuous current) run all the time and nothing switches.
     """
     if not 0 < duty <= 1:
         raise LouverError(f"duty: {duty!r} is not in (0, 1]")
+    if gating not in GATINGS:
+        raise LouverError(f"gating: {gating!r} is not one of {', '.join(GATINGS)}")
     steady = divider + bias
     if duty >= 1:
         return steady + tail + 2 * mirror
-    on = max(duty - tclkp * fclk, 0.0)
-    return (steady + tail * on + gate * fclk + 2 * charge * fclk + crowbar * (1 - duty)
+    if gating == "tail":
+        tail_share = tail * max(duty - tclkp * fclk, 0.0) + gate * fclk
+    else:
+        tail_share = tail
+    return (steady + tail_share + 2 * charge * fclk + crowbar * (1 - duty)
             + OUTPUT_CAP * vdd * fclk)
 
 
@@ -322,16 +339,20 @@ def vr_noise(resistance: float, filter: float, window: float, temp: float) -> fl
 
 # Candidates on the tables
 
+SETTLED: dict[tuple, list[tuple[float, float, float, float]]] = {}
+
+
 class Point:
     """One candidate at one point, its resistor setting given."""
 
     def __init__(self, fits, candidate: Candidate, name: str, setting: str):
         self.name = name
+        self.setting = setting
         self.conditions = CORNERS[name]
         self.vdd = self.conditions.vdd
         self.fits = fits
         self.candidate = candidate
-        pair = fits.PAIRS[name][candidate.pair]
+        pair = fits.PAIRS[name][candidate.pair][candidate.fold]
         index = fits.FRACTIONS.index(candidate.reference.fraction)
         self.steer = [curves[index] for curves in pair["steer"]]
         self.source = [curves[index] for curves in pair["source"]]
@@ -396,13 +417,20 @@ class Point:
         return current, self.vdd - self.common_source(current, vea)
 
     def _settled(self) -> list[tuple[float, float, float, float]]:
-        """(V_EA, tail, headroom, I_A) on the table's V_EA grid, worked out once."""
+        """(V_EA, tail, headroom, I_A) on the table's V_EA grid, worked out once for every
+        candidate that differs only in V_R's current or filter."""
         if not hasattr(self, "_grid"):
-            self._grid = []
-            for index in range(len(self.steer[0])):
-                vea = round(PAIR_VEA_BOTTOM + index * PAIR_VEA_STEP, 6)
-                tail, room = self.settle(vea)
-                self._grid.append((vea, tail, room, self.charge_current(tail, vea)))
+            candidate = self.candidate
+            key = (id(self.fits), self.name, self.setting, candidate.pair, candidate.fold,
+                   candidate.reference.fraction, candidate.generator, candidate.units)
+            if key not in SETTLED:
+                grid = []
+                for index in range(len(self.steer[0])):
+                    vea = round(PAIR_VEA_BOTTOM + index * PAIR_VEA_STEP, 6)
+                    tail, room = self.settle(vea)
+                    grid.append((vea, tail, room, self.charge_current(tail, vea)))
+                SETTLED[key] = grid
+            self._grid = SETTLED[key]
         return self._grid
 
     def tail(self, vea: float) -> tuple[float, float]:
@@ -459,6 +487,9 @@ def figures(candidate: Candidate, points=ALL, apart: bool = True) -> dict:
             raise LouverError(f"point: {point!r} is not one of {', '.join(CORNERS)}")
     if candidate.pair not in fits.PAIR_NAMES:
         raise LouverError(f"pair: {candidate.pair!r} is not one of {', '.join(fits.PAIR_NAMES)}")
+    if candidate.fold not in fits.PAIR_FOLDS[candidate.pair]:
+        raise LouverError(f"fold: {candidate.fold!r} was not run with {candidate.pair}, only "
+                          f"{', '.join(fits.PAIR_FOLDS[candidate.pair])}")
     if candidate.generator not in fits.GENERATORS:
         raise LouverError(f"generator: {candidate.generator!r} is not one of "
                           f"{', '.join(fits.GENERATORS)}")
@@ -467,6 +498,8 @@ def figures(candidate: Candidate, points=ALL, apart: bool = True) -> dict:
                           f"{fits.FRACTIONS}")
     if candidate.units < 1:
         raise LouverError(f"units: {candidate.units!r} is not a count of tail units")
+    if candidate.gating not in GATINGS:
+        raise LouverError(f"gating: {candidate.gating!r} is not one of {', '.join(GATINGS)}")
 
     low_vth, high_vth = THRESHOLDS
     found = {"lows": {}, "highs": {}, "duty_lo": {}, "duty_hi": {}, "headroom": {},
@@ -530,12 +563,14 @@ def figures(candidate: Candidate, points=ALL, apart: bool = True) -> dict:
                         continue
                     tail = point.tail(vea)[0]
                     value = max(value, supply_at(duty, tail, gate, point.cap * high_vth, 0.0,
-                                                 point.divider(), bias, crowbar, vdd))
+                                                 point.divider(), bias, crowbar, vdd,
+                                                 gating=candidate.gating))
                 else:
                     tail = point.tail(VEA_HI)[0]
                     mirror = point.charge_current(tail, VEA_HI)
                     value = max(value, supply_at(duty, tail, gate, 0.0, mirror,
-                                                 point.divider(), bias, crowbar, vdd))
+                                                 point.divider(), bias, crowbar, vdd,
+                                                 gating=candidate.gating))
             sums[duty] = value
         found["supply"][name] = sums
     return found
@@ -543,9 +578,11 @@ def figures(candidate: Candidate, points=ALL, apart: bool = True) -> dict:
 
 def feasibility(candidate: Candidate, points=ALL, apart: bool = True,
                 ratio_floor: float = RATIO_FLOOR, headroom: float = HEADROOM,
-                supply_limit: float = SUPPLY_LIMIT, jitter_limit: float = VR_JITTER) -> list[str]:
-    """Every miss of a candidate at the points, one a line; empty if it holds."""
-    found = figures(candidate, points, apart)
+                supply_limit: float = SUPPLY_LIMIT, jitter_limit: float = VR_JITTER,
+                found: dict | None = None) -> list[str]:
+    """Every miss of a candidate at the points, one a line; empty if it holds. `found` takes
+    figures already worked out for the same points."""
+    found = figures(candidate, points, apart) if found is None else found
     lines = []
     ratio, low, high = rate_ratio(found["lows"], found["highs"])
     if ratio < ratio_floor:
@@ -588,20 +625,37 @@ def doubled_ratio_breaks(found: dict) -> list[str]:
 
 
 def least_units(pair: str, generator: str, reference: Reference, points=ALL,
-                apart: bool = True, most: int = 1500) -> int | None:
+                apart: bool = True, most: int = 1500, fold: str = FIRST_FOLD) -> int | None:
     """The fewest tail units whose floor gives duty_low at every point."""
     fits = pair_tables()
     need = []
     for name in points:
         for setting in settings(name, apart):
-            point = Point(fits, Candidate(pair, generator, 1, reference), name, setting)
+            point = Point(fits, Candidate(pair, generator, 1, reference, fold=fold), name,
+                          setting)
             rate = PERIOD_FCLK / (DUTY_LOW - PULSE * PERIOD_FCLK)
             need.append((point, rate * point.cap * THRESHOLDS[1]))
-    for units in range(1, most + 1):
-        if all(point.charge_current(point.floor() * units, VEA_LO) >= current
-               for point, current in need):
-            return units
-    return None
+
+    def enough(units: int) -> bool:
+        return all(point.charge_current(point.floor() * units, VEA_LO) >= current
+                   for point, current in need)
+
+    # I_A rises with the tail, so the count is found by halving
+    if not enough(most):
+        return None
+    low, high = 0, most
+    while high - low > 1:
+        middle = (low + high) // 2
+        if enough(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+# Tails that run only with the first fold: the resistor-defined ones and the V_GS/R of
+# 20/0.5 um units, which miss with every pair there
+FIRST_FOLD_ONLY = ("resistor", "resistor sparse", "vgs/r", "vgs/r sparse", "vgs/r 4/2")
 
 
 def candidates(points=ALL, apart: bool = True) -> list[tuple[Candidate, dict, list[str]]]:
@@ -609,19 +663,23 @@ def candidates(points=ALL, apart: bool = True) -> list[tuple[Candidate, dict, li
     fits = pair_tables()
     rows = []
     for pair in fits.PAIR_NAMES:
-        for generator in fits.GENERATORS:
-            for reference in REFERENCES:
-                units = least_units(pair, generator, reference, points, apart)
-                if units is None:
+        for fold in fits.PAIR_FOLDS[pair]:
+            for generator in fits.GENERATORS:
+                if fold != FIRST_FOLD and generator in FIRST_FOLD_ONLY:
                     continue
-                candidate = Candidate(pair, generator, units, reference)
-                rows.append((candidate, figures(candidate, points, apart),
-                             feasibility(candidate, points, apart)))
+                for reference in REFERENCES:
+                    units = least_units(pair, generator, reference, points, apart, fold=fold)
+                    if units is None:
+                        continue
+                    candidate = Candidate(pair, generator, units, reference, fold=fold)
+                    found = figures(candidate, points, apart)
+                    rows.append((candidate, found,
+                                 feasibility(candidate, points, apart, found=found)))
     return rows
 
 
 def table_lines(rows) -> list[str]:
-    lines = [f"{'pair':14} {'tail':18} {'V_R':26} {'ratio':>6} {'D_lo':>6} {'D_hi':>5} "
+    lines = [f"{'pair':14} {'fold':8} {'tail':18} {'V_R':26} {'ratio':>6} {'D_lo':>6} {'D_hi':>5} "
              f"{'room':>6} {'supply':>7} {'VR ps':>6} {'2x':>4}  misses"]
     for candidate, found, misses in rows:
         ratio, _, _ = rate_ratio(found["lows"], found["highs"])
@@ -632,7 +690,8 @@ def table_lines(rows) -> list[str]:
         doubled = "yes" if doubled_ratio_breaks(found) else "no"
         where = sorted({line.split(":")[0] for line in misses if ":" in line
                         and not line.startswith("ratio")})
-        lines.append(f"{candidate.pair:14} {candidate.generator + ' x' + str(candidate.units):18} "
+        lines.append(f"{candidate.pair:14} {candidate.fold:8} "
+                     f"{candidate.generator + ' x' + str(candidate.units):18} "
                      f"{candidate.reference.name:26} {min(ratio, 999):6.1f} "
                      f"{max(found['duty_lo'].values()):6.3f} {min(found['duty_hi'].values()):5.3f} "
                      f"{'none' if math.isinf(room) else f'{room:.3f}':>6} {peak * 1e6:7.0f} {jitter * 1e12:6.1f} {doubled:>4}  "

@@ -265,10 +265,11 @@ BAD_WIRES = [
     (lambda: with_via(box=(0.5, 0.5, 0.815, 0.76)), ["via", "no cut fits"]),
     (lambda: with_via(box=(0.5, 0.5, 0.82, 0.755)), ["via", "no cut fits"]),
     (lambda: with_via("met2", "met3", box=(0.5, 0.5, 0.865, 0.765)), ["via2", "no cut fits"]),
+    (lambda: with_via("li1", "met1", box=(0.5, 0.5, 0.785, 0.73)), ["mcon", "no cut fits"]),
 ]
 BAD_WIRE_IDS = ["layer_met5", "layer_li1", "narrow_met2", "narrow_met3", "half_10nm", "diagonal",
                 "one_point", "via_down", "via_flat", "via_above_met4", "via_short_x",
-                "via_short_y", "via2_short"]
+                "via_short_y", "via2_short", "mcon_short"]
 
 
 @pytest.mark.parametrize("build, words", BAD_WIRES, ids=BAD_WIRE_IDS)
@@ -284,9 +285,16 @@ def test_wire_and_via_refused_on_construction(build, words):
     lambda: with_via(box=(0.5, 0.5, 0.76, 0.82)),
     lambda: with_via("met2", "met3", box=(0.5, 0.5, 0.87, 0.83)),
     lambda: with_via("met1", "met4", box=(0.5, 0.5, 0.88, 0.88)),
-], ids=["met2_least", "met3_least", "met4_bends", "via_end_x", "via_end_y", "via2", "stack"])
+    lambda: with_via("li1", "met1", box=(0.5, 0.5, 0.79, 0.73)),
+], ids=["met2_least", "met3_least", "met4_bends", "via_end_x", "via_end_y", "via2", "stack",
+        "mcon"])
 def test_wire_and_via_at_the_limit_draw(build):
     build().draw()
+
+
+def test_via_from_li1_stacks_mcon_and_via():
+    layers = [layer for layer, _ in Via("IN", "li1", "met2", (0.5, 0.5, 0.82, 0.76)).shapes()]
+    assert {"li1", "mcon", "met1", "via", "met2"} == set(layers)
 
 
 # placements
@@ -503,8 +511,11 @@ def test_merge_refuses_a_different_subcircuit_of_one_name(built, tmp_path, alter
     out = Path(shutil.copytree(built, tmp_path / "build"))
     path = out / "spice" / f"{altered}.spice"
     text = path.read_text()
-    assert text.count(old) == 1
-    path.write_text(text.replace(old, new))
+    # the line is changed inside the block that holds it, which other blocks may repeat
+    start = text.index(f".subckt {block} ")
+    assert text.count(old, start, text.index(".ends", start)) == 1
+    at = text.index(old, start)
+    path.write_text(text[:at] + new + text[at + len(old):])
 
     result = run("merge", "--out", str(out))
     assert result.returncode != 0
@@ -745,11 +756,14 @@ def test_core_capacitor_top_plate_reaches_ramp_on_metal(built, core):
     assert joined == ["RAMP"]
 
 
-def test_core_refuses_a_ringed_capacitor_or_an_nfet_m1():
+def test_core_refuses_a_ringed_capacitor_an_nfet_pair_or_a_tail_unlike_its_reference():
     default = designs.CELLS["rrg_core"]
     refused(lambda: replace(default, capacitor=replace(default.capacitor, ring=True)),
             "capacitor", "ring")
-    refused(lambda: replace(default, m1=replace(default.m1, model=NFET)),
-            "m1", "nfet_01v8_lvt", "pfet_01v8_lvt")
+    refused(lambda: replace(default, pair=replace(default.pair, model=NFET)),
+            "pair", "nfet_01v8_lvt", "pfet_01v8_lvt")
     refused(lambda: replace(default, reset=replace(default.reset, model=PFET, l=0.35)),
             "reset", "pfet_01v8_lvt", "nfet_01v8_lvt")
+    refused(lambda: replace(default, tail=replace(default.tail, l=2.0)),
+            "tail", "8.0/2.0", "8.0/1.0")
+    refused(lambda: replace(default, tails=0), "tails", "0")

@@ -166,6 +166,7 @@ def test_doubled_ratio_lists_locked_corners_that_still_cross():
     (rrg.Candidate("16/0.5x5", "zener", 10, rrg.REFERENCES[0]), "generator"),
     (rrg.Candidate("16/0.5x5", "vgs/r", 0, rrg.REFERENCES[0]), "units"),
     (rrg.Candidate("16/0.5x5", "vgs/r", 10, rrg.Reference("half", fraction=0.5)), "fraction"),
+    (rrg.Candidate("16/0.5x5", "vgs/r", 10, rrg.REFERENCES[0], fold="3x9/9"), "fold"),
 ])
 def test_refusals(candidate, says):
     with pytest.raises(LouverError, match=says):

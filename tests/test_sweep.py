@@ -61,3 +61,37 @@ def test_settings_missing_or_garbled(monkeypatch, name, value, says):
 def test_unknown_form_is_refused(monkeypatch):
     with pytest.raises(SystemExit, match="form"):
         sweep.main(["--cell", "rrg_core", "--form", "long"])
+
+
+# the deck's nodes in the cell's own port order
+
+def write_netlist(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_ports_follow_the_subcircuit_and_hold_en_high(tmp_path):
+    netlist = write_netlist(tmp_path, ".subckt other A B\n.ends\n"
+                            ".subckt rrg_core VEA CLKP EN PWM\n+ RAMP VDD VSS\n.ends\n")
+    assert sweep.port_nodes(netlist, "rrg_core") == "vea clkp vdd pwm ramp vdd 0"
+
+
+def test_ports_in_another_order_and_without_en(tmp_path):
+    netlist = write_netlist(tmp_path, ".SUBCKT rrg_core vss vdd ramp pwm clkp vea\n.ENDS\n")
+    assert sweep.port_nodes(netlist, "rrg_core") == "0 vdd ramp pwm clkp vea"
+
+
+@pytest.mark.parametrize("text, says", [
+    (".subckt rrg_core VEA CLKP PWM RAMP VDD VSS SW_T\n.ends\n", "does not drive: SW_T"),
+    (".subckt rrg_core VEA CLKP PWM VDD VSS\n.ends\n", "lacks the ports RAMP"),
+    (".subckt rrg_core_cap TOP BOT\n.ends\n", "no .subckt rrg_core"),
+])
+def test_ports_refused(tmp_path, text, says):
+    with pytest.raises(SystemExit, match=says):
+        sweep.port_nodes(write_netlist(tmp_path, text), "rrg_core")
+
+
+def test_ports_of_a_missing_netlist(tmp_path):
+    with pytest.raises(SystemExit, match="cannot read the netlist"):
+        sweep.port_nodes(tmp_path / "none.spice", "rrg_core")

@@ -38,12 +38,40 @@ PAIRS = (
     ("8/0.35x6", 8, 0.35, 6, "source"),
     ("16/0.35x4", 16, 0.35, 4, "source"),
     ("16/0.35x6", 16, 0.35, 6, "source"),
+    ("16/0.35x8", 16, 0.35, 8, "source"),
+    ("16/0.35x8 rail", 16, 0.35, 8, "rail"),
 )
 TAILS = (80e-6, 160e-6, 320e-6, 640e-6)
 FRACTIONS = (0.35, 0.40)
 
-# The V_EA side's drain sinks into a diode of the fold's own units (designs/rrg.py).
-FOLD_W, FOLD_L, FOLD_UNITS = 4.0, 1.0, 2
+
+
+@dataclass(frozen=True)
+class Fold:
+    """The V_EA side's drain sinks into a diode of `units` nfet_01v8_lvt units of `w` by `l`,
+    and as many units on the output side copy it (k = 1) into the charging mirror's diode of
+    `charge` pfet_01v8_lvt units of 4/1 um. A unit here is one finger."""
+
+    name: str
+    w: float
+    l: float
+    units: int
+    charge: int
+
+
+FOLDS = (
+    Fold("2x4/1", 4.0, 1.0, 2, 4),
+    Fold("8x4/1", 4.0, 1.0, 8, 8),
+    Fold("16x4/1", 4.0, 1.0, 16, 16),
+)
+CHARGE_W, CHARGE_L = 4.0, 1.0
+
+# Every pair runs with the first fold, and the wider folds only with the wide pairs. Note
+# that at fs and 125 C a well at the rail keeps the V_EA side in saturation, because its
+# body effect raises |V_T| by more than the fold's V_GS falls.
+WIDE_PAIRS = ("16/0.35x8", "16/0.35x8 rail")
+COMBINATIONS = tuple((pair, fold) for pair in PAIRS for fold in FOLDS
+                     if fold is FOLDS[0] or pair[0] in WIDE_PAIRS)
 
 # Tail generators. The generator's reference diode is built of tail units, so every tail
 # unit copies one reference unit's current.
@@ -77,6 +105,7 @@ GENERATORS = (
     # under 0.1 V at fs and 125 C and its copies gain up to 2 times.
     Generator("vgs/r 8/2", "weak", 4, 16.0, (8.0, 2.0), (10.0, 1.0, 16)),
     Generator("vgs/r 4/2", "weak", 4, 16.0, (4.0, 2.0), (10.0, 1.0, 16)),
+    Generator("vgs/r 4/1", "weak", 4, 16.0, (4.0, 1.0), (10.0, 1.0, 16)),
     Generator("vgs/r 2/1", "weak", 4, 16.0, (2.0, 1.0), (10.0, 1.0, 16)),
 )
 
@@ -337,15 +366,19 @@ def pair_point(name: str) -> dict:
     vr = [fraction * corner.vdd for fraction in FRACTIONS]
 
     circuits = []
-    for index, (_, w, l, count, bulk) in enumerate(PAIRS):
+    for index, ((pair, w, l, count, bulk), fold) in enumerate(COMBINATIONS):
         well = f"cs{index}" if bulk == "source" else "vdd"
         circuits += [
-            f"* pair {index}",
+            f"* {pair}, fold {fold.name}",
             f"I{index} vdd cs{index} {TAILS[0]:g}",
             units(f"a{index}", count, f"d{index} vea cs{index} {well}", PFET, w, l),
             units(f"b{index}", count, f"0 vr cs{index} {well}", PFET, w, l),
             f"Va{index} d{index} fold{index} 0",
-            units(f"f{index}", FOLD_UNITS, f"fold{index} fold{index} 0 0", NFET, FOLD_W, FOLD_L),
+            units(f"f{index}", fold.units, f"fold{index} fold{index} 0 0", NFET, fold.w, fold.l),
+            units(f"o{index}", fold.units, f"out{index} fold{index} 0 0", NFET, fold.w, fold.l),
+            f"Vo{index} charge{index} out{index} 0",
+            units(f"c{index}", fold.charge, f"charge{index} charge{index} vdd vdd", PFET,
+                  CHARGE_W, CHARGE_L),
         ]
     inverter = "\n".join([
         units("invn", THRESHOLD.nmos_fingers, "out in 0 0", NFET, THRESHOLD.nmos_w,
@@ -353,9 +386,9 @@ def pair_point(name: str) -> dict:
         units("invp", THRESHOLD.pmos_fingers, "out in vinv vinv", PFET, THRESHOLD.pmos_w,
               THRESHOLD.pmos_l),
     ])
-    vectors = " ".join(f"v(cs{index}) i(Va{index})" for index in range(len(PAIRS)))
+    vectors = " ".join(f"v(cs{index}) i(Vo{index})" for index in range(len(COMBINATIONS)))
     sweeps = "".join(PAIR_SWEEP.format(
-        alters="\n".join(f"alter I{index} dc={tail:g}" for index in range(len(PAIRS))),
+        alters="\n".join(f"alter I{index} dc={tail:g}" for index in range(len(COMBINATIONS))),
         vea_bottom=PAIR_VEA_BOTTOM, vea_top=f"{vea[-1] + PAIR_VEA_STEP / 4:g}",
         vea_step=PAIR_VEA_STEP / 2, vr_bottom=f"{vr[0]:.6g}",
         vr_top=f"{vr[-1] + vr_step / 4:.6g}", vr_step=f"{vr_step:.6g}",
@@ -367,28 +400,29 @@ def pair_point(name: str) -> dict:
     outputs = [f"pair{position}.txt" for position in range(len(TAILS))] + ["inverter.txt"]
     _, files = ngspice(text, outputs, f"{name} pairs")
 
-    found = {pair[0]: {"steer": [], "source": []} for pair in PAIRS}
+    found = {(pair[0], fold.name): {"steer": [], "source": []} for pair, fold in COMBINATIONS}
     worst = 0.0
     for position, tail in enumerate(TAILS):
         label = f"{name} pairs at {tail * 1e6:g} uA"
-        rows = columns(files[f"pair{position}.txt"], 1 + 2 * len(PAIRS), label)
+        rows = columns(files[f"pair{position}.txt"], 1 + 2 * len(COMBINATIONS), label)
         if len(rows) != len(vea) * len(vr):
             fail(f"{label}: {len(rows)} points, not {len(vea) * len(vr)}")
         if any(abs(row[0] - value) > 1e-6 for row, value in zip(rows, vea * len(vr))):
             fail(f"{label}: the sweep points are not the {len(vea)} expected")
-        for index, (pair, *_) in enumerate(PAIRS):
+        for index, ((pair, *_), fold) in enumerate(COMBINATIONS):
             steer, source = [], []
             for outer in range(len(vr)):
                 block = rows[outer * len(vea):(outer + 1) * len(vea)]
                 current = [row[2 + 2 * index] for row in block]
                 common = [row[1 + 2 * index] for row in block]
                 if min(current) <= 0:
-                    fail(f"{label}: {pair} gives no current on the V_EA side somewhere")
+                    fail(f"{label}: {pair} with fold {fold.name} gives no current into the "
+                         "charging mirror somewhere")
                 worst = max(worst, halfway_error(current))
                 steer.append(current[::2])
                 source.append(common[::2])
-            found[pair]["steer"].append(steer)
-            found[pair]["source"].append(source)
+            found[(pair, fold.name)]["steer"].append(steer)
+            found[(pair, fold.name)]["source"].append(source)
     if worst > MATCH_LIMIT:
         fail(f"{name}: the steering tables miss the points between them by {100 * worst:.1f} %")
 
@@ -538,10 +572,10 @@ def numbers(values) -> str:
 def write(pairs: dict, tails: dict, by_hand: bool) -> str:
     lines = [
         "# Written by tools/candidates.py from DC runs on the kit's models. Do not edit by hand.",
-        "# PAIRS, per point and pair: the V_EA side's current I_A (A) and the common source (V)",
-        "# at V_EA from PAIR_VEA_BOTTOM to PAIR_VEA_TOP in PAIR_VEA_STEP, for each ideal tail",
-        "# and each V_R fraction of VDD, and the threshold inverter's DC threshold (V) and its",
-        "# current just past it (A).",
+        "# PAIRS, per point, pair and fold: the current I_A (A) that the fold's output side gives",
+        "# the charging mirror's diode, and the common source (V), at V_EA from PAIR_VEA_BOTTOM",
+        "# to PAIR_VEA_TOP in PAIR_VEA_STEP, for each ideal tail and each V_R fraction of VDD,",
+        "# and the threshold inverter's DC threshold (V) and its current just past it (A).",
         "# TAILS, per point and resistor setting: the current (A) of one tail unit at each",
         "# voltage across it, the generator's own supply current (A), the gate charge (C) that",
         "# switching one unit off and on moves, the least voltage across the generator's own",
@@ -552,6 +586,11 @@ def write(pairs: dict, tails: dict, by_hand: bool) -> str:
         f"PAIR_NAMES = {tuple(pair[0] for pair in PAIRS)!r}",
         "PAIR_SIZES = {" + ", ".join(f"{pair[0]!r}: ({pair[1]!r}, {pair[2]!r}, {pair[3]!r}, "
                                      f"{pair[4]!r})" for pair in PAIRS) + "}",
+        "FOLDS = {" + ", ".join(f"{fold.name!r}: ({fold.w!r}, {fold.l!r}, {fold.units!r}, "
+                                f"{fold.charge!r})" for fold in FOLDS) + "}",
+        "PAIR_FOLDS = {" + ", ".join(
+            f"{pair[0]!r}: {tuple(fold.name for other, fold in COMBINATIONS if other is pair)!r}"
+            for pair in PAIRS) + "}",
         f"TAIL_CURRENTS = ({numbers(TAILS)})",
         f"FRACTIONS = ({numbers(FRACTIONS)})",
         f"TAIL_VSD = ({numbers(TAIL_VSD)})",
@@ -571,13 +610,19 @@ def write(pairs: dict, tails: dict, by_hand: bool) -> str:
                   f"        \"crowbar\": {point['crowbar']:.6g},"]
         for pair in PAIRS:
             lines.append(f"        {pair[0]!r}: {{")
-            for key in ("steer", "source"):
-                lines.append(f"            {key!r}: (")
-                for per_tail in point["pairs"][pair[0]][key]:
-                    lines.append("                (")
-                    lines += [f"                    ({numbers(curve)})," for curve in per_tail]
+            for other, fold in COMBINATIONS:
+                if other is not pair:
+                    continue
+                lines.append(f"            {fold.name!r}: {{")
+                for key in ("steer", "source"):
+                    lines.append(f"                {key!r}: (")
+                    for per_tail in point["pairs"][(pair[0], fold.name)][key]:
+                        lines.append("                    (")
+                        lines += [f"                        ({numbers(curve)}),"
+                                  for curve in per_tail]
+                        lines.append("                    ),")
                     lines.append("                ),")
-                lines.append("            ),")
+                lines.append("            },")
             lines.append("        },")
         lines.append("    },")
     lines += ["}", "", "TAILS = {"]

@@ -77,8 +77,9 @@ MODELS = """\
 .include {kit}/rescap/{rescap}__lin.spice
 """
 
-# The branch switch is held on through the core's own node xdut.pwmb, so the charging
-# current can be swept past the threshold, where PWM would otherwise open the switch.
+# The charging switch is held on and the dump switch off by driving PWM and the core's own
+# node xdut.pwmb, so the charging current can be swept past the threshold, where the
+# buffers would otherwise swap the switches.
 DC_DECK = """\
 * Ramp core fits: charging current, threshold and capacitance on RAMP
 {models}
@@ -88,8 +89,9 @@ Vdd vdd 0 {vdd}
 Vea vea 0 {vea_bottom}
 Vclkp clkp 0 0
 Vramp ramp 0 0 ac 1
-Vswitch xdut.pwmb 0 0
-Xdut vea clkp pwm ramp vdd 0 rrg_core
+Vswitch pwm 0 {vdd}
+Vdump xdut.pwmb 0 0
+Xdut vea clkp vdd pwm ramp vdd 0 rrg_core
 
 .control
 set num_threads=1
@@ -127,7 +129,7 @@ TRAN_DECK = """\
 Vdd vdd 0 {vdd}
 Vclkp clkp 0 PULSE(0 {vdd} 0 {edge} {edge} {width} {period})
 Vea vea 0 {fast}
-Xdut vea clkp pwm ramp vdd 0 rrg_core
+Xdut vea clkp vdd pwm ramp vdd 0 rrg_core
 Cload pwm 0 {cload}
 
 .control

@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Vea vea 0 0.3
 Vclkp clkp 0 pulse({vdd} 0 2n 100p 100p 100n 200n)
-Xcore vea clkp pwm ramp vdd 0 rrg_core
+Xcore vea clkp vdd pwm ramp vdd 0 rrg_core
 .control
 set num_threads=1
 tran 5p 8n

@@ -54,8 +54,8 @@ signoff run signoff/controller.toml
 | `louver/waveform.py` | our reader of ngspice raw files, and the duty and supply figures computed from the samples |
 | `louver/rrg.py` | the duty model (Eq. 2 to 4 of the paper with the reset time), on device tables in `louver/rrg_fits.py` that `tools/fits.py` writes |
 | `benches/` | the signoff benches: `sweep.py` fills `sweep.sp` with a staircase of V_EA and computes the figures |
-| `benches/study/` | short decks run by `tools/study.py`, among them `rrg_core_op.sp`, the ramp core's operating point |
-| `tools/` | `bins.py`, which writes `louver/bins.py`, `study.py`, which runs a deck of `benches/study/` at one corner, `fits.py`, which writes the duty model's tables, `crossings.py`, which runs the sweep at the corner crossings, and `kit_compare.py`, which sets our rows beside the kit's generator |
+| `benches/study/` | short decks run by `tools/study.py`, among them `rrg_core_op.sp`, the ramp core's operating point, and `bias_startup.sp` and `bias_enable.sp`, the tail reference's start-up and enable at one point |
+| `tools/` | `bins.py`, which writes `louver/bins.py`, `study.py`, which runs a deck of `benches/study/` at one corner, `fits.py`, which writes the duty model's tables, `crossings.py`, which runs the sweep at the corner crossings, `candidates.py`, which writes the tables of the transconductor candidates that `python3 -m louver.rrg candidates` compares, and `kit_compare.py`, which sets our rows beside the kit's generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with our inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the notes on the finger row and the ring fault and, later, the datasheets |
@@ -73,7 +73,7 @@ signoff run signoff/controller.toml
 | `res_w035_l0705_s5`, `res_w141_l10_s1` | res_xhigh_po strings in a p-tap ring: five 0.35 by 0.705 um segments with four taps (24.9 kOhm at tt, taps at fifths), and one 1.41 by 10 um segment |
 | `rrg_inv` | the ramp core's threshold inverter, 0.559 V at tt, an nfet row beside a pfet row, each in its ring |
 | `ring_dnw` | the deep n-well ring on its own: a p-tap loop for the isolated p-well inside an n-tap loop on an n-well ring over the deep n-well's edge |
-| `rrg_core` | the ramp core: M1 and its branch switch, the fold and charging mirrors, the reset switch, C_R (1.51 pF), the threshold inverter and two buffer stages, its NMOS in a deep n-well |
+| `rrg_core` | the ramp core: the pfet pair against V_R (a res_xhigh_po divider at 0.40 VDD with 2.6 pF of gate), its tail and V_GS/R reference with start-up and enable, the fold mirror, the switch that PWM opens, the charging mirror, the reset switches, C_R (1.29 pF), the threshold inverter and two buffer stages, its NMOS in a deep n-well |
 | `edge_*` | rows at the edges of what the generator accepts: dummies at the least length of each model, the tallest rows of 20.2 um fingers that the ring alone keeps within the latch-up reach, and a 1000.005 um wide finger |
 
 A `Mos` row has the ports `D G S B`, a `Mirror` `IN OUT S B` (IN is the diode-connected reference), a `DiffPair` `GA GB DA DB S B`, a `Ring` `B` (a `dnw` ring `B N`, N being the deep n-well's tap), a `MimArray` `TOP BOT B` (top plate first), a `Resistor` `A Z T1 ... B` (the ends, then the taps in order along the string), and a `ThresholdInverter` `IN OUT VDD VSS`. Dummy fingers have their gates on `S`.
@@ -84,6 +84,7 @@ Every source and drain column of a row carries metal1 over its contacts, joined 
 |---|---|
 | `VEA` | error-amplifier voltage, 0.30 V to 1.05 V; a higher VEA gives less charging current and a longer duty |
 | `CLKP` | clock pulse; holds RAMP at ground while high |
+| `EN` | high lets the core run; low turns the tail off and holds RAMP at ground |
 | `PWM` | high from the clock pulse until the ramp crosses the inverter's threshold |
 | `RAMP` | the ramp node, top plate of C_R |
 | `VDD`, `VSS` | 1.5 V rail and ground; VSS also taps the substrate and the isolated p-well |
