@@ -19,8 +19,8 @@ from louver.tech import RULES, check_name
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 
-THRESHOLD = ThresholdInverter("rrg_inv", nmos_w=1.5, nmos_l=1.0, nmos_fingers=2,
-                              pmos_w=0.42, pmos_l=1.0, threshold=0.559)
+THRESHOLD = ThresholdInverter("rrg_inv", nmos_w=1.5, nmos_l=1.0, nmos_fingers=4,
+                              pmos_w=0.42, pmos_l=1.0, threshold=0.527)
 
 # Floorplan, in nm. Cells next to each other keep nwell.2a between their n-wells, the
 # cells keep nwell.2a from the tub's n-well ring, and the tub's left margin holds its two drops.
@@ -85,7 +85,7 @@ class RampCore:
     buffer2: ThresholdInverter = ThresholdInverter(
         "rrg_core_buf2", nmos_w=2.0, nmos_l=0.15, nmos_fingers=2,
         pmos_w=2.0, pmos_l=0.35, pmos_fingers=4)
-    capacitor: MimArray = MimArray("rrg_core_cap", rows=2, columns=6, w=7.2, l=7.2, ring=False)
+    capacitor: MimArray = MimArray("rrg_core_cap", rows=2, columns=5, w=7.2, l=7.2, ring=False)
 
     def __post_init__(self) -> None:
         check_name(self.name)

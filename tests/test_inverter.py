@@ -49,7 +49,7 @@ def measured(netlist):
 
 def test_library_cell_states_its_threshold():
     assert isinstance(CELL, ThresholdInverter)
-    assert CELL.threshold == 0.559
+    assert CELL.threshold == 0.527
 
 
 def test_threshold_matches_ngspice(measured):

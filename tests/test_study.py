@@ -24,6 +24,7 @@ def test_divider_matches_hand_calculation():
     ("divider.sp", "nokit", "not one of"),
     ("bad_model.sp", "tt", "ngspice failed"),
     ("silent.sp", "tt", "no figure"),
+    ("missing_vector.sp", "tt", "is not available"),
 ])
 def test_refusals(deck, corner, says):
     with pytest.raises(SystemExit) as caught:

@@ -24,7 +24,7 @@ from study import ERROR, FIGURE  # noqa: E402
 
 CORE = ROOT / "build" / "spice" / "rrg_core.spice"
 OUT = ROOT / "louver" / "rrg_fits.py"
-LIMIT = 300
+LIMIT = 1200
 WORKERS = 3
 
 # Capacitor and resistor files of the kit that go with each capacitor setting

@@ -12,7 +12,8 @@ import tempfile
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-ERROR = re.compile(r"\berror\b|could not find|no such", re.I)
+# ngspice only warns when a print names a vector that does not exist
+ERROR = re.compile(r"\berror\b|could not find|no such|is not available", re.I)
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 

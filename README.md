@@ -71,9 +71,9 @@ signoff run signoff/controller.toml
 | `ring_ptap`, `ring_ntap` | the two tap rings on their own |
 | `mim_2x2_w5` | 2 by 2 sky130_fd_pr__cap_mim_m3_1 units of 5 by 5 um on one bottom plate, in a p-tap ring |
 | `res_w035_l0705_s5`, `res_w141_l10_s1` | res_xhigh_po strings in a p-tap ring: five 0.35 by 0.705 um segments with four taps (24.9 kOhm at tt, taps at fifths), and one 1.41 by 10 um segment |
-| `rrg_inv` | the ramp core's threshold inverter, 0.559 V at tt, an nfet row beside a pfet row, each in its ring |
+| `rrg_inv` | the ramp core's threshold inverter, 0.527 V at tt, an nfet row beside a pfet row, each in its ring |
 | `ring_dnw` | the deep n-well ring on its own: a p-tap loop for the isolated p-well inside an n-tap loop on an n-well ring over the deep n-well's edge |
-| `rrg_core` | the ramp core: the pfet pair against V_R (a res_xhigh_po divider at 0.40 VDD with 2.6 pF of gate), its tail and V_GS/R reference with start-up and enable, the fold mirror, the switch that PWM opens, the charging mirror, the reset switches, C_R (1.29 pF), the threshold inverter and two buffer stages, its NMOS in a deep n-well |
+| `rrg_core` | the ramp core: the pfet pair against V_R (a res_xhigh_po divider at 0.40 VDD with 2.6 pF of gate), its tail and V_GS/R reference with start-up and enable, the fold mirror, the switch that PWM opens, the charging mirror, the reset switches, C_R (1.08 pF), the threshold inverter and two buffer stages, its NMOS in a deep n-well |
 | `edge_*` | rows at the edges of what the generator accepts: dummies at the least length of each model, the tallest rows of 20.2 um fingers that the ring alone keeps within the latch-up reach, and a 1000.005 um wide finger |
 
 A `Mos` row has the ports `D G S B`, a `Mirror` `IN OUT S B` (IN is the diode-connected reference), a `DiffPair` `GA GB DA DB S B`, a `Ring` `B` (a `dnw` ring `B N`, N being the deep n-well's tap), a `MimArray` `TOP BOT B` (top plate first), a `Resistor` `A Z T1 ... B` (the ends, then the taps in order along the string), and a `ThresholdInverter` `IN OUT VDD VSS`. Dummy fingers have their gates on `S`.
