@@ -51,7 +51,7 @@ class RampCore:
     gate: Mos = Mos("rrg_core_gate", NFET, w=4.0, l=0.15, fingers=2)
     charge: Mirror = Mirror("rrg_core_charge", PFET, w=4.0, l=1.0, units=4, ratio=1, dummies=1)
 
-    # V_R: a divider of about 10 uA at 0.40 VDD with 2.6 pF of gate on it
+    # V_R: a divider of about 8 uA at 0.40 VDD with 2.6 pF of gate on it
     lower: Resistor = Resistor("rrg_core_vr_lower", width=0.35, length=10.5)
     upper: Resistor = Resistor("rrg_core_vr_upper", width=0.35, length=15.75)
     filter: Mos = Mos("rrg_core_vr_filter", PFET, w=10.0, l=4.0, fingers=8)

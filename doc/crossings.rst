@@ -1,7 +1,7 @@
 Duty against V_EA, at the corners and their crossings
 ======================================================
 
-The sweep bench steps VEA into the extracted ``rrg_core`` from 0.30 V to 1.05 V at 30 MHz and measures the duty of PWM at each step (see the README for the bench). This core still has the bare M1 whose source is the rail, so the figures below show the spread that the transconductor issue has to take out. Every figure here was made from the tree of commit e0bd031.
+The sweep bench steps VEA into the extracted ``rrg_core`` from 0.30 V to 1.05 V at 30 MHz and measures the duty of PWM at each step (see the README for the bench). The core now holds the transconductor referred to V_R (see the design review), and every figure here was made from the tree of commit 331fe6e.
 
 At the three corners
 --------------------
@@ -17,24 +17,24 @@ From ``signoff run signoff/controller.toml``, on the netlist that signoff extrac
      - duty_drop_max
      - supply_ua
    * - tt, 1.50 V, 27 C
-     - 0.200
+     - 0.164
      - 1
      - 0
-     - 162.0
+     - 296.3
    * - ss, 1.35 V, 125 C
-     - 0.332
+     - 0.259
      - 1
      - 0
-     - 158.7
+     - 227.5
    * - ff, 1.65 V, -40 C
-     - 0.113
+     - 0.111
      - 1
      - 0
-     - 164.6
+     - 369.9
 
-duty_high, duty_monotonic and supply_current hold at all three corners, and their 30-sample rows at tt hold in every sample (duty_min from 0.196 to 0.205, supply from 160.6 uA to 163.5 uA). duty_low misses at ss. There the M1 branch gives 142 uA into 1.87 pF on RAMP, which is C_R with the extracted routing and the devices on the node. On a trial copy, an M1 21% wider only brought the figure to 0.307, so the branch needs more than a wider M1. We left the core as it is, because the transconductor issue replaces this branch. The duty model (``louver/rrg.py``) agrees with the sweep at tt within 2.08%, and ``python -m louver size`` predicts 0.331 at ss for V_EA = 0.30 V.
+duty_low, duty_high, duty_monotonic and supply_current hold at all three corners, and their 30-sample rows at tt hold in every sample (duty_min from 0.151 to 0.172, supply from 281.0 uA to 329.2 uA). The two crossing rows hold too: duty_min is 0.218 at ss, -40 C and 1.35 V, and duty_max is 1 at ff, 125 C and 1.65 V. The least margins are on duty_low at ss (0.041) and on the supply at ff (30 uA), which is where the choice of C_R and of the tail's size came from (see the design review). The duty model (``louver/rrg.py``, refitted to this core) agrees with the sweep at tt within 7.8%.
 
-The two planted faults are caught by the rows that they guard. With the charging mirror's ratio doubled, duty_max falls to 0.613 at ff. With V_EA driving the fold mirror directly, duty_drop_max rises to 0.427 at tt.
+Both planted faults of the sweep were run by the same ``signoff run``. With V_R's side feeding the fold, duty_drop_max rises to 0.268 at tt, 0.173 at ss and 0.258 at ff, so duty_monotonic fails at every corner. With the charging mirror's ratio doubled, duty_max stays 1 at all three corners, because the pair steers its whole tail away at the top of the range, and duty_min only falls (0.111 at tt, 0.172 at ss, 0.075 at ff). That fault can no longer break duty_high, and it stays open on the pending list.
 
 At the crossings
 ----------------
@@ -43,8 +43,8 @@ Each crossing runs the same bench on the netlist that signoff extracted for tt, 
 
 .. code-block:: sh
 
-   signoff run signoff/controller.toml
-   python3 tools/crossings.py build/signoff/controller/spec/sweep/tt/cells.spice --workers 4
+   signoff sim signoff/controller.toml sweep --corner tt --samples 0 --out build/signoff/controller.sim.sweep
+   python3 tools/crossings.py build/signoff/controller.sim.sweep/spec/sweep/tt/cells.spice --workers 3
 
 .. list-table::
    :header-rows: 1
@@ -53,68 +53,55 @@ Each crossing runs the same bench on the netlist that signoff extracted for tt, 
      - duty_min
      - duty_max
      - supply_ua
-     - Misses
-   * - ss, 1.35 V, -40 C
-     - 0.462
+   * - ss, v.35 V, -40 C
+     - 0.218
      - 1
-     - 150.9
-     - duty_low
-   * - ss, 1.65 V, -40 C
-     - 0.202
+     - 285.3
+   * - ss, v.65 V, -40 C
+     - 0.182
      - 1
-     - 183.5
-     -
-   * - ff, 1.65 V, 125 C
-     - 0.128
-     - 0.391
-     - 194.8
-     - duty_high
-   * - ff, 1.35 V, 125 C
-     - 0.193
+     - 306.5
+   * - ff, v.65 V, 125 C
+     - 0.145
      - 1
-     - 157.1
-     -
-   * - sf, 1.35 V, -40 C
-     - 0.450
+     - 289.5
+   * - ff, v.35 V, 125 C
+     - 0.183
      - 1
-     - 124.7
-     - duty_low
-   * - sf, 1.65 V, -40 C
-     - 0.186
+     - 265.2
+   * - sf, v.35 V, -40 C
+     - 0.184
      - 1
-     - 156.7
-     -
-   * - sf, 1.35 V, 125 C
-     - 0.290
+     - 273.7
+   * - sf, v.65 V, -40 C
+     - 0.153
      - 1
-     - 136.8
-     -
-   * - sf, 1.65 V, 125 C
-     - 0.177
-     - 0.967
-     - 170.6
-     -
-   * - fs, 1.35 V, -40 C
-     - 0.242
+     - 297.1
+   * - sf, v.35 V, 125 C
+     - 0.223
      - 1
-     - 157.5
-     -
-   * - fs, 1.65 V, -40 C
-     - 0.131
-     - 0.935
-     - 188.9
-     -
-   * - fs, 1.35 V, 125 C
-     - 0.229
+     - 206.9
+   * - sf, v.65 V, 125 C
+     - 0.192
      - 1
-     - 185.0
-     -
-   * - fs, 1.65 V, 125 C
-     - 0.150
-     - 0.417
-     - 228.3
-     - duty_high
+     - 226.3
+   * - fs, v.35 V, -40 C
+     - 0.166
+     - 1
+     - 344.8
+   * - fs, v.65 V, -40 C
+     - 0.137
+     - 1
+     - 368.1
+   * - fs, v.35 V, 125 C
+     - 0.259
+     - 1
+     - 281.7
+   * - fs, v.65 V, 125 C
+     - 0.181
+     - 1
+     - 307.8
 
-duty_drop_max was 0 at every crossing, within rounding. Four crossings miss, all in the way that the plan expects of a rail-referred M1. At the cold end and 1.35 V, M1's gate drive at V_EA = 0.30 V is too small (100 uA at ss against 142 uA at 125 C), and at the hot end and 1.65 V it carries too much at V_EA = 1.05 V (88.6 uA at ff against 29.7 uA at -40 C).
+duty_drop_max was 0 at every crossing, within rounding, and no crossing misses a row. The least margin is on duty_low at fs, 125 C and 1.35 V (0.259), where the slow pfets of the pair and the tail meet the hot end, and on the supply at fs, -40 C and 1.65 V (368.1 uA), where the reference runs highest. The first core with a bare M1 missed four of these crossings.
 
-The two ss and ff misses are rows of their own in ``signoff/controller.toml``, ``cross_ss_cold_duty_low`` and ``cross_ff_hot_duty_high``, pending with these figures. The sf and fs misses cannot be rows yet. signoff takes the transistor process only from the locked corners, and a row's ``at`` sets only the supply, the temperature and parameters: a trial row with ``at = {process = "sf"}`` ran the ss models. They stand in the reason of ``louver:study:crossings`` instead. The power_on bench, which the plan also runs at every crossing, waits for the supply monitor.
+The two crossing rows of ``signoff/controller.toml``, ``cross_ss_cold_duty_low`` and ``cross_ff_hot_duty_high``, are judged by every ``signoff run`` and now hold. The sf and fs crossings still cannot be rows, because signoff takes the transistor process only from the locked corners and a row's ``at`` sets only the supply, the temperature and parameters. The power_on bench, which the plan also runs at every crossing, waits for the supply monitor.

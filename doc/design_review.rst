@@ -24,7 +24,7 @@ First review
      - With a mirror of k = 4 the jitter and the supply current cannot both be met.
      - serious
      - k = 1, C_R of about 1.5 pF, and the M1 branch limited to about 1.3 times what ss needs.
-     - Partly. ``rrg_core`` is drawn and signed off for drawing with k = 1, C_R of 14 units of 7.2 by 7.2 um (1.51 pF at tt), a pfet in series with M1 that PWMB opens once PWM has fallen, and M1 sized to give 1.31 times what ss needs (see the ramp core below). The jitter and sweep benches and the noise budget of the sizing code will cover the rest.
+     - Partly. ``rrg_core`` has k = 1 and a switch that PWM opens between the fold and the charging mirror once the ramp has crossed, and its sweep rows hold at the three corners (see the transconductor as drawn, below). C_R is 1.08 pF, not 1.5 pF, to hold duty_low at ss and the supply at ff together. The jitter bench and the noise budget of the sizing code will cover the rest.
    * - O3
      - The break-before-make swallows a switch pulse shorter than its delay, so the dead time is lost near a duty of 0.85.
      - serious
@@ -34,7 +34,7 @@ First review
      - The doubled-ratio fault can only break duty_high at ff, because tt and ss sit at a duty of 1 at the top of the range.
      - minor
      - M1 at L = 0.5 um, and the fault entry expects the catch at ff.
-     - The fault entry ``mirror_ratio_doubled`` is caught by duty_high at ff (duty_max 0.613, ``doc/crossings.rst``), and the sizing code reports that the doubled ratio breaks duty_high at ff only (``tests/test_rrg_model.py``, test_doubled_ratio_breaks_duty_high_at_ff_only). The mirror generator draws k = 2 from whole units (``tests/test_mirror.py``).
+     - Not any more. With the transconductor the pair steers its whole tail away at the top of the range, so the duty there is 1 at every locked corner and the doubled ratio cannot break duty_high (``tests/test_rrg_model.py``, test_doubled_ratio_breaks_duty_high_nowhere). The fault entry stays, open on the pending list with that analysis. The mirror generator draws k = 2 from whole units (``tests/test_mirror.py``).
    * - O5
      - nfet_03v3_nvt has models only up to L = 0.908 um, so a longer native simulates nothing.
      - minor
@@ -69,12 +69,12 @@ First review
      - The jitter budget does not close with C_R = 1 pF.
      - serious
      - As O2.
-     - Partly. C_R is drawn at 1.51 pF in ``rrg_core``. The jitter row and the budget test of the sizing code will cover the rest.
+     - Partly. C_R is drawn at 1.08 pF in ``rrg_core``, which raises the ramp's noise by about 18% at a fixed slope (see the transconductor as drawn). The jitter row and the budget test of the sizing code will cover the rest.
    * - B2
      - At ff the ramp core draws over 400 uA at V_EA = 0.30 V, and a mean over the staircase would hide it.
      - serious
      - The branch limit of O2, and supply_ua is the largest average of any one V_EA step.
-     - ``rrg_core`` switches the M1 branch off once PWM has fallen, and the supply_current row holds at the three corners and in 30 samples (164.6 uA at ff, ``doc/crossings.rst``).
+     - ``rrg_core`` switches the charging mirror off once PWM has fallen, and the supply_current row holds at the three corners and in 30 samples (``doc/crossings.rst``).
    * - B3
      - No floor current works at both ss and ff.
      - serious
@@ -123,10 +123,10 @@ Each case was first run in the shortest form that could show it, on the kit's mo
      - Nothing to simulate until the noise and jitter benches exist. The case holds for the plan.
      - Not built yet. The noise bench is to use the jitter bench's own trrandom sources, sizing code and sample time, run each source alone at a node that it drives, and report the larger error. Listed under the noise_sizing row.
 
-The ramp core
--------------
+The first ramp core
+-------------------
 
-``rrg_core`` is the first drawing of the core, with the bare M1 that the transconductor issue will replace. M1 (pfet_01v8_lvt, four fingers of 2.4/0.5 um) takes VEA at its gate and sources from VDD through a pfet switch (four fingers of 4/0.35 um) that PWMB opens once PWM has fallen. Its drain current folds through an nfet mirror into the pfet charging mirror (both k = 1, two units of two fingers of 4/1 um a side, a dummy at each end), which charges C_R. The reset nfet (four fingers of 2.5/0.15 um) holds RAMP at ground while CLKP is high. ``rrg_inv`` is the threshold inverter (nfet two fingers of 1.5/1 um, pfet 0.42/1 um) and two buffer stages give PWMB and PWM. Every NMOS row sits in the isolated p-well of a deep n-well ring, C_R (2 by 7 units of 7.2 by 7.2 um) sits below the routing, and a p-tap guard ring closes the cell. It passes DRC, LVS, extraction, LEF and the ring rule.
+The first drawing of ``rrg_core`` had a bare M1 in place of the transconductor, so that the benches and the duty model had a core to measure. The transconductor replaced it (see below), and this section keeps the first sizes for the record. M1 (pfet_01v8_lvt, four fingers of 2.4/0.5 um) took VEA at its gate and sourced from VDD through a pfet switch (four fingers of 4/0.35 um) that PWMB opened once PWM had fallen. Its drain current folded through an nfet mirror into the pfet charging mirror (both k = 1, two units of two fingers of 4/1 um a side, a dummy at each end), which charged C_R. The reset nfet (four fingers of 2.5/0.15 um) held RAMP at ground while CLKP is high. ``rrg_inv`` was the threshold inverter (nfet two fingers of 1.5/1 um, pfet 0.42/1 um) and two buffer stages gave PWMB and PWM. Every NMOS row sat in the isolated p-well of a deep n-well ring, C_R (2 by 7 units of 7.2 by 7.2 um) sat below the routing, and a p-tap guard ring closed the cell. It passed DRC, LVS, extraction, LEF and the ring rule.
 
 The first sizes were checked on the schematic with the operating-point deck, before any duty bench exists:
 
@@ -187,7 +187,7 @@ V_th lies in the 0.50 V to 0.60 V that the budget asks at tt, and in 0.41 V to 0
 Later findings
 --------------
 
-The review of the first cells and the review of the transconductor change raised findings of their own. The two that the sweep bench and the duty model answer are below. The rest (V1, V2, V4, V5) wait for the transconductor, the step bench and the monitor.
+The review of the first cells and the review of the transconductor change raised findings of their own. V2 and V5 wait for the step bench and the monitor.
 
 .. list-table::
    :header-rows: 1
@@ -200,11 +200,19 @@ The review of the first cells and the review of the transconductor change raised
    * - R1
      - The first charging mirror (4/0.5 um units) gave 1.40 times its input with its output at 0.05 V and 1.19 times at 0.55 V, so the ramp's current fell by about 15% and the duty model was off.
      - The core's mirrors use 4/1 um units, and the duty model integrates the charging current over the ramp from a table of the current into RAMP against V_EA and V_RAMP, fitted from the extracted core at each corner (``tools/fits.py``).
-     - ``tests/test_charge_mirror.py`` runs the charging mirror at 20 uA at tt, ss and ff and holds its ratio at 0.555 V between 1.0 and 1.1 and its fall from 0.05 V under 8% (1.095 to 1.036 at tt). model_agreement holds at tt, 2.08% on the extracted core (``signoff run`` on the tree of e0bd031).
+     - ``tests/test_charge_mirror.py`` runs the charging mirror (now eight 4/1 um fingers a side) at 20 uA at tt, ss and ff and holds its ratio at 0.555 V between 1.0 and 1.1 and its fall from 0.05 V under 8% (1.133 to 1.058 at tt). model_agreement holds at tt, 7.8% on the extracted core (the tt sweep of ``signoff run`` on the tree of 331fe6e against the tables that ``python3 tools/fits.py --netlist build/signoff/controller.sim.sweep/spec/sweep/tt/cells.spice`` wrote from it).
    * - V3
      - The supply was judged at the ends of the range, where the worst point lies just below a duty of 1.
      - The sweep fills in 10 mV steps wherever the duty lies between 0.80 and 1, and supply_ua is the largest average of any one step.
-     - supply_current on the refined sweep at the three corners and in 30 samples, and the refinement's tests in ``tests/test_sweep.py``. The sizing code's supply sum comes with the transconductor, whose tail flows at a duty of 1.
+     - supply_current on the refined sweep at the three corners and in 30 samples, and the refinement's tests in ``tests/test_sweep.py``. The sizing code sums the supply at every duty from 0.85 to 1 (``tests/test_candidates.py``), and ``tests/test_review_runs.py`` runs the core at ff, -40 C and 1.65 V at a duty of 0.977: 286.5 uA, against 232.4 uA at a duty of 1.
+   * - V1
+     - V_R's noise reaches the edge like noise on VEA, and a divider of 10 uA alone gives 24 ps to 29 ps of jitter.
+     - V_R is filtered by 2.6 pF of pfet gate.
+     - ``tests/test_review_runs.py`` gives 12.8 ps at a duty of 0.85 at tt, over the 11.4 ps share, and stays a listed miss (``louver:miss:vr_jitter``). The jitter bench will judge the edge as a whole.
+   * - V4
+     - With five 16/0.5 um units a side the common source sits so high at sf, -40 C and 1.35 V that the tail keeps 8 mV.
+     - Eight 16/0.35 um units a side, with the n-well at the rail.
+     - ``tests/test_review_runs.py`` gives 0.290 V across the tail at V_EA = 0.30 V and 0.144 V at a duty of 0.85, which stays a listed miss (``louver:miss:tail_room_85``). The sweep at that crossing meets duty_low and duty_high.
 
 
 The transconductor's candidates
@@ -267,4 +275,48 @@ No candidate holds at every point (commit c7c75a5). The best rows:
 
 With the sized tail the feasibility ratio and duty_high hold, and the limit moves to the pair. At fs, 125 C and 1.35 V the pair passes only 108 of 240 uA to the ramp at V_EA = 0.30 V, because the fold diode on the V_EA side (two 4/1 um nfet units) drops enough to take the pfet out of saturation. The tail must then give about 300 uA there, which takes 426 units. They leave only 0.030 V across the tail at -40 C and 1.35 V, and with about 11.5 pC of gate charge a cycle they draw 824 uA in all against the 400 uA row. Their 6,800 um2 of gate is also more than the block's area budget. The next candidates are therefore a fold that keeps the pair in saturation at 1.35 V, smaller tail units at L = 1 um (464 units of 2/1 um cost about 50 uA of gate charge), and a pair of wider units at L = 0.35 um for headroom: at sf, -40 C and 1.35 V, six 16/0.35 um units a side leave exactly 0.15 V where the review's five 16/0.5 um units leave 0.048 V. Note that ngspice on this machine drops the temperature coefficient of the kit's res_xhigh_po body (a 0.35 by 35 um body reads 257.94 kOhm at -40 C and 257.91 kOhm at 125 C), so the tool applies it by hand.
 
-For no candidate can the doubled ratio break duty_high at tt, ss or ff, by the tool's own check. The fault ``mirror_ratio_doubled`` is caught today only because the bare M1 still crosses at ff. ``tests/test_candidates.py`` keeps the review's candidate and the sized one as listed misses (``louver:miss:transconductor_tail`` and ``louver:miss:transconductor_tail_sized``).
+For no candidate can the doubled ratio break duty_high at tt, ss or ff, by the tool's own check. ``tests/test_candidates.py`` keeps the review's candidate and the sized one as listed misses (``louver:miss:transconductor_tail`` and ``louver:miss:transconductor_tail_sized``).
+
+The transconductor as drawn
+---------------------------
+
+``rrg_core`` now holds the transconductor. A pfet_01v8_lvt pair of eight 16/0.35 um units a side (drawn as sixteen 8/0.35 um fingers a side in one common-centroid row, n-well at the rail) compares VEA with V_R. The VEA side's drain sinks into the fold, an nfet_01v8_lvt mirror of eight 4/1 um fingers a side, whose output passes an nfet switch that PWM holds on and goes into the charging mirror (pfet_01v8_lvt, eight 4/1 um fingers a side, k = 1), which charges C_R. The V_R side's drain goes to ground. The tail is 64 fingers of 8/1 um in two rows, each finger copying one 8/1 um finger of the reference diode. The reference is the V_GS/R loop of the candidates' study (an nfet_01v8_lvt of sixteen 10/1 um fingers holding its V_GS across 16 um of res_xhigh_po, closed by a second such nfet), about 3.1 uA at tt. V_R comes from a divider of two res_xhigh_po bodies at 0.40 VDD, which draws 7.8 uA at tt, filtered by 320 um2 of pfet gate (about 2.6 pF). EN low parks the tail's gate at VDD and holds RAMP at ground through a second reset nfet. C_R is 10 units of 7.2 by 7.2 um (1.08 pF at tt), and ``rrg_inv`` now has four 1.5/1 um nfet fingers against its 0.42/1 um pfet (0.527 V at tt). The cell is about 30,000 um2, mostly from the single row of instances that the channel router takes. It passes DRC, LVS, extraction, LEF and the ring rule.
+
+The wider folds answer the limit that the first study found. With sixteen 4/1 um fold units the pair stays in saturation at fs, 125 C and 1.35 V, and a pair of eight 16/0.35 um units a side leaves 0.15 V across the tail at sf, -40 C and 1.35 V. The best rows of ``python3 -m louver.rrg candidates`` at commit bd342f1 still miss at a few points, every one of them on the supply or on V_R's share of the jitter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Fold
+     - Tail
+     - V_R
+     - Points missed
+   * - eight 16/0.35 um a side
+     - 16 units of 4/1 um
+     - V_GS/R, 352 units of 4/1 um
+     - 0.40 VDD, 70 uA
+     - supply 628 uA at fs, 125 C, 1.65 V; V_R's jitter 13.1 ps at tt and 15.3 ps at ff
+   * - the same
+     - the same
+     - V_GS/R, 355 units of 8/2 um
+     - 0.40 VDD, 70 uA
+     - 0.140 V across the tail at sf, -40 C, 1.35 V; supply 738 uA at ss, -40 C, 1.65 V; V_R's jitter
+
+The study switches the tail at its gate once a cycle. We do not. The reference of about 3 uA has a transconductance near 0.1 mS, so a tail gate of several picofarads would take about 50 ns to settle after every switching, longer than the whole period. The worst supply also lies at a duty near 1, where the tail runs all the time whichever way it is gated. The tail therefore runs while EN is high, and PWM opens the switch between the fold and the charging mirror once the ramp has crossed. ``louver/rrg.py`` takes this as ``gating="fold"`` in its supply sum. ``benches/study/bias_enable.sp`` shows the price, paid once at power-on: after EN rises the tail takes 0.34 us to 0.75 us to come within 1% of its value over the 15 points, because the tail's gate has to be pulled down from VDD by the reference itself.
+
+The start-up (``benches/study/bias_startup.sp``) is a copy of the reference diode into a node that a stack of three 0.42/16 um nfets pulls down, with their gates on the reference's gate line so that they weaken once the loop runs, and a 0.42/1 um pfet that lifts the loop's inner node while that node is low. From the zero-current state and on supply ramps of 1 us and 10 us the loop starts at all 15 points, and running it moves the reference by under 0.07%. The pfet that parks the tail's gate is 0.42/4 um, because a pair of 1/0.5 um pfets there leaked enough through the pass gate to take 17% off the reference at fs and 125 C.
+
+The sizes were then set by the sweep itself, on trial copies before each commit (``signoff sim signoff/controller.toml sweep --samples 0 --corner C``, with ``--schematic`` where stated). Three things decided them:
+
+* With the plan's C_R of 14 units (1.51 pF) and a tail of 76 fingers, duty_low held at ss on the schematic (0.253), but the core drew 432 uA at ff. There the tail alone carries about 300 uA, and the fold's copy and the charging mirror each carry I_A from PWM's rise to its fall and a little after, which adds about 100 uA at V_EA = 0.30 V.
+* We tried the pair's drain charging C_R through a switch, with no mirrors. That drew only 354 uA at ff, but the pair's drain has to rise to V_th while its gate sits at 0.30 V, so at ss and -40 C the ramp slowed above 0.47 V and the duty at V_EA = 0.30 V reached 0.33. It also needed a break-before-make to ground and a PWM latch against the ramp's kick as the switches changed over. The mirrors stay, as the plan has them, for their headroom.
+* On the extracted core, PWM falls well past V_th, because the threshold inverter's 1/1 um devices slew slowly on a slow ramp: at ss the ramp reached 0.73 V before PWM fell, 3.3 ns after it crossed 0.503 V. With 12 units of C_R and 64 tail fingers the extracted core gave 0.314 at ss. Four nfet fingers in the inverter brought that to 0.294 and 10 units of C_R to 0.259, with 370 uA at ff.
+
+C_R is therefore 1.08 pF instead of the budget's 1.5 pF. At a fixed slope the ramp's kT/C and current noise grow by the square root of 1.51/1.08, about 18%, which the jitter bench will have to show. Note that ngspice also drops the temperature coefficient of the reference's own resistor, so in simulation the reference falls from 3.45 uA at ff and -40 C to 2.47 uA at ss and 125 C, where the kit's tc1 of -2.47e-3/K would raise the body by about 17% at -40 C and lower it by about 22% at 125 C. The supply at ff is therefore read high and the duty at ss low, both on the safe side of the rows.
+
+The core as committed was run in full by ``signoff run signoff/controller.toml`` (see ``doc/crossings.rst`` for its figures and the crossings). The short runs of the review findings are in ``tests/test_review_runs.py``:
+
+* V4, the tail's headroom at sf, -40 C and 1.35 V: 0.290 V at V_EA = 0.30 V, but 0.144 V at the V_EA of a duty of 0.85, under the 0.15 V of the budget (``louver:miss:tail_room_85``). The sweep at that crossing still meets duty_low and duty_high.
+* V3, the supply just below a duty of 1 at ff, -40 C and 1.65 V: 286.5 uA at a duty of 0.977 against 232.4 uA at a duty of 1, under 400 uA.
+* V1, V_R's noise through the pair at a duty of 0.85 at tt: the pair's sensitivity is 12.7 per volt (a second calculation from two DC points agrees to 0.01%), which gives 12.8 ps of edge jitter from the divider and its 2.6 pF, over the 11.4 ps share (``louver:miss:vr_jitter``). Note that ngspice gives the kit's res_xhigh_po body no noise at all (it is a voltage-dependent behavioural resistor, and only its two heads of about 112 ohm are noisy), so the deck works out the divider's noise by hand.

@@ -70,6 +70,16 @@ def test_supply_sum_by_hand():
         pytest.approx(50e-6 + 10e-6 + 200e-6 + 6e-6, rel=1e-9)
 
 
+def test_supply_with_the_fold_gated_by_hand():
+    # the tail runs all the cycle and its gate never switches; the rest as above
+    by_hand = (50e-6 + 10e-6 + 200e-6 + 2 * 1e-12 * FCLK + 5e-6 * 0.1
+               + 0.2e-12 * 1.5 * FCLK)
+    assert rrg.supply_at(0.9, 200e-6, 10e-12, 1e-12, 0.0, 50e-6, 10e-6, 5e-6, 1.5,
+                         gating="fold") == pytest.approx(by_hand, rel=1e-9)
+    with pytest.raises(LouverError, match="gating"):
+        rrg.supply_at(0.9, 200e-6, 10e-12, 1e-12, 0.0, 50e-6, 10e-6, 5e-6, 1.5, gating="pair")
+
+
 def test_supply_just_below_a_duty_of_one_can_pass_the_ends():
     terms = (350e-6, 0.0, 1.2e-12, 1e-9, 10e-6, 5e-6, 2e-6, 1.5)
     below = rrg.supply_at(0.99, *terms)
@@ -167,6 +177,7 @@ def test_doubled_ratio_lists_locked_corners_that_still_cross():
     (rrg.Candidate("16/0.5x5", "vgs/r", 0, rrg.REFERENCES[0]), "units"),
     (rrg.Candidate("16/0.5x5", "vgs/r", 10, rrg.Reference("half", fraction=0.5)), "fraction"),
     (rrg.Candidate("16/0.5x5", "vgs/r", 10, rrg.REFERENCES[0], fold="3x9/9"), "fold"),
+    (rrg.Candidate("16/0.5x5", "vgs/r", 10, rrg.REFERENCES[0], gating="pair"), "gating"),
 ])
 def test_refusals(candidate, says):
     with pytest.raises(LouverError, match=says):

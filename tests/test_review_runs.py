@@ -67,7 +67,7 @@ def test_tail_room_at_the_bottom_of_v_ea(room):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="louver:miss:tail_room_85 VDD - V(CS) is 0.145 V at a duty of 0.85 "
+                   reason="louver:miss:tail_room_85 VDD - V(CS) is 0.144 V at a duty of 0.85 "
                    "(sf, -40 C, 1.35 V), under 0.15 V")
 def test_tail_room_at_a_duty_of_0_85(room):
     print(f"room_85_v = {room['room_85_v']:.4f} at V_EA = {room['vea_85_v']:.4f}")
@@ -118,7 +118,7 @@ def jitter(made):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="louver:miss:vr_jitter V_R noise gives 12.0 ps of edge jitter at a "
+                   reason="louver:miss:vr_jitter V_R noise gives 12.8 ps of edge jitter at a "
                    "duty of 0.85 (tt, 27 C, 1.5 V), over 11.4 ps")
 def test_vr_jitter_within_its_share(jitter):
     print(f"vr_jitter_ps = {jitter['vr_jitter_ps']:.2f}, "

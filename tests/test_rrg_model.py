@@ -32,8 +32,6 @@ def test_every_corner_has_its_table():
 
 # Limits at the three corners
 
-@pytest.mark.xfail(strict=True, reason="louver:miss:rrg_ss_duty_low the extracted core gives "
-                   "D = 0.33 at V_EA = 0.30 V at ss, above duty_low's 0.30")
 def test_duty_low_and_high_hold_at_three_corners():
     assert rrg.feasible(THREE) == []
 
@@ -47,16 +45,17 @@ def test_low_just_under_the_prediction_fails(corner):
 
 
 def test_high_just_above_the_prediction_fails_at_ff():
-    predicted = rrg.duty("ff", 1.00)
+    # the top of the range gives a duty of 1, so the bound is tried lower down
+    predicted = rrg.duty("ff", 0.70)
     assert predicted < 1
-    assert rrg.feasible(("ff",), vea_hi=1.00, high=predicted - 0.001) == []
-    found = rrg.feasible(("ff",), vea_hi=1.00, high=predicted + 0.001)
+    assert rrg.feasible(("ff",), vea_hi=0.70, high=predicted - 0.001) == []
+    found = rrg.feasible(("ff",), vea_hi=0.70, high=predicted + 0.001)
     assert len(found) == 1 and found[0].startswith("ff: duty_high fails")
 
 
-def test_doubled_ratio_breaks_duty_high_at_ff_only():
-    found = rrg.feasible(THREE, ratio=2.0)
-    assert [line.split(",")[0] for line in found] == ["ff: duty_high fails"]
+def test_doubled_ratio_breaks_duty_high_nowhere():
+    assert [rrg.duty(corner, 1.05, ratio=2.0) for corner in THREE] == [1.0, 1.0, 1.0]
+    assert rrg.feasible(THREE, ratio=2.0) == []
 
 
 # Duty against a hand calculation and the extracted sweep
@@ -81,10 +80,9 @@ def test_duty_matches_hand_calculation_at_tt():
 
 
 # Signoff's sweep of the extracted core at tt, V_EA (V) and duty
-EXTRACTED_TT = [(0.300, 0.2002), (0.375, 0.2229), (0.450, 0.2544), (0.525, 0.2979),
-                (0.600, 0.3589), (0.675, 0.4470), (0.750, 0.5798), (0.825, 0.7889),
-                (0.835, 0.8246), (0.845, 0.8608), (0.855, 0.9012), (0.865, 0.9423),
-                (0.875, 1.0)]
+EXTRACTED_TT = [(0.300, 0.1644), (0.375, 0.1726), (0.450, 0.1922), (0.525, 0.2376),
+                (0.600, 0.3414), (0.675, 0.6002), (0.685, 0.6573), (0.695, 0.7262),
+                (0.705, 0.8082), (0.715, 1.0)]
 
 
 def test_model_follows_the_extracted_sweep_at_tt():
@@ -94,7 +92,7 @@ def test_model_follows_the_extracted_sweep_at_tt():
 # Capacitance and crossing terms
 
 # MIM plates alone by setting (F), by hand from the kit's area and growth parameters
-PLATES = {"nominal": 1.51263e-12, "high": 1.73046e-12, "low": 1.31166e-12}
+PLATES = {"nominal": 1.08045e-12, "high": 1.23604e-12, "low": 0.93690e-12}
 
 
 def scaled(monkeypatch, **changes):
@@ -106,7 +104,8 @@ def scaled(monkeypatch, **changes):
 
 def test_capacitance_is_the_plates_and_a_little_more():
     for name, corner in rrg.CORNERS.items():
-        assert PLATES[corner.cap] < rrg.table(name)["cap"] < 1.2 * PLATES[corner.cap], name
+        # the inverter's gate, the drains on RAMP and the wiring add about 0.2 pF
+        assert PLATES[corner.cap] < rrg.table(name)["cap"] < PLATES[corner.cap] + 0.25e-12, name
 
 
 def test_doubled_capacitance_doubles_the_ramp(monkeypatch):
@@ -125,7 +124,8 @@ def test_crossing_is_a_gate_delay_past_the_threshold():
         for speed, level, lag in fit["crossing"]:
             assert fit["vth"] < level < fit["vth"] + 0.45, name
             assert 0.5e-9 < (level - fit["vth"]) / speed < 8e-9, name
-            assert abs(lag) < 2e-9, name
+            # the lag also holds PWM's late rise after the clock pulse, up to 4.6 ns
+            assert abs(lag) < 5e-9, name
 
 
 def test_halved_crossing_misses_the_extracted_sweep(monkeypatch):
@@ -208,3 +208,19 @@ def test_fits_refuses_a_netlist_without_the_core(tmp_path):
 def test_fits_refuses_an_output_that_never_crosses():
     with pytest.raises(SystemExit, match="never crosses"):
         fits.crossing([0.0, 0.5, 1.0], [1.5, 1.4, 1.3], 0.75, "test")
+
+
+def test_fits_refuses_no_workers(tmp_path):
+    with pytest.raises(SystemExit, match="--workers 0"):
+        fits.main(["--workers", "0", "--out", str(tmp_path / "fits.py")])
+
+
+def test_fits_holds_leakage_at_its_floor():
+    held = fits.hold_leakage([[2e-4, 1e-4], [3e-6, -4e-12], [0.0, 5e-13]], "test")
+    assert held == [[2e-4, 1e-4], [3e-6, fits.LEAK], [fits.LEAK, fits.LEAK]]
+
+
+@pytest.mark.parametrize("bottom", [[2e-4, 0.0], [-1e-9, 2e-4]])
+def test_fits_refuses_a_bottom_row_that_does_not_charge(bottom):
+    with pytest.raises(SystemExit, match="no charging current at V_EA"):
+        fits.hold_leakage([bottom, [1e-6, 1e-6]], "test")

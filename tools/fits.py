@@ -24,7 +24,7 @@ from study import ERROR, FIGURE  # noqa: E402
 
 CORE = ROOT / "build" / "spice" / "rrg_core.spice"
 OUT = ROOT / "louver" / "rrg_fits.py"
-LIMIT = 1200
+LIMIT = 3600
 WORKERS = 3
 
 # Capacitor and resistor files of the kit that go with each capacitor setting
@@ -37,6 +37,7 @@ CAP_FILES = {"nominal": ("nom", "res_typical__cap_typical"),
 # least MATCH_FLOOR.
 MATCH_LIMIT = 0.01
 MATCH_FLOOR = 1e-7
+LEAK = 1e-12
 
 # Transient conditions, as in the sweep bench
 FCLK = 30e6
@@ -240,6 +241,16 @@ def figures(stdout: str, name: str) -> list[float]:
     return found
 
 
+def hold_leakage(charge: list[list[float]], name: str) -> list[list[float]]:
+    """The charging current with leakage held at LEAK. Where the pair has steered its tail
+    away the ramp sees only leakage, which can even flow out of RAMP, so the table holds it
+    far under any current that crosses. The bottom of the V_EA range must charge."""
+    if min(charge[0]) <= LEAK:
+        fail(f"{name}: no charging current at V_EA = {VEA_BOTTOM:g} V somewhere in the "
+             "V_RAMP range")
+    return [[max(value, LEAK) for value in row] for row in charge]
+
+
 def corner_fits(name: str, netlist: Path) -> dict:
     corner = CORNERS[name]
     vea = grid(VEA_BOTTOM, corner.vdd, VEA_STEP / 2)
@@ -261,8 +272,7 @@ def corner_fits(name: str, netlist: Path) -> dict:
     check_grid([row[1] for row in rows[::len(vea)]], ramp, f"{name} charge")
     charge = [[rows[outer * len(vea) + inner][2] for outer in range(len(ramp))]
               for inner in range(len(vea))]
-    if min(min(row) for row in charge) <= 0:
-        fail(f"{name}: no charging current somewhere in the V_EA and V_RAMP range")
+    charge = hold_leakage(charge, name)
 
     # threshold and capacitance
     rows = columns(files["inverter.txt"], 2, f"{name} inverter")
@@ -366,7 +376,8 @@ def write(fits: dict[str, dict], netlist: Path) -> str:
         f"# Written by tools/fits.py from {source} and the kit's models. Do not edit by hand.",
         f"# Netlist sha256 {digest}.",
         "# Per corner: the charging current into RAMP (A) at V_EA from VEA_BOTTOM to VDD in",
-        "# VEA_STEP and at V_RAMP from 0 to RAMP_TOP in RAMP_STEP, rrg_inv's DC threshold (V),",
+        "# VEA_STEP and at V_RAMP from 0 to RAMP_TOP in RAMP_STEP (held at 1 pA where the pair",
+        "# leaves only leakage), rrg_inv's DC threshold (V),",
         "# the capacitance on RAMP (F), and at a fast and a slow ramp the slope (V/s), the ramp",
         "# at PWM's fall (V) and the lag beyond the clock pulse and the ramp time (s).",
         "",
@@ -396,7 +407,10 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--netlist", type=Path, default=CORE,
                         help="a netlist that defines the subcircuit rrg_core")
     parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
+    if args.workers < 1:
+        fail(f"--workers {args.workers} is not a count of ngspice runs")
     if not args.netlist.is_file():
         fail(f"{args.netlist} not found")
     if not re.search(r"^\s*\.subckt\s+rrg_core\s", args.netlist.read_text(), re.M | re.I):
@@ -404,7 +418,7 @@ def main(argv: list[str] | None = None) -> int:
     netlist = args.netlist.resolve()
     start = time.monotonic()
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(args.workers) as pool:
         jobs = {name: pool.submit(corner_fits, name, netlist) for name in CORNERS}
         try:
             fits = {name: job.result() for name, job in jobs.items()}

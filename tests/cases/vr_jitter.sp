@@ -2,6 +2,7 @@
 {lib}
 .include {root}/build/spice/rrg_core.spice
 .option temp={temp}
+* RAMP with C_R and its wiring, and rrg_inv's threshold, both at tt
 .csparam c_ramp=1.2e-12
 .csparam v_th=0.53
 .csparam f_clk=30e6
