@@ -618,6 +618,25 @@ def test_drops_need_room_in_their_cell(narrow, width, fits):
         assert ({"CELLA", "CELLB"} - {narrow}).pop() not in message
 
 
+@pytest.mark.parametrize("gap, alone", [(120, True), (115, False), (0, False), (-400, False)])
+def test_pins_side_by_side_take_a_drop_within_each(gap, alone):
+    # two 400 nm pins whose common span holds one drop at most, as at a resistor's heads
+    cell = Drawing("heads", ("A", "Z"))
+    cell.add("met1", Box(0, 0, 1200 + gap, 4000))
+    cell.pins.append(Pin("A", "met1", Box(0, 3600, 400, 3900)))
+    cell.pins.append(Pin("Z", "met1", Box(400 + gap, 3600, 800 + gap, 3900)))
+    placements = {"R": Placement(cell, "R", 0, 0)}
+    channels = Channels(placements, [Tap("A", "R", "A"), Tap("Z", "R", "Z")], upper=UPPER,
+                        lower=LOWER)
+    if alone:
+        channels.route([], {})
+        assert [box.centre[0] for box in boxes(channels, "A", "met2")] == [160]
+        assert [box.centre[0] for box in boxes(channels, "Z", "met2")] == [400 + gap + 160]
+    else:
+        # the drops would come closer than a slot, or the pins share one span
+        refused(lambda: channels.route([], {}), "R has no room")
+
+
 @pytest.mark.parametrize("order, upper, lower", [
     ((), ["P", "Q"], ["R", "S"]),
     (("Q", "P", "S", "R"), ["Q", "P"], ["S", "R"]),
