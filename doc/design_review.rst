@@ -280,7 +280,7 @@ For no candidate can the doubled ratio break duty_high at tt, ss or ff, by the t
 The transconductor as drawn
 ---------------------------
 
-``rrg_core`` now holds the transconductor. A pfet_01v8_lvt pair of eight 16/0.35 um units a side (drawn as sixteen 8/0.35 um fingers a side in one common-centroid row, n-well at the rail) compares VEA with V_R. The VEA side's drain sinks into the fold, an nfet_01v8_lvt mirror of eight 4/1 um fingers a side, whose output passes an nfet switch that PWM holds on and goes into the charging mirror (pfet_01v8_lvt, eight 4/1 um fingers a side, k = 1), which charges C_R. The V_R side's drain goes to ground. The tail is 64 fingers of 8/1 um in two rows, each finger copying one 8/1 um finger of the reference diode. The reference is the V_GS/R loop of the candidates' study (an nfet_01v8_lvt of sixteen 10/1 um fingers holding its V_GS across 16 um of res_xhigh_po, closed by a second such nfet), about 3.1 uA at tt. V_R comes from a divider of two res_xhigh_po bodies at 0.40 VDD, which draws 7.8 uA at tt, filtered by 320 um2 of pfet gate (about 2.6 pF). EN low parks the tail's gate at VDD and holds RAMP at ground through a second reset nfet. C_R is 10 units of 7.2 by 7.2 um (1.08 pF at tt), and ``rrg_inv`` now has four 1.5/1 um nfet fingers against its 0.42/1 um pfet (0.527 V at tt). The cell is about 30,000 um2, mostly from the single row of instances that the channel router takes. It passes DRC, LVS, extraction, LEF and the ring rule.
+``rrg_core`` now holds the transconductor. A pfet_01v8_lvt pair of eight 16/0.35 um units a side (drawn as sixteen 8/0.35 um fingers a side in one common-centroid row, n-well at the rail) compares VEA with V_R. The VEA side's drain sinks into the fold, an nfet_01v8_lvt mirror of eight 4/1 um fingers a side, whose output passes an nfet switch that PWM holds on and goes into the charging mirror (pfet_01v8_lvt, eight 4/1 um fingers a side, k = 1), which charges C_R. The V_R side's drain goes to ground. The tail is 64 fingers of 8/1 um in two rows, each finger copying one 8/1 um finger of the reference diode. The reference is the V_GS/R loop of the candidates' study (an nfet_01v8_lvt of sixteen 10/1 um fingers holding its V_GS across 16 um of res_xhigh_po, closed by a second such nfet), about 3.1 uA at tt. V_R comes from a divider of two res_xhigh_po bodies at 0.40 VDD, which draws 7.8 uA at tt, filtered by 320 um2 of pfet gate (about 2.6 pF). EN low parks the tail's gate at VDD and holds RAMP at ground through a second reset nfet. C_R is 10 units of 7.2 by 7.2 um (1.08 pF at tt), and ``rrg_inv`` now has four 1.5/1 um nfet fingers against its 0.42/1 um pfet (0.527 V at tt). The cell is about 31,000 um2, mostly from the single row of instances that the channel router takes. It passes DRC, LVS, extraction, LEF and the ring rule.
 
 The wider folds answer the limit that the first study found. With sixteen 4/1 um fold units the pair stays in saturation at fs, 125 C and 1.35 V, and a pair of eight 16/0.35 um units a side leaves 0.15 V across the tail at sf, -40 C and 1.35 V. The best rows of ``python3 -m louver.rrg candidates`` at commit bd342f1 still miss at a few points, every one of them on the supply or on V_R's share of the jitter:
 
@@ -311,7 +311,7 @@ The sizes were then set by the sweep itself, on trial copies before each commit 
 
 * With the plan's C_R of 14 units (1.51 pF) and a tail of 76 fingers, duty_low held at ss on the schematic (0.253), but the core drew 432 uA at ff. There the tail alone carries about 300 uA, and the fold's copy and the charging mirror each carry I_A from PWM's rise to its fall and a little after, which adds about 100 uA at V_EA = 0.30 V.
 * We tried the pair's drain charging C_R through a switch, with no mirrors. That drew only 354 uA at ff, but the pair's drain has to rise to V_th while its gate sits at 0.30 V, so at ss and -40 C the ramp slowed above 0.47 V and the duty at V_EA = 0.30 V reached 0.33. It also needed a break-before-make to ground and a PWM latch against the ramp's kick as the switches changed over. The mirrors stay, as the plan has them, for their headroom.
-* On the extracted core, PWM falls well past V_th, because the threshold inverter's 1/1 um devices slew slowly on a slow ramp: at ss the ramp reached 0.73 V before PWM fell, 3.3 ns after it crossed 0.503 V. With 12 units of C_R and 64 tail fingers the extracted core gave 0.314 at ss. Four nfet fingers in the inverter brought that to 0.294 and 10 units of C_R to 0.259, with 370 uA at ff.
+* On the extracted core, PWM falls well past V_th, because the threshold inverter's devices, 1 um long, slew slowly on a slow ramp: at ss the ramp reached 0.73 V before PWM fell, 3.3 ns after it crossed 0.503 V. With 12 units of C_R and 64 tail fingers the extracted core gave 0.314 at ss. Four nfet fingers in the inverter brought that to 0.294 and 10 units of C_R to 0.259, with 370 uA at ff.
 
 C_R is therefore 1.08 pF instead of the budget's 1.5 pF. At a fixed slope the ramp's kT/C and current noise grow by the square root of 1.51/1.08, about 18%, which the jitter bench will have to show. Note that ngspice also drops the temperature coefficient of the reference's own resistor, so in simulation the reference falls from 3.45 uA at ff and -40 C to 2.47 uA at ss and 125 C, where the kit's tc1 of -2.47e-3/K would raise the body by about 17% at -40 C and lower it by about 22% at 125 C. The supply at ff is therefore read high and the duty at ss low, both on the safe side of the rows.
 
