@@ -218,7 +218,8 @@ class Reference:
 # the fold's output with the tail left running
 GATINGS = ("tail", "fold")
 
-# The fold of the first tables: two 4/1 um nfet units a side into the drawn charging mirror
+# The fold of the first tables: two 4/1 um nfet units a side into a charging mirror of four,
+# as in the first core
 FIRST_FOLD = "2x4/1"
 
 
@@ -654,7 +655,7 @@ def least_units(pair: str, generator: str, reference: Reference, points=ALL,
 
 
 # Tails that run only with the first fold: the resistor-defined ones and the V_GS/R of
-# 20/0.5 um units, which miss with every pair there
+# 20/0.5 um and 4/2 um units, which miss with every pair there
 FIRST_FOLD_ONLY = ("resistor", "resistor sparse", "vgs/r", "vgs/r sparse", "vgs/r 4/2")
 
 

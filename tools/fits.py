@@ -78,9 +78,9 @@ MODELS = """\
 .include {kit}/rescap/{rescap}__lin.spice
 """
 
-# The charging switch is held on and the dump switch off by driving PWM and the core's own
-# node xdut.pwmb, so the charging current can be swept past the threshold, where the
-# buffers would otherwise swap the switches.
+# The fold's switch is held on by driving PWM high and the core's own node xdut.pwmb low,
+# so the charging current can be swept past the threshold, where the buffers would
+# otherwise open the switch.
 DC_DECK = """\
 * Ramp core fits: charging current, threshold and capacitance on RAMP
 {models}
@@ -91,7 +91,7 @@ Vea vea 0 {vea_bottom}
 Vclkp clkp 0 0
 Vramp ramp 0 0 ac 1
 Vswitch pwm 0 {vdd}
-Vdump xdut.pwmb 0 0
+Vpwmb xdut.pwmb 0 0
 Xdut vea clkp vdd pwm ramp vdd 0 rrg_core
 
 .control
