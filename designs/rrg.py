@@ -45,9 +45,9 @@ class RampCore:
 
     # transconductor
     pair: DiffPair = DiffPair("rrg_core_pair", PFET, w=8.0, l=0.35, units=8, dummies=1)
-    tail: Mos = Mos("rrg_core_tail", PFET, w=8.0, l=1.0, fingers=32, dummies=1)
+    tail: Mos = Mos("rrg_core_tail", PFET, w=8.0, l=1.0, fingers=29, dummies=1)
     tails: int = 2
-    fold: Mirror = Mirror("rrg_core_fold", NFET, w=4.0, l=1.0, units=4, ratio=1, dummies=1)
+    fold: Mirror = Mirror("rrg_core_fold", NFET, w=16.0, l=1.0, units=8, ratio=1, dummies=1)
     gate: Mos = Mos("rrg_core_gate", NFET, w=4.0, l=0.15, fingers=2)
     charge: Mirror = Mirror("rrg_core_charge", PFET, w=4.0, l=1.0, units=4, ratio=1, dummies=1)
 

@@ -18,7 +18,8 @@ class Corner:
 
 
 # Crossings keep the capacitors of their process corner. The kit's sf and fs sections carry
-# nominal capacitors, so those crossings do too.
+# nominal capacitors, so those crossings do too. The sizing code also takes the passives
+# apart from the transistors at every point (see settings).
 CORNERS: dict[str, Corner] = {
     "tt": Corner("tt", 1.5, 27, "nominal"),
     "ss": Corner("ss", 1.35, 125, "high"),
@@ -31,6 +32,11 @@ CORNERS: dict[str, Corner] = {
        for process in ("sf", "fs")
        for supply, vdd in (("1v35", 1.35), ("1v65", 1.65))
        for side, temp in (("cold", -40), ("hot", 125))},
+    **{f"tt_{side}_{supply}": Corner("tt", vdd, temp, "nominal")
+       for supply, vdd in (("1v35", 1.35), ("1v65", 1.65))
+       for side, temp in (("cold", -40), ("hot", 125))},
+    "ss_hot_1v65": Corner("ss", 1.65, 125, "high"),
+    "ff_cold_1v35": Corner("ff", 1.35, -40, "low"),
 }
 
 # Table grids
@@ -39,8 +45,10 @@ VEA_STEP = 0.025
 RAMP_TOP = 1.1
 RAMP_STEP = 0.025
 
-# Points per RAMP_STEP in the integral over the ramp
+# Points per RAMP_STEP in the integral over the ramp, and steps of the duty in the search
+# for its fixed point
 SUBSTEPS = 5
+FIXED_STEPS = 400
 
 
 def table(corner: str) -> dict:
@@ -94,16 +102,37 @@ def slope(fit: dict, vea: float, ratio: float = 1.0) -> float:
     return ratio * interpolate(fit["charge"], vea, fit["vth"]) / fit["cap"]
 
 
-def crossing(fit: dict, speed: float) -> tuple[float, float]:
-    """The ramp voltage at which PWM falls, and the lag (s) added to the clock pulse, at a ramp
-    slope of `speed`.
+def crossing(fit: dict, speed: float) -> float:
+    """The ramp voltage at which PWM falls at a ramp slope of `speed`.
 
-    Both are straight lines in the square root of the slope through the two transient points,
-    which tracks the inverter's late answer to a slow ramp to within a few millivolts.
+    It is piecewise straight in the square root of the slope through the transient points,
+    fastest first, and straight beyond the outer ones, which tracks the inverter's late answer
+    to a slow ramp to within a few millivolts.
     """
-    (fast, fast_level, fast_lag), (slow, slow_level, slow_lag) = fit["crossing"]
-    share = (math.sqrt(speed) - math.sqrt(fast)) / (math.sqrt(slow) - math.sqrt(fast))
-    return fast_level + share * (slow_level - fast_level), fast_lag + share * (slow_lag - fast_lag)
+    points = fit["crossing"]
+    roots = [math.sqrt(point[0]) for point in points]
+    here = math.sqrt(speed)
+    index = 0
+    while index < len(points) - 2 and here < roots[index + 1]:
+        index += 1
+    share = (here - roots[index]) / (roots[index + 1] - roots[index])
+    return points[index][1] + share * (points[index + 1][1] - points[index][1])
+
+
+def head_start(fit: dict, low: float, speed: float) -> float:
+    """The ramp's head start (V on C_R) after PWM was low for `low` seconds, the ramp
+    running at `speed` (V/s).
+
+    While PWM is low the gate between the fold and the charging mirror is open, the fold's
+    output falls and the mirror's gate floats up, and when the gate closes their charge
+    sharing gives the next ramp a burst of current (finding T1). The fold's output falls at
+    a rate set by the charging current, so the burst grows with u = low speed / sigma, where
+    sigma is the fold output's charge in volts on C_R, and saturates: volts u^2 / (1 + u^2),
+    both fitted from the transients.
+    """
+    volts, sigma = fit["burst"]
+    share = max(low, 0.0) * speed / sigma
+    return volts * share ** 2 / (1 + share ** 2)
 
 
 def ramp_time(fit: dict, vea: float, top: float, ratio: float = 1.0) -> float:
@@ -128,8 +157,31 @@ def duty(corner: str, vea: float, fclk: float = 30e6, tclkp: float = 2e-9,
     if not math.isfinite(vea):
         raise LouverError(f"vea: {vea!r} is not a voltage")
     fit = table(corner)
-    level, lag = crossing(fit, slope(fit, vea, ratio))
-    return min(1.0, (tclkp + lag + ramp_time(fit, vea, level, ratio)) * fclk)
+    speed = slope(fit, vea, ratio)
+    fixed = tclkp + fit["lag"] + ramp_time(fit, vea, crossing(fit, speed), ratio)
+
+    # The burst shrinks as the duty rises, so the duty is a fixed point of the cycle. We take
+    # the lowest, which a duty rising from below reaches.
+    # a mirror of `ratio` scales the burst but not the fold's current that sets its growth
+    def excess(guess: float) -> float:
+        start = ratio * head_start(fit, (1 - guess) / fclk, speed / ratio)
+        return (fixed - start / speed) * fclk - guess
+
+    lower = 0.0
+    if excess(lower) <= 0:
+        return max(lower, excess(lower))
+    for index in range(1, FIXED_STEPS + 1):
+        upper = index / FIXED_STEPS
+        if excess(upper) <= 0:
+            for _ in range(40):
+                middle = (lower + upper) / 2
+                if excess(middle) > 0:
+                    lower = middle
+                else:
+                    upper = middle
+            return (lower + upper) / 2
+        lower = upper
+    return 1.0
 
 
 def gain(corner: str, vea: float, step: float = 0.005) -> float:
@@ -184,12 +236,18 @@ DUTY_HIGH = 0.85
 RATIO_FLOOR = (DUTY_HIGH - PULSE * PERIOD_FCLK) / (DUTY_LOW - PULSE * PERIOD_FCLK)
 HEADROOM = 0.15
 SUPPLY_LIMIT = 400e-6
+DUTY_GOAL = 0.25
 THRESHOLDS = (0.50, 0.60)
 LOCKED = ("tt", "ss", "ff")
 
-# C_R by capacitor setting, and the share that the extracted RAMP node adds
-RAMP_CAP = {"nominal": 1.51e-12, "high": 1.73e-12, "low": 1.31e-12}
+# C_R's plates by capacitor setting against nominal, from the kit's MIM parameters, and
+# the share that the extracted RAMP node adds
+CAP_SCALE = {"nominal": 1.0, "high": 1.1457, "low": 0.8675}
 EXTRACTED = 1.09
+
+# Least voltage across the pair's V_EA side at vea_lo. The fold diode sets the pair's drain,
+# and below this the pfet leaves saturation and leaks its tail to the V_R side.
+PAIR_ROOM = 0.10
 
 # The two switch commands load 0.1 pF each and switch once a cycle
 OUTPUT_CAP = 2 * 0.1e-12
@@ -199,8 +257,10 @@ OUTPUT_CAP = 2 * 0.1e-12
 VR_JITTER = math.sqrt(23e-12 ** 2 - 20e-12 ** 2)
 BOLTZMANN = 1.380649e-23
 
-# Duties at which the supply is summed, up to and including 1
-SUPPLY_DUTIES = tuple(round(0.85 + 0.01 * step, 2) for step in range(15)) + (0.995, 0.999, 1.0)
+# The supply is summed at every step of the sweep's staircase and at these duties just below
+# 1, where the sweep refines its steps
+STAIRCASE = tuple(round(0.30 + 0.075 * step, 3) for step in range(11))
+SUPPLY_DUTIES = tuple(round(0.85 + 0.01 * step, 2) for step in range(15)) + (0.995, 0.999)
 
 
 @dataclass(frozen=True)
@@ -225,6 +285,9 @@ FIRST_FOLD = "2x4/1"
 
 @dataclass(frozen=True)
 class Candidate:
+    """A transconductor: its pair, fold, tail generator with `units` tail units and V_R, and
+    C_R (`capacitor`, the plates at nominal)."""
+
     pair: str
     generator: str
     units: int
@@ -232,6 +295,7 @@ class Candidate:
     crowbar: float | None = None
     fold: str = FIRST_FOLD
     gating: str = "tail"
+    capacitor: float = 1.51e-12
 
     @property
     def name(self) -> str:
@@ -245,6 +309,11 @@ REFERENCES = (
     Reference("0.40 VDD, 10 uA + 2.6 pF", current=10e-6, filter=2.6e-12),
     Reference("0.35 VDD, 50 uA", fraction=0.35),
 )
+
+# rrg_core as drawn (designs/rrg.py)
+DRAWN = Candidate("16/0.35x8 rail", "vgs/r 8/1", 58,
+                  Reference("0.40 VDD, 7.8 uA + 2.6 pF", current=7.8e-6, filter=2.6e-12),
+                  fold="16x16/1", gating="fold", capacitor=1.0805e-12)
 
 ALL = tuple(CORNERS)
 
@@ -287,11 +356,12 @@ def supply_at(duty: float, tail: float, gate: float, charge: float, mirror: floa
               fclk: float = PERIOD_FCLK, tclkp: float = PULSE, gating: str = "tail") -> float:
     """Average supply current (A) at a duty below or at 1.
 
-    Below 1 the gated mirror draws `charge` (C_R V_th) twice a cycle, the inverter's crowbar
-    flows while RAMP is parked past V_th, and the outputs switch. With `gating` "tail" the
-    tail runs from CLKP's fall to PWM's fall and its gate is switched once a cycle; with
-    "fold" the tail runs all the time and only the fold's output is switched. At 1 the tail
-    and the mirror (`mirror`, its continuous current) run all the time and nothing switches.
+    Below 1 the inverter's crowbar flows while RAMP is parked past V_th, and the outputs
+    switch. With `gating` "tail" the tail runs from CLKP's fall to PWM's fall, its gate is
+    switched once a cycle, and the gated mirror draws `charge` (C_R V_th) twice a cycle.
+    With "fold" the tail runs all the time, and the fold's copy and the charging mirror
+    each carry `mirror` (the charging current) for as long as PWM is high, the clock pulse
+    included. At 1 the tail and the mirror run all the time and nothing switches.
     """
     if not 0 < duty <= 1:
         raise LouverError(f"duty: {duty!r} is not in (0, 1]")
@@ -301,22 +371,24 @@ def supply_at(duty: float, tail: float, gate: float, charge: float, mirror: floa
     if duty >= 1:
         return steady + tail + 2 * mirror
     if gating == "tail":
-        tail_share = tail * max(duty - tclkp * fclk, 0.0) + gate * fclk
+        path = tail * max(duty - tclkp * fclk, 0.0) + gate * fclk + 2 * charge * fclk
     else:
-        tail_share = tail
-    return (steady + tail_share + 2 * charge * fclk + crowbar * (1 - duty)
+        path = tail + 2 * mirror * duty
+    return (steady + path + crowbar * (1 - duty)
             + OUTPUT_CAP * vdd * fclk)
 
 
 def worst_supply(sums: dict[str, dict[float, float]]) -> tuple[float, str, float]:
-    """The greatest supply over points and duties, with the point and duty."""
+    """The greatest supply over points and V_EA steps, with the point and V_EA."""
     if not sums:
         raise LouverError("supply: no points")
     best = None
-    for point, by_duty in sums.items():
-        for duty, value in by_duty.items():
+    for point, by_step in sums.items():
+        for vea, value in by_step.items():
             if best is None or value > best[0]:
-                best = (value, point, duty)
+                best = (value, point, vea)
+    if best is None:
+        raise LouverError("supply: no steps")
     return best
 
 
@@ -344,7 +416,8 @@ SETTLED: dict[tuple, list[tuple[float, float, float, float]]] = {}
 
 
 class Point:
-    """One candidate at one point, its resistor setting given."""
+    """One candidate at one point, its passives' setting given (resistors and capacitors
+    alike)."""
 
     def __init__(self, fits, candidate: Candidate, name: str, setting: str):
         self.name = name
@@ -357,10 +430,11 @@ class Point:
         index = fits.FRACTIONS.index(candidate.reference.fraction)
         self.steer = [curves[index] for curves in pair["steer"]]
         self.source = [curves[index] for curves in pair["source"]]
+        self.drain = [curves[index] for curves in pair["drain"]]
         tails = fits.TAILS[name][setting]
         self.unit = tails[candidate.generator]
         self.probe = tails["probe"]
-        self.cap = RAMP_CAP[self.conditions.cap] * EXTRACTED
+        self.cap = candidate.capacitor * CAP_SCALE[setting] * EXTRACTED
 
     def _curve(self, tables, tail: float, vea: float, logarithm: bool) -> float:
         """A table at (tail, vea), linear in log tail, and in V_EA linear in the value or its
@@ -387,6 +461,11 @@ class Point:
 
     def common_source(self, tail: float, vea: float) -> float:
         return self._curve(self.source, tail, vea, False)
+
+    def pair_room(self, vea: float) -> float:
+        """The voltage across the pair's V_EA side with the tail where it settles."""
+        tail = self.tail(vea)[0]
+        return self.common_source(tail, vea) - self._curve(self.drain, tail, vea, False)
 
     def tail_at(self, drop: float) -> float:
         """The tail's current (A) with `drop` across it."""
@@ -472,7 +551,10 @@ def vea_grid(count: int, vea: float) -> tuple[int, float]:
 
 
 def settings(name: str, apart: bool) -> tuple[str, ...]:
-    return ("nominal", "high", "low") if apart else (CORNERS[name].cap,)
+    """The passives' settings at a point: its own, and apart from the transistors both high
+    and both low."""
+    own = CORNERS[name].cap
+    return tuple(dict.fromkeys((own, "high", "low"))) if apart else (own,)
 
 
 def duty_of(rate: float, fclk: float = PERIOD_FCLK, tclkp: float = PULSE) -> float:
@@ -504,8 +586,8 @@ def figures(candidate: Candidate, points=ALL, apart: bool = True) -> dict:
 
     low_vth, high_vth = THRESHOLDS
     found = {"lows": {}, "highs": {}, "duty_lo": {}, "duty_hi": {}, "headroom": {},
-             "supply": {}, "jitter": {}, "doubled": {}, "floor": {}, "largest": {},
-             "vea_85": {}}
+             "pair_room": {}, "supply": {}, "jitter": {}, "doubled": {}, "floor": {},
+             "largest": {}, "vea_85": {}}
     for name in points:
         vdd = CORNERS[name].vdd
         each = [Point(fits, candidate, name, setting) for setting in settings(name, apart)]
@@ -514,11 +596,11 @@ def figures(candidate: Candidate, points=ALL, apart: bool = True) -> dict:
 
         # ramp rates at both ends: the tail's floor at vea_lo, its largest at vea_hi
         floor = min(point.floor() for point in each)
-        at_top = [(point.tail(VEA_HI)[0], point) for point in each]
-        largest, strongest = max(at_top, key=lambda pair: pair[0])
-        weakest = min(each, key=lambda point: point.floor())
-        lows = weakest.charge_current(floor, VEA_LO) / (weakest.cap * high_vth)
-        highs = strongest.charge_current(largest, VEA_HI) / (strongest.cap * low_vth)
+        largest = max(point.tail(VEA_HI)[0] for point in each)
+        lows = min(point.charge_current(point.floor(), VEA_LO) / (point.cap * high_vth)
+                   for point in each)
+        highs = max(point.charge_current(point.tail(VEA_HI)[0], VEA_HI) / (point.cap * low_vth)
+                    for point in each)
         found["lows"][name], found["highs"][name] = lows, highs
         found["duty_lo"][name] = duty_of(lows)
         found["duty_hi"][name] = duty_of(highs)
@@ -547,32 +629,27 @@ def figures(candidate: Candidate, points=ALL, apart: bool = True) -> dict:
                                  CORNERS[name].temp)
                 jitters.append(window * sensitivity * noise)
         found["headroom"][name] = min(headrooms)
+        found["pair_room"][name] = min(point.pair_room(VEA_LO) for point in each)
         found["jitter"][name] = max(jitters) if jitters else math.inf
         found["vea_85"][name] = max(places) if places else math.nan
 
-        # supply from a duty of 0.85 up to 1
+        # supply at every step of the staircase and just below a duty of 1, keyed by V_EA
         sums = {}
-        for duty in SUPPLY_DUTIES:
-            value = 0.0
-            for point in each:
-                gate = point.unit["gate"] * candidate.units
-                bias = point.unit["bias"]
-                if duty < 1:
-                    rate = PERIOD_FCLK / (duty - PULSE * PERIOD_FCLK)
-                    vea = point.vea_for(rate * low_vth)
-                    if vea is None:
-                        continue
-                    tail = point.tail(vea)[0]
-                    value = max(value, supply_at(duty, tail, gate, point.cap * high_vth, 0.0,
-                                                 point.divider(), bias, crowbar, vdd,
-                                                 gating=candidate.gating))
-                else:
-                    tail = point.tail(VEA_HI)[0]
-                    mirror = point.charge_current(tail, VEA_HI)
-                    value = max(value, supply_at(duty, tail, gate, 0.0, mirror,
-                                                 point.divider(), bias, crowbar, vdd,
-                                                 gating=candidate.gating))
-            sums[duty] = value
+        for point in each:
+            gate = point.unit["gate"] * candidate.units
+            bias = point.unit["bias"]
+            steps = list(STAIRCASE)
+            for duty in SUPPLY_DUTIES:
+                vea = point.vea_for(PERIOD_FCLK / (duty - PULSE * PERIOD_FCLK) * high_vth)
+                if vea is not None:
+                    steps.append(round(vea, 4))
+            for vea in steps:
+                tail = point.tail(vea)[0]
+                current = point.charge_current(tail, vea)
+                duty = duty_of(current / (point.cap * high_vth))
+                value = supply_at(duty, tail, gate, point.cap * high_vth, current,
+                                  point.divider(), bias, crowbar, vdd, gating=candidate.gating)
+                sums[vea] = max(sums.get(vea, 0.0), value)
         found["supply"][name] = sums
     return found
 
@@ -580,6 +657,7 @@ def figures(candidate: Candidate, points=ALL, apart: bool = True) -> dict:
 def feasibility(candidate: Candidate, points=ALL, apart: bool = True,
                 ratio_floor: float = RATIO_FLOOR, headroom: float = HEADROOM,
                 supply_limit: float = SUPPLY_LIMIT, jitter_limit: float = VR_JITTER,
+                pair_room: float = PAIR_ROOM, duty_low: float = DUTY_LOW,
                 found: dict | None = None) -> list[str]:
     """Every miss of a candidate at the points, one a line; empty if it holds. `found` takes
     figures already worked out for the same points."""
@@ -596,7 +674,7 @@ def feasibility(candidate: Candidate, points=ALL, apart: bool = True,
             lines.append(f"{name}: the tail runs from {found['floor'][name] * 1e6:.0f} uA to "
                          f"{found['largest'][name] * 1e6:.0f} uA, outside the pair table's "
                          f"{bottom * 1e6:.0f} uA to {top * 1e6:.0f} uA")
-        if found["duty_lo"][name] > DUTY_LOW:
+        if found["duty_lo"][name] > duty_low:
             lines.append(f"{name}: duty_low fails, D = {found['duty_lo'][name]:.3f} at "
                          f"V_EA = {VEA_LO:.2f} V with the tail's floor of "
                          f"{found['floor'][name] * 1e6:.0f} uA")
@@ -608,9 +686,12 @@ def feasibility(candidate: Candidate, points=ALL, apart: bool = True,
         elif found["headroom"][name] < headroom:
             lines.append(f"{name}: {found['headroom'][name]:.3f} V across the tail, below "
                          f"{headroom:.2f} V")
-    peak, where, duty = worst_supply(found["supply"])
+        if found["pair_room"][name] < pair_room:
+            lines.append(f"{name}: {found['pair_room'][name]:.3f} V across the pair's V_EA "
+                         f"side at V_EA = {VEA_LO:.2f} V, below {pair_room:.2f} V")
+    peak, where, vea = worst_supply(found["supply"])
     if peak > supply_limit:
-        lines.append(f"{where}: supply {peak * 1e6:.0f} uA at a duty of {duty:g}, above "
+        lines.append(f"{where}: supply {peak * 1e6:.0f} uA at V_EA = {vea:.3f} V, above "
                      f"{supply_limit * 1e6:.0f} uA")
     for name in points:
         if name in LOCKED and found["jitter"][name] > jitter_limit:
@@ -626,15 +707,16 @@ def doubled_ratio_breaks(found: dict) -> list[str]:
 
 
 def least_units(pair: str, generator: str, reference: Reference, points=ALL,
-                apart: bool = True, most: int = 1500, fold: str = FIRST_FOLD) -> int | None:
-    """The fewest tail units whose floor gives duty_low at every point."""
+                apart: bool = True, most: int = 1500, fold: str = FIRST_FOLD,
+                low: float = DUTY_LOW, capacitor: float = 1.51e-12) -> int | None:
+    """The fewest tail units whose floor gives a duty of `low` or less at every point."""
     fits = pair_tables()
     need = []
     for name in points:
         for setting in settings(name, apart):
-            point = Point(fits, Candidate(pair, generator, 1, reference, fold=fold), name,
-                          setting)
-            rate = PERIOD_FCLK / (DUTY_LOW - PULSE * PERIOD_FCLK)
+            point = Point(fits, Candidate(pair, generator, 1, reference, fold=fold,
+                                          capacitor=capacitor), name, setting)
+            rate = PERIOD_FCLK / (low - PULSE * PERIOD_FCLK)
             need.append((point, rate * point.cap * THRESHOLDS[1]))
 
     def enough(units: int) -> bool:
@@ -700,11 +782,37 @@ def table_lines(rows) -> list[str]:
     return lines
 
 
+def drawn_lines(candidate: Candidate = DRAWN, points=ALL) -> list[str]:
+    """The drawn core at every point with its passives apart, its misses, and the tail it
+    needs for duty_low and for the goal."""
+    found = figures(candidate, points)
+    lines = [f"{candidate.name}, C_R {candidate.capacitor * 1e12:.3f} pF",
+             f"{'point':14} {'D_lo':>6} {'D_hi':>6} {'pair V':>7} {'tail V':>7} "
+             f"{'supply':>7} {'at V_EA':>8}"]
+    for name in points:
+        peak, _, vea = worst_supply({name: found["supply"][name]})
+        lines.append(f"{name:14} {found['duty_lo'][name]:6.3f} {found['duty_hi'][name]:6.3f} "
+                     f"{found['pair_room'][name]:7.3f} {found['headroom'][name]:7.3f} "
+                     f"{peak * 1e6:7.1f} {vea:8.3f}")
+    misses = feasibility(candidate, points, found=found)
+    lines += ["misses: " + ("none" if not misses else str(len(misses))),
+              *(f"  {line}" for line in misses)]
+    for goal in (DUTY_LOW, DUTY_GOAL):
+        units = least_units(candidate.pair, candidate.generator, candidate.reference, points,
+                            fold=candidate.fold, low=goal, capacitor=candidate.capacitor)
+        lines.append(f"tail units for a duty of {goal:.2f} at vea_lo at every point: "
+                     f"{units if units is not None else 'more than the table holds'}")
+    return lines
+
+
 if __name__ == "__main__":
     import sys
 
+    if sys.argv[1:] == ["drawn"]:
+        print("\n".join(drawn_lines()))
+        sys.exit(0)
     if sys.argv[1:] != ["candidates"]:
-        sys.exit("usage: python3 -m louver.rrg candidates")
+        sys.exit("usage: python3 -m louver.rrg candidates|drawn")
     rows = candidates()
     print("\n".join(table_lines(rows)))
     holding = [candidate.name for candidate, _, misses in rows if not misses]

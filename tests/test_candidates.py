@@ -71,10 +71,11 @@ def test_supply_sum_by_hand():
 
 
 def test_supply_with_the_fold_gated_by_hand():
-    # the tail runs all the cycle and its gate never switches; the rest as above
-    by_hand = (50e-6 + 10e-6 + 200e-6 + 2 * 1e-12 * FCLK + 5e-6 * 0.1
+    # the tail runs all the cycle and its gate never switches; the fold's copy and the
+    # charging mirror carry 30 uA each while PWM is high, the clock pulse included
+    by_hand = (50e-6 + 10e-6 + 200e-6 + 2 * 30e-6 * 0.9 + 5e-6 * 0.1
                + 0.2e-12 * 1.5 * FCLK)
-    assert rrg.supply_at(0.9, 200e-6, 10e-12, 1e-12, 0.0, 50e-6, 10e-6, 5e-6, 1.5,
+    assert rrg.supply_at(0.9, 200e-6, 10e-12, 1e-12, 30e-6, 50e-6, 10e-6, 5e-6, 1.5,
                          gating="fold") == pytest.approx(by_hand, rel=1e-9)
     with pytest.raises(LouverError, match="gating"):
         rrg.supply_at(0.9, 200e-6, 10e-12, 1e-12, 0.0, 50e-6, 10e-6, 5e-6, 1.5, gating="pair")
@@ -88,13 +89,18 @@ def test_supply_just_below_a_duty_of_one_can_pass_the_ends():
 
 
 @pytest.mark.parametrize("sums, worst", [
-    ({"tt": {0.9: 300e-6, 1.0: 310e-6}, "ff": {0.9: 390e-6, 0.99: 420e-6}},
-     (420e-6, "ff", 0.99)),
-    ({"ff": {0.9: 300e-6, 1.0: 310e-6}, "tt": {0.9: 390e-6, 0.99: 420e-6}},
-     (420e-6, "tt", 0.99)),
+    ({"tt": {0.3: 300e-6, 0.7: 310e-6}, "ff": {0.3: 420e-6, 0.7: 390e-6}},
+     (420e-6, "ff", 0.3)),
+    ({"ff": {0.3: 300e-6, 0.7: 310e-6}, "tt": {0.7: 390e-6, 0.3: 420e-6}},
+     (420e-6, "tt", 0.3)),
 ])
 def test_worst_supply_picks_the_worst_in_either_order(sums, worst):
     assert rrg.worst_supply(sums) == worst
+
+
+def test_worst_supply_of_no_steps_fails():
+    with pytest.raises(LouverError, match="no steps"):
+        rrg.worst_supply({"tt": {}})
 
 
 def test_supply_just_past_its_bound(found):
@@ -109,9 +115,10 @@ def test_supply_just_past_its_bound(found):
     assert len(lines) == 1 and lines[0].startswith(f"{point}:")
 
 
-def test_supply_is_summed_up_to_one(found):
+def test_supply_is_summed_over_the_whole_staircase(found):
     for sums in found["supply"].values():
-        assert min(sums) == pytest.approx(0.85) and max(sums) == 1.0
+        assert set(rrg.STAIRCASE) <= set(sums)
+        assert min(sums) == 0.30 and max(sums) == 1.05
 
 
 # Ratio of the ramp rates
@@ -198,3 +205,79 @@ def test_leading_candidate_holds_at_every_point():
 def test_sized_candidate_holds_at_every_point():
     sized = rrg.Candidate("16/0.5x5 rail", "vgs/r 8/2", 426, rrg.REFERENCES[1])
     assert rrg.feasibility(sized) == []
+
+
+# The core as drawn
+
+DRAWN_POINTS = ("fs_hot_1v35", "fs_cold_1v65", "tt")
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return rrg.figures(rrg.DRAWN, DRAWN_POINTS)
+
+
+def test_drawn_candidate_is_the_drawn_core():
+    from designs.rrg import RampCore
+
+    core = RampCore()
+    w, l, units, rail = rrg.pair_tables().PAIR_SIZES[rrg.DRAWN.pair]
+    assert (core.pair.w * 2, core.pair.l, core.pair.units, rail) == (w, l, units, "rail")
+    assert core.tail.fingers * core.tails == rrg.DRAWN.units
+    assert (core.tail.w, core.tail.l, core.diode.fingers) == (8.0, 1.0, 1)
+    fold_w, fold_l, fold_units, charge = rrg.pair_tables().FOLDS[rrg.DRAWN.fold]
+    assert (core.fold.w, core.fold.l, 2 * core.fold.units) == (fold_w, fold_l, fold_units)
+    assert (core.charge.w, core.charge.l, 2 * core.charge.units) == (4.0, 1.0, charge)
+    # ten 7.2 by 7.2 um plates give 1.08045 pF at nominal (tests/test_rrg_model.py)
+    assert (core.capacitor.rows * core.capacitor.columns, core.capacitor.w,
+            core.capacitor.l) == (10, 7.2, 7.2)
+    assert rrg.DRAWN.capacitor == pytest.approx(1.08045e-12, rel=1e-3)
+    assert rrg.DRAWN.gating == "fold"
+
+
+@pytest.mark.parametrize("name, apart, expected", [
+    ("tt", True, ("nominal", "high", "low")),
+    ("ss", True, ("high", "low")),
+    ("ff", True, ("low", "high")),
+    ("fs_hot_1v35", False, ("nominal",)),
+])
+def test_passives_apart_take_resistors_and_capacitors_together(name, apart, expected):
+    assert rrg.settings(name, apart) == expected
+
+
+def test_high_passives_slow_the_ramp():
+    fits = rrg.pair_tables()
+    nominal = rrg.Point(fits, rrg.DRAWN, "fs_hot_1v35", "nominal")
+    high = rrg.Point(fits, rrg.DRAWN, "fs_hot_1v35", "high")
+    assert high.cap == pytest.approx(nominal.cap * 1.1457)
+    assert high.floor() < nominal.floor()
+
+
+def test_pair_room_just_past_its_bound(drawn):
+    least, point = rrg.least_headroom(drawn["pair_room"])
+    assert point == "fs_hot_1v35"
+
+    def room_lines(bound):
+        return [line for line in rrg.feasibility(rrg.DRAWN, DRAWN_POINTS, pair_room=bound,
+                                                 found=drawn)
+                if "across the pair" in line]
+
+    assert room_lines(least - 0.001) == []
+    lines = room_lines(least + 0.001)
+    assert len(lines) == 1 and lines[0].startswith("fs_hot_1v35:")
+
+
+def test_drawn_fold_keeps_the_pair_saturated_where_the_first_fold_did_not(drawn):
+    assert min(drawn["pair_room"].values()) >= rrg.PAIR_ROOM
+    narrow = rrg.Candidate(rrg.DRAWN.pair, rrg.DRAWN.generator, rrg.DRAWN.units,
+                           rrg.DRAWN.reference, fold="8x4/1", gating="fold",
+                           capacitor=rrg.DRAWN.capacitor)
+    room = rrg.figures(narrow, ("fs_hot_1v35",))["pair_room"]["fs_hot_1v35"]
+    assert room < rrg.PAIR_ROOM
+
+
+def test_drawn_supply_peaks_at_vea_lo(drawn):
+    # the tail runs all the time, so the fold and the mirror add to it most where I_A is
+    # largest (finding T3)
+    for name, sums in drawn["supply"].items():
+        assert rrg.worst_supply({name: sums})[2] == rrg.VEA_LO, name

@@ -1,4 +1,5 @@
-"""Review runs on the ramp core: tail headroom, supply near full duty and V_R jitter."""
+"""Review runs on the ramp core: tail and pair headroom, supply near full duty and V_R
+jitter."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -67,11 +68,22 @@ def test_tail_room_at_the_bottom_of_v_ea(room):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="louver:miss:tail_room_85 VDD - V(CS) is 0.144 V at a duty of 0.85 "
+                   reason="louver:miss:tail_room_85 VDD - V(CS) is 0.149 V at a duty of 0.85 "
                    "(sf, -40 C, 1.35 V), under 0.15 V")
 def test_tail_room_at_a_duty_of_0_85(room):
     print(f"room_85_v = {room['room_85_v']:.4f} at V_EA = {room['vea_85_v']:.4f}")
     assert room["room_85_v"] >= 0.15
+
+
+# pair headroom with the whole tail in the fold (finding T2)
+
+def test_pair_stays_saturated_at_fs_hot_and_the_low_rail(made):
+    point = figures(CASES / "pair_room.sp", "fs", 125, 1.35, "pair_sd_v", "fold_gs_v",
+                    "ichg_ua")
+    print(f"pair_sd_v = {point['pair_sd_v']:.4f}, fold_gs_v = {point['fold_gs_v']:.4f}, "
+          f"ichg_ua = {point['ichg_ua']:.1f}")
+    assert point["fold_gs_v"] <= 0.55
+    assert point["pair_sd_v"] >= 0.10
 
 
 # supply near full duty
@@ -118,7 +130,7 @@ def jitter(made):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="louver:miss:vr_jitter V_R noise gives 12.8 ps of edge jitter at a "
+                   reason="louver:miss:vr_jitter V_R noise gives 13.2 ps of edge jitter at a "
                    "duty of 0.85 (tt, 27 C, 1.5 V), over 11.4 ps")
 def test_vr_jitter_within_its_share(jitter):
     print(f"vr_jitter_ps = {jitter['vr_jitter_ps']:.2f}, "

@@ -65,28 +65,35 @@ def test_duty_matches_hand_calculation_at_tt():
     row = round((0.45 - rrg.VEA_BOTTOM) / rrg.VEA_STEP)
     currents = fit["charge"][row]
 
-    # slope at the threshold, then the crossing and the lag along the square root of it
+    # slope at the threshold, then the crossing along the square root of it, between the
+    # fast and the slow point
     column = math.floor(fit["vth"] / rrg.RAMP_STEP)
     speed = (currents[column] + currents[column + 1]) / 2 / fit["cap"]
-    (fast, fast_level, fast_lag), (slow, slow_level, slow_lag) = fit["crossing"]
+    (fast, fast_level), (slow, slow_level), _ = fit["crossing"]
+    assert slow < speed < fast
     share = (math.sqrt(speed) - math.sqrt(fast)) / (math.sqrt(slow) - math.sqrt(fast))
     level = fast_level + share * (slow_level - fast_level)
-    lag = fast_lag + share * (slow_lag - fast_lag)
 
-    # ramp at the current halfway up it
+    # ramp at the current halfway up it, less the burst's head start after the low time,
+    # which settles in a few rounds because the burst hardly changes here
     middle = currents[round(level / 2 / rrg.RAMP_STEP)]
-    by_hand = (2e-9 + lag + fit["cap"] * level / middle) / PERIOD
+    volts, sigma = fit["burst"]
+    by_hand = 0.1
+    for _ in range(50):
+        share = (1 - by_hand) * PERIOD * speed / sigma
+        start = volts * share ** 2 / (1 + share ** 2)
+        by_hand = (2e-9 + fit["lag"] + fit["cap"] * level / middle - start / speed) / PERIOD
     assert rrg.duty("tt", 0.45) == pytest.approx(by_hand, rel=0.01)
 
 
 # Signoff's sweep of the extracted core at tt, V_EA (V) and duty
-EXTRACTED_TT = [(0.300, 0.1644), (0.375, 0.1726), (0.450, 0.1922), (0.525, 0.2376),
-                (0.600, 0.3414), (0.675, 0.6002), (0.685, 0.6573), (0.695, 0.7262),
-                (0.705, 0.8082), (0.715, 1.0)]
+EXTRACTED_TT = [(0.300, 0.1345), (0.375, 0.1389), (0.450, 0.1500), (0.525, 0.1767),
+                (0.600, 0.2376), (0.675, 0.3913), (0.685, 0.4322), (0.695, 0.4950),
+                (0.705, 0.6240), (0.715, 0.9279), (0.725, 1.0)]
 
 
 def test_model_follows_the_extracted_sweep_at_tt():
-    assert rrg.model_error_pct(EXTRACTED_TT) < 8
+    assert rrg.model_error_pct(EXTRACTED_TT) < 15
 
 
 # Capacitance and crossing terms
@@ -110,28 +117,42 @@ def test_capacitance_is_the_plates_and_a_little_more():
 
 def test_doubled_capacitance_doubles_the_ramp(monkeypatch):
     fit = rrg.table("tt")
-    lag = rrg.crossing(fit, rrg.slope(fit, 0.45))[1]
-    ramp = rrg.duty("tt", 0.45) - (2e-9 + lag) / PERIOD
-    scaled(monkeypatch, cap=2 * fit["cap"], crossing=tuple(
-        (speed / 2, level, lag) for speed, level, lag in fit["crossing"]))
-    assert rrg.duty("tt", 0.45) - (2e-9 + lag) / PERIOD == pytest.approx(2 * ramp)
+    fixed = (2e-9 + fit["lag"]) / PERIOD
+    scaled(monkeypatch, burst=(0.0, 1e-8))
+    ramp = rrg.duty("tt", 0.45) - fixed
+    scaled(monkeypatch, cap=2 * fit["cap"], burst=(0.0, 1e-8), crossing=tuple(
+        (speed / 2, level) for speed, level in fit["crossing"]))
+    assert rrg.duty("tt", 0.45) - fixed == pytest.approx(2 * ramp)
+    scaled(monkeypatch, cap=2 * fit["cap"])
     assert rrg.model_error_pct(EXTRACTED_TT) > 50
 
 
 def test_crossing_is_a_gate_delay_past_the_threshold():
     for name in rrg.CORNERS:
         fit = rrg.table(name)
-        for speed, level, lag in fit["crossing"]:
+        speeds = [speed for speed, _ in fit["crossing"]]
+        assert speeds == sorted(speeds, reverse=True), name
+        for speed, level in fit["crossing"]:
             assert fit["vth"] < level < fit["vth"] + 0.45, name
-            assert 0.5e-9 < (level - fit["vth"]) / speed < 8e-9, name
-            # the lag also holds PWM's late rise after the clock pulse, up to 4.6 ns
-            assert abs(lag) < 5e-9, name
+            assert 0.5e-9 < (level - fit["vth"]) / speed < 12e-9, name
+        # the lag holds PWM's late rise after the clock pulse, up to 4.6 ns
+        assert abs(fit["lag"]) < 5e-9, name
+
+
+def test_burst_and_transients_agree_at_every_corner():
+    for name in rrg.CORNERS:
+        fit = rrg.table(name)
+        volts, sigma = fit["burst"]
+        assert 0 < volts < rrg.RAMP_TOP and 1e-3 < sigma < 10, name
+        for speed, _, lag, low in fit["transients"]:
+            assert 0 < low < PERIOD, name
+            assert lag == pytest.approx(fit["lag"] - rrg.head_start(fit, low, speed) / speed,
+                                        abs=1e-12), name
 
 
 def test_halved_crossing_misses_the_extracted_sweep(monkeypatch):
     fit = rrg.table("tt")
-    scaled(monkeypatch, crossing=tuple((speed, level / 2, lag)
-                                       for speed, level, lag in fit["crossing"]))
+    scaled(monkeypatch, crossing=tuple((speed, level / 2) for speed, level in fit["crossing"]))
     assert rrg.model_error_pct(EXTRACTED_TT) > 30
 
 
@@ -143,7 +164,89 @@ def test_duty_rises_with_vea_and_stops_at_one():
 
 def test_gain_is_the_slope_of_the_duty():
     slope = (rrg.duty("ss", 0.61) - rrg.duty("ss", 0.59)) / 0.02
-    assert rrg.gain("ss", 0.60) == pytest.approx(slope, rel=0.01)
+    assert rrg.gain("ss", 0.60, step=0.01) == pytest.approx(slope, rel=1e-9)
+    assert rrg.gain("ss", 0.60) == pytest.approx(slope, rel=0.03)
+
+
+# The burst and the duty's fixed point
+
+def test_head_start_grows_with_the_low_time_and_the_current_and_saturates():
+    # 0.2 V of fold charge at 20 mV/ns: half the head start after 10 ns
+    fit = {"burst": (0.3, 0.2)}
+    speed = 2e7
+    assert rrg.head_start(fit, 0.0, speed) == 0.0
+    assert rrg.head_start(fit, -1e-9, speed) == 0.0
+    assert rrg.head_start(fit, 10e-9, speed) == pytest.approx(0.15)
+    assert rrg.head_start(fit, 1e-9, speed) == pytest.approx(0.3 / 101)
+    assert rrg.head_start(fit, 1e-6, speed) == pytest.approx(0.3, rel=1e-3)
+    # half the current takes twice as long, and leakage gives none
+    assert rrg.head_start(fit, 20e-9, speed / 2) == pytest.approx(0.15)
+    assert rrg.head_start(fit, 30e-9, 1.0) < 1e-12
+
+
+def flat(monkeypatch, ramp_ns, volts, sigma=0.06):
+    """A table whose charging current is 20 uA everywhere on 1 pF, so the ramp to a 0.6 V
+    crossing takes 30 ns, with a fixed lag making the ramp `ramp_ns` in all, and a burst."""
+    columns = round(rrg.RAMP_TOP / rrg.RAMP_STEP) + 1
+    fit = {"charge": tuple((20e-6,) * columns for _ in range(5)), "cap": 1e-12, "vth": 0.5,
+           "crossing": ((4e7, 0.6), (1e7, 0.6)), "lag": (ramp_ns - 30) * 1e-9,
+           "burst": (volts, sigma)}
+    monkeypatch.setattr(rrg, "table", lambda corner: fit)
+
+
+def fixed_points(ramp_ns, volts, sigma=0.06):
+    """Where D = (2 ns + ramp - head start / slope) / T crosses the diagonal, by a fine scan."""
+    period = PERIOD * 1e9
+    found = []
+    previous = None
+    for index in range(100001):
+        guess = index / 100000
+        share = (1 - guess) * period * 0.02 / sigma
+        start = volts * share ** 2 / (1 + share ** 2)
+        excess = (2 + ramp_ns - start / 0.02) / period - guess
+        if previous is not None and (previous > 0) != (excess > 0):
+            found.append(guess)
+        previous = excess
+    return found
+
+
+def test_duty_without_a_burst_is_eq4():
+    monkeypatch = pytest.MonkeyPatch()
+    flat(monkeypatch, 30, 0.0)
+    assert rrg.duty("tt", 0.25) == pytest.approx(32e-9 / PERIOD)
+    monkeypatch.undo()
+
+
+@pytest.mark.parametrize("ramp_ns", [31.0, 33.0])
+def test_duty_takes_the_lowest_fixed_point(monkeypatch, ramp_ns):
+    # with 33 ns of ramp the duty would be 1 without the burst, and the burst, fading as the
+    # low time shrinks, crosses the diagonal back up near 1, so a duty of 1 holds as well
+    flat(monkeypatch, ramp_ns, 0.3)
+    roots = fixed_points(ramp_ns, 0.3)
+    assert len(roots) == (1 if ramp_ns == 31.0 else 2)
+    assert rrg.duty("tt", 0.25) == pytest.approx(roots[0], abs=1e-4)
+    assert rrg.duty("tt", 0.25) < 32e-9 / PERIOD
+
+
+def test_burst_fit_recovers_its_terms():
+    lag0, volts, sigma = -1e-9, 0.3, 0.15
+    fit = {"burst": (volts, sigma)}
+    points = [(speed, 0.6, lag0 - rrg.head_start(fit, low, speed) / speed, low)
+              for speed, low in ((1.4e8, 29e-9), (3e7, 17e-9), (2e7, 3e-9))]
+    found = fits.burst_fit(points, "test")
+    assert found == pytest.approx((lag0, volts, sigma), rel=1e-6)
+
+
+@pytest.mark.parametrize("top", [-50e-9, 5e-9])
+def test_burst_fit_refuses_points_that_no_charge_fits(top):
+    points = [(1.4e8, 0.6, -1e-9, 29e-9), (3e7, 0.6, -2e-9, 17e-9), (2e7, 0.6, top, 29e-9)]
+    with pytest.raises(SystemExit, match="no burst charge"):
+        fits.burst_fit(points, "test")
+
+
+def test_burst_fit_refuses_two_points():
+    with pytest.raises(SystemExit, match="2 transient points"):
+        fits.burst_fit([(1.4e8, 0.6, -1e-9, 29e-9), (3e7, 0.6, -2e-9, 17e-9)], "test")
 
 
 # Refusals

@@ -63,6 +63,8 @@ FOLDS = (
     Fold("2x4/1", 4.0, 1.0, 2, 4),
     Fold("8x4/1", 4.0, 1.0, 8, 8),
     Fold("16x4/1", 4.0, 1.0, 16, 16),
+    Fold("8x16/1", 16.0, 1.0, 8, 8),
+    Fold("16x16/1", 16.0, 1.0, 16, 8),
 )
 CHARGE_W, CHARGE_L = 4.0, 1.0
 
@@ -107,6 +109,9 @@ GENERATORS = (
     Generator("vgs/r 4/2", "weak", 4, 16.0, (4.0, 2.0), (10.0, 1.0, 16)),
     Generator("vgs/r 4/1", "weak", 4, 16.0, (4.0, 1.0), (10.0, 1.0, 16)),
     Generator("vgs/r 2/1", "weak", 4, 16.0, (2.0, 1.0), (10.0, 1.0, 16)),
+
+    # the reference as drawn in rrg_core: one 8/1 um diode finger, each tail finger a copy
+    Generator("vgs/r 8/1", "weak", 1, 16.0, (8.0, 1.0), (10.0, 1.0, 16)),
 )
 
 # A generator drawing less than this rests in its zero-current state
@@ -386,7 +391,8 @@ def pair_point(name: str) -> dict:
         units("invp", THRESHOLD.pmos_fingers, "out in vinv vinv", PFET, THRESHOLD.pmos_w,
               THRESHOLD.pmos_l),
     ])
-    vectors = " ".join(f"v(cs{index}) i(Vo{index})" for index in range(len(COMBINATIONS)))
+    vectors = " ".join(f"v(cs{index}) i(Vo{index}) v(d{index})"
+                       for index in range(len(COMBINATIONS)))
     sweeps = "".join(PAIR_SWEEP.format(
         alters="\n".join(f"alter I{index} dc={tail:g}" for index in range(len(COMBINATIONS))),
         vea_bottom=PAIR_VEA_BOTTOM, vea_top=f"{vea[-1] + PAIR_VEA_STEP / 4:g}",
@@ -400,29 +406,33 @@ def pair_point(name: str) -> dict:
     outputs = [f"pair{position}.txt" for position in range(len(TAILS))] + ["inverter.txt"]
     _, files = ngspice(text, outputs, f"{name} pairs")
 
-    found = {(pair[0], fold.name): {"steer": [], "source": []} for pair, fold in COMBINATIONS}
+    found = {(pair[0], fold.name): {"steer": [], "source": [], "drain": []}
+             for pair, fold in COMBINATIONS}
     worst = 0.0
     for position, tail in enumerate(TAILS):
         label = f"{name} pairs at {tail * 1e6:g} uA"
-        rows = columns(files[f"pair{position}.txt"], 1 + 2 * len(COMBINATIONS), label)
+        rows = columns(files[f"pair{position}.txt"], 1 + 3 * len(COMBINATIONS), label)
         if len(rows) != len(vea) * len(vr):
             fail(f"{label}: {len(rows)} points, not {len(vea) * len(vr)}")
         if any(abs(row[0] - value) > 1e-6 for row, value in zip(rows, vea * len(vr))):
             fail(f"{label}: the sweep points are not the {len(vea)} expected")
         for index, ((pair, *_), fold) in enumerate(COMBINATIONS):
-            steer, source = [], []
+            steer, source, drain = [], [], []
             for outer in range(len(vr)):
                 block = rows[outer * len(vea):(outer + 1) * len(vea)]
-                current = [row[2 + 2 * index] for row in block]
-                common = [row[1 + 2 * index] for row in block]
+                common = [row[1 + 3 * index] for row in block]
+                current = [row[2 + 3 * index] for row in block]
+                fold_node = [row[3 + 3 * index] for row in block]
                 if min(current) <= 0:
                     fail(f"{label}: {pair} with fold {fold.name} gives no current into the "
                          "charging mirror somewhere")
                 worst = max(worst, halfway_error(current))
                 steer.append(current[::2])
                 source.append(common[::2])
+                drain.append(fold_node[::2])
             found[(pair, fold.name)]["steer"].append(steer)
             found[(pair, fold.name)]["source"].append(source)
+            found[(pair, fold.name)]["drain"].append(drain)
     if worst > MATCH_LIMIT:
         fail(f"{name}: the steering tables miss the points between them by {100 * worst:.1f} %")
 
@@ -573,9 +583,10 @@ def write(pairs: dict, tails: dict, by_hand: bool) -> str:
     lines = [
         "# Written by tools/candidates.py from DC runs on the kit's models. Do not edit by hand.",
         "# PAIRS, per point, pair and fold: the current I_A (A) that the fold's output side gives",
-        "# the charging mirror's diode, and the common source (V), at V_EA from PAIR_VEA_BOTTOM",
-        "# to PAIR_VEA_TOP in PAIR_VEA_STEP, for each ideal tail and each V_R fraction of VDD,",
-        "# and the threshold inverter's DC threshold (V) and its current just past it (A).",
+        "# the charging mirror's diode, the common source (V) and the V_EA side's drain, which is",
+        "# the fold diode (V), at V_EA from PAIR_VEA_BOTTOM to PAIR_VEA_TOP in PAIR_VEA_STEP, for",
+        "# each ideal tail and each V_R fraction of VDD, and the threshold inverter's DC",
+        "# threshold (V) and its current just past it (A).",
         "# TAILS, per point and resistor setting: the current (A) of one tail unit at each",
         "# voltage across it, the generator's own supply current (A), the gate charge (C) that",
         "# switching one unit off and on moves, the least voltage across the generator's own",
@@ -614,7 +625,7 @@ def write(pairs: dict, tails: dict, by_hand: bool) -> str:
                 if other is not pair:
                     continue
                 lines.append(f"            {fold.name!r}: {{")
-                for key in ("steer", "source"):
+                for key in ("steer", "source", "drain"):
                     lines.append(f"                {key!r}: (")
                     for per_tail in point["pairs"][(pair[0], fold.name)][key]:
                         lines.append("                    (")

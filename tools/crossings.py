@@ -30,6 +30,17 @@ CROSSINGS = (
     ("fs_hot_1v65", "fs", 1.65, 125, "nom", "nom"),
 )
 
+# The passives at one extreme against the transistors at every process corner, both supply
+# ends and both temperature ends. Four of them are crossings above already, and run once.
+APART = tuple(
+    (f"{process}_{side}_{supply}_rc_{passives}", process, vdd, temp, passives, passives)
+    for process in ("tt", "ss", "ff", "sf", "fs")
+    for supply, vdd in (("1v35", 1.35), ("1v65", 1.65))
+    for side, temp in (("cold", -40), ("hot", 125))
+    for passives in ("high", "low"))
+POINTS = CROSSINGS + tuple(point for point in APART
+                           if point[1:] not in {crossing[1:] for crossing in CROSSINGS})
+
 # the rows of the specification that the sweep bears on: figure, bound, sense
 ROWS = (("duty_low", "duty_min", 0.30, "max"), ("duty_high", "duty_max", 0.85, "min"),
         ("duty_monotonic", "duty_drop_max", 0.001, "max"), ("supply_current", "supply_ua", 400, "max"))
@@ -79,30 +90,50 @@ def run(crossing: tuple, netlist: Path, kit: Path, work: Path, cell: str) -> dic
     return figures
 
 
+def misses(figures: dict[str, float]) -> list[str]:
+    """The rows that a crossing's figures miss."""
+    found = []
+    for row, figure, bound, sense in ROWS:
+        if figure not in figures:
+            raise SystemExit(f"crossings: no {figure} to judge {row}")
+        value = figures[figure]
+        if value > bound if sense == "max" else value < bound:
+            found.append(row)
+    return found
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="tools/crossings.py")
     parser.add_argument("netlist", type=Path, help="the netlist that defines the cell, extracted")
     parser.add_argument("--cell", default="rrg_core")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--work", type=Path, help="keep the runs here")
+    parser.add_argument("--only", nargs="+", metavar="POINT", help="run these points alone")
     args = parser.parse_args(argv)
     if not args.netlist.is_file():
         raise SystemExit(f"crossings: {args.netlist} not found")
+    if args.workers < 1:
+        raise SystemExit(f"crossings: --workers {args.workers} is not a count of runs")
+    points = POINTS
+    if args.only:
+        names = {point[0] for point in POINTS}
+        unknown = [name for name in args.only if name not in names]
+        if unknown:
+            raise SystemExit(f"crossings: no point {', '.join(unknown)}")
+        points = tuple(point for point in POINTS if point[0] in args.only)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 
     with tempfile.TemporaryDirectory(prefix="crossings_") as scratch:
         work = (args.work or Path(scratch)).resolve()
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
             results = list(pool.map(lambda c: run(c, args.netlist.resolve(), kit, work, args.cell),
-                                    CROSSINGS))
+                                    points))
 
-    print(f"{'crossing':<14} {'duty_min':>8} {'duty_max':>8} {'drop_max':>9} {'supply_ua':>9}  misses")
-    for crossing, figures in zip(CROSSINGS, results):
-        misses = [row for row, figure, bound, sense in ROWS
-                  if (figures[figure] > bound if sense == "max" else figures[figure] < bound)]
-        print(f"{crossing[0]:<14} {figures['duty_min']:>8.4f} {figures['duty_max']:>8.4f} "
+    print(f"{'point':<22} {'duty_min':>8} {'duty_max':>8} {'drop_max':>9} {'supply_ua':>9}  misses")
+    for point, figures in zip(points, results):
+        print(f"{point[0]:<22} {figures['duty_min']:>8.4f} {figures['duty_max']:>8.4f} "
               f"{figures['duty_drop_max']:>9.2g} {figures['supply_ua']:>9.1f}  "
-              f"{', '.join(misses) or '-'}")
+              f"{', '.join(misses(figures)) or '-'}")
     return 0
 
 

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from louver.rrg import (CORNERS, RAMP_STEP, RAMP_TOP, VEA_BOTTOM, VEA_STEP,  # noqa: E402
-                        interpolate, ramp_time, slope)
+                        head_start, interpolate, ramp_time, slope)
 from study import ERROR, FIGURE  # noqa: E402
 
 CORE = ROOT / "build" / "spice" / "rrg_core.spice"
@@ -34,9 +34,10 @@ CAP_FILES = {"nominal": ("nom", "res_typical__cap_typical"),
 
 # The decks sweep at half the table's steps, and the points in between must agree with
 # the model's interpolation to within MATCH_LIMIT wherever the charging current is at
-# least MATCH_FLOOR.
+# least MATCH_FLOOR. Under 1 uA C_R takes more than ten periods to reach V_th, so the duty
+# there is 1 whatever the table gives, and the log-linear table bends most near leakage.
 MATCH_LIMIT = 0.01
-MATCH_FLOOR = 1e-7
+MATCH_FLOOR = 1e-6
 LEAK = 1e-12
 
 # Transient conditions, as in the sweep bench
@@ -46,7 +47,16 @@ EDGE = 50e-12
 CLOAD = 1e-13
 FAST_VEA = 0.30
 SLOW_DUTY = 0.5
-PERIODS = 3
+PERIODS = 10
+
+# The top point: the first of these duties, by the DC current alone, at which PWM still falls
+# within the period. Its short low time sets the burst's time constant.
+TOP_DUTIES = (0.95, 0.9, 0.85, 0.8, 0.75, 0.7, 0.65, 0.6)
+
+# The fold output's charge in volts on C_R (sigma of head_start), searched on a
+# logarithmic grid for the least that fits
+SIGMA_RANGE = (1e-3, 10.0)
+SIGMA_STEPS = 500
 
 # RAMP biases of the capacitance runs. Biases within CAP_CLEAR of the threshold are dropped,
 # because there the inverter's gain multiplies its gate-drain capacitance, and the ramp
@@ -123,13 +133,13 @@ print cap_f
 """
 
 TRAN_DECK = """\
-* Ramp core fits: the ramp at PWM's fall, at a fast and a slow ramp
+* Ramp core fits: the ramp at PWM's fall at one V_EA
 {models}
 .include {netlist}
 .option temp={temp}
 Vdd vdd 0 {vdd}
 Vclkp clkp 0 PULSE(0 {vdd} 0 {edge} {edge} {width} {period})
-Vea vea 0 {fast}
+Vea vea 0 {vea}
 Xdut vea clkp vdd pwm ramp vdd 0 rrg_core
 Cload pwm 0 {cload}
 
@@ -139,10 +149,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 tran 10p {stop} 0 20p
-wrdata fast.txt v(pwm) v(ramp)
-alter Vea dc={slow}
-tran 10p {stop} 0 20p
-wrdata slow.txt v(pwm) v(ramp)
+wrdata ramp.txt v(pwm) v(ramp)
 .endc
 .end
 """
@@ -290,8 +297,31 @@ def corner_fits(name: str, netlist: Path) -> dict:
         fail(f"{name}: the tables miss the points between them by {100 * worst:.1f} %")
     fits["match"] = worst
     fits["spread"] = max(caps) / min(caps) - 1
-    fits["crossing"] = transient_points(name, netlist, fits)
+    points = transient_points(name, netlist, fits)
+    lag0, volts, sigma = burst_fit(points, name)
+    fits["crossing"] = [(speed, level) for speed, level, _, _ in points]
+    fits["points"] = points
+    fits["lag"], fits["burst"] = lag0, (volts, sigma)
     return fits
+
+
+def dc_duty(fits: dict, vea: float) -> float:
+    """The duty that the static charging current alone gives, the ramp ending at V_th."""
+    return (TCLKP + ramp_time(fits, vea, fits["vth"])) * FCLK
+
+
+def vea_at(name: str, fits: dict, target: float) -> float:
+    """The V_EA at which dc_duty reaches `target`, by halving between FAST_VEA and VDD."""
+    low, high = FAST_VEA, CORNERS[name].vdd
+    if dc_duty(fits, low) >= target or dc_duty(fits, high) < target:
+        fail(f"{name}: the static current never gives a duty of {target:g}")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if dc_duty(fits, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def slow_vea(name: str, fits: dict) -> float:
@@ -299,54 +329,128 @@ def slow_vea(name: str, fits: dict) -> float:
     the period, so the slow point keeps clear of a duty of 1 at every corner."""
     top = CORNERS[name].vdd
     for vea in grid(FAST_VEA + VEA_STEP, top, VEA_STEP):
-        if (TCLKP + ramp_time(fits, vea, fits["vth"])) * FCLK >= SLOW_DUTY:
+        if dc_duty(fits, vea) >= SLOW_DUTY:
             return vea
     fail(f"{name}: the ramp never takes {SLOW_DUTY:g} of the period")
 
 
-def transient_points(name: str, netlist: Path, fits: dict) -> list[tuple[float, ...]]:
-    """(slope, crossing voltage, lag) at a fast and a slow ramp.
+def transient(name: str, netlist: Path, fits: dict, vea: float,
+              label: str) -> tuple[float, float, float, float] | None:
+    """(slope, crossing voltage, lag, low time) in the last period at `vea`, or None where PWM
+    does not fall within it.
 
-    The lag is what the transient's high time holds beyond the clock pulse and the model's
-    ramp time to the crossing voltage. It is the ramp's late start after CLKP falls less
-    PWM's own delay in rising, and it is negative wherever PWM rises after CLKP has fallen.
+    The lag is what the high time holds beyond the clock pulse and the model's ramp time to
+    the crossing voltage: the ramp's late start after CLKP falls less PWM's own delay in
+    rising, less the head start that the previous low time gave the ramp. The low time runs
+    from PWM's fall in the period before to its rise.
     """
     corner = CORNERS[name]
     period = 1 / FCLK
-    slow = slow_vea(name, fits)
     text = TRAN_DECK.format(models=models(name), netlist=netlist, temp=f"{corner.temp:g}",
                             vdd=f"{corner.vdd:g}", edge=f"{EDGE:g}",
                             width=f"{TCLKP - EDGE:g}", period=f"{period:.9g}",
-                            fast=FAST_VEA, slow=slow, cload=f"{CLOAD:g}",
+                            vea=f"{vea:.6g}", cload=f"{CLOAD:g}",
                             stop=f"{PERIODS * period:.9g}")
-    _, files = ngspice(text, ["fast.txt", "slow.txt"], f"{name} transient")
+    _, files = ngspice(text, ["ramp.txt"], f"{name} {label} transient")
+    rows = columns(files["ramp.txt"], 3, f"{name} {label} transient")
+    instants = [row[0] for row in rows]
+    pwm = [row[1] for row in rows]
+    ramp = [row[2] for row in rows]
+    level_of = corner.vdd / 2
 
+    # the last period only, so the start from the operating point has settled
+    begin = (PERIODS - 1) * period
+    before = next(index for index, instant in enumerate(instants) if instant >= begin - period)
+    first = next(index for index, instant in enumerate(instants) if instant >= begin)
+    def passes(start: int, stop: int, rising: bool) -> list[float]:
+        found = []
+        for index in range(max(start, 1), stop):
+            low, high = (pwm[index - 1], pwm[index]) if rising else (pwm[index], pwm[index - 1])
+            if low < level_of <= high:
+                share = (level_of - pwm[index - 1]) / (pwm[index] - pwm[index - 1])
+                found.append(instants[index - 1] + share * (instants[index] - instants[index - 1]))
+        return found
+
+    # PWM that stays high through a period has no rise, no fall and no low time there
+    rises = passes(first, len(instants), True)
+    previous = passes(before, first + 1, False)
+    if not rises or not previous:
+        return None
+    rise = rises[0]
+    after = next(index for index, instant in enumerate(instants) if instant >= rise)
+    falls = passes(after, len(instants), False)
+    if not falls or falls[0] > begin + period:
+        return None
+    fall = falls[0]
+    index = next(index for index, instant in enumerate(instants) if instant >= fall)
+    share = (fall - instants[index - 1]) / (instants[index] - instants[index - 1])
+    level = ramp[index - 1] + share * (ramp[index] - ramp[index - 1])
+    if not fits["vth"] < level <= RAMP_TOP:
+        fail(f"{name} {label}: PWM falls at a ramp of {level:.3f} V, outside "
+             f"{fits['vth']:.3f} V to {RAMP_TOP:g} V")
+    lag = fall - rise - TCLKP - ramp_time(fits, vea, level)
+    return slope(fits, vea), level, lag, rise - previous[-1]
+
+
+def transient_points(name: str, netlist: Path, fits: dict) -> list[tuple[float, ...]]:
+    """The fast, slow and top points, fastest first."""
     points = []
-    for label, vea in (("fast", FAST_VEA), ("slow", slow)):
-        rows = columns(files[f"{label}.txt"], 3, f"{name} {label} transient")
-        instants = [row[0] for row in rows]
-        pwm = [row[1] for row in rows]
-        ramp = [row[2] for row in rows]
-
-        # last period only, so the start from the operating point has settled
-        begin = (PERIODS - 1) * period
-        first = next(index for index, instant in enumerate(instants) if instant >= begin)
-        rise = crossing(instants[first:], pwm[first:], corner.vdd / 2, f"{name} {label} PWM rise",
-                        rising=True)
-        after = next(index for index, instant in enumerate(instants) if instant >= rise)
-        fall = crossing(instants[after:], pwm[after:], corner.vdd / 2, f"{name} {label} PWM fall",
-                        rising=False)
-        if fall > begin + period:
+    for label, vea in (("fast", FAST_VEA), ("slow", slow_vea(name, fits))):
+        point = transient(name, netlist, fits, vea, label)
+        if point is None:
             fail(f"{name} {label}: PWM stays high through the period at V_EA = {vea:g} V")
-        index = next(index for index, instant in enumerate(instants) if instant >= fall)
-        share = (fall - instants[index - 1]) / (instants[index] - instants[index - 1])
-        level = ramp[index - 1] + share * (ramp[index] - ramp[index - 1])
-        if not fits["vth"] < level <= RAMP_TOP:
-            fail(f"{name} {label}: PWM falls at a ramp of {level:.3f} V, outside "
-                 f"{fits['vth']:.3f} V to {RAMP_TOP:g} V")
-        lag = fall - rise - TCLKP - ramp_time(fits, vea, level)
-        points.append((slope(fits, vea), level, lag))
-    return points
+        points.append(point)
+    for target in TOP_DUTIES:
+        point = transient(name, netlist, fits, vea_at(name, fits, target), f"top {target:g}")
+        if point is not None:
+            points.append(point)
+            return points
+    fail(f"{name}: PWM stays high through the period at every top duty, "
+         f"{', '.join(f'{target:g}' for target in TOP_DUTIES)}")
+
+
+def burst_fit(points: list[tuple[float, ...]], name: str) -> tuple[float, float, float]:
+    """The lag that every ramp has (s), the burst's saturated head start (V) and the fold
+    output's charge in volts (sigma), through the three transient points exactly.
+
+    Each point's lag is lag0 - head_start(low, slope) / slope. For a given sigma that is
+    linear in lag0 and volts, fixed by the fast and slow points, and sigma is the least at
+    which the top point agrees too.
+    """
+    if len(points) != 3:
+        fail(f"{name}: {len(points)} transient points, not 3")
+
+    def solve(sigma: float) -> tuple[float, float, float]:
+        shares = [head_start({"burst": (1.0, sigma)}, low, speed) / speed
+                  for speed, _, _, low in points]
+        (_, _, lag_fast, _), (_, _, lag_slow, _), (_, _, lag_top, _) = points
+        if shares[0] == shares[1]:
+            return math.nan, math.nan, math.nan
+        volts = (lag_slow - lag_fast) / (shares[0] - shares[1])
+        lag0 = lag_fast + volts * shares[0]
+        return lag0, volts, lag0 - volts * shares[2] - lag_top
+
+    low, high = (math.log(value) for value in SIGMA_RANGE)
+    sigmas = [math.exp(low + (high - low) * index / SIGMA_STEPS)
+              for index in range(SIGMA_STEPS + 1)]
+    residuals = [solve(sigma)[2] for sigma in sigmas]
+    for index in range(SIGMA_STEPS):
+        a, b = residuals[index], residuals[index + 1]
+        if math.isfinite(a) and math.isfinite(b) and a * b <= 0:
+            left, right = sigmas[index], sigmas[index + 1]
+            for _ in range(60):
+                middle = math.sqrt(left * right)
+                if solve(left)[2] * solve(middle)[2] <= 0:
+                    right = middle
+                else:
+                    left = middle
+            sigma = math.sqrt(left * right)
+            lag0, volts, residual = solve(sigma)
+            # a sign change across a pole of the solution is no fit
+            if abs(residual) < 1e-13 and abs(volts) <= RAMP_TOP:
+                return lag0, volts, sigma
+    fail(f"{name}: no burst charge from {SIGMA_RANGE[0]:g} V to {SIGMA_RANGE[1]:g} V fits "
+         "the three transient points")
 
 
 def interpolation_error(fits: dict, vea: list[float], ramp: list[float],
@@ -378,14 +482,18 @@ def write(fits: dict[str, dict], netlist: Path) -> str:
         "# Per corner: the charging current into RAMP (A) at V_EA from VEA_BOTTOM to VDD in",
         "# VEA_STEP and at V_RAMP from 0 to RAMP_TOP in RAMP_STEP (held at 1 pA where the pair",
         "# leaves only leakage), rrg_inv's DC threshold (V),",
-        "# the capacitance on RAMP (F), and at a fast and a slow ramp the slope (V/s), the ramp",
-        "# at PWM's fall (V) and the lag beyond the clock pulse and the ramp time (s).",
+        "# the capacitance on RAMP (F), at a fast, a slow and a top ramp the slope (V/s) and",
+        "# the ramp at PWM's fall (V), the lag that every ramp has beyond the clock pulse and",
+        "# the ramp time (s), the burst's saturated head start (V) and the fold output's charge",
+        "# in volts on C_R (V), and the transient points themselves: slope, crossing, lag (s)",
+        "# and PWM's low time (s).",
         "",
         "FITS = {",
     ]
     for name, corner in CORNERS.items():
         fit = fits[name]
         points = ", ".join(f"({numbers(point)})" for point in fit["crossing"])
+        transients = ", ".join(f"({numbers(point)})" for point in fit["points"])
         lines += [
             f"    {name!r}: {{",
             f"        \"corner\": ({corner.process!r}, {corner.vdd!r}, {corner.temp!r}, "
@@ -396,6 +504,9 @@ def write(fits: dict[str, dict], netlist: Path) -> str:
             f"        \"vth\": {fit['vth']:.6g},",
             f"        \"cap\": {fit['cap']:.6g},",
             f"        \"crossing\": ({points}),",
+            f"        \"lag\": {fit['lag']:.6g},",
+            f"        \"burst\": ({numbers(fit['burst'])}),",
+            f"        \"transients\": ({transients}),",
             "    },",
         ]
     lines.append("}")
@@ -428,12 +539,13 @@ def main(argv: list[str] | None = None) -> int:
 
     args.out.write_text(write(fits, netlist))
     for name, fit in fits.items():
-        (fast, fast_level, fast_lag), (slow, slow_level, slow_lag) = fit["crossing"]
+        levels = " ".join(f"{level:.4f} V at {speed * 1e-6:.0f} mV/ns"
+                          for speed, level in fit["crossing"])
+        volts, sigma = fit["burst"]
         print(f"{name}: vth {fit['vth']:.4f} V, C {fit['cap'] * 1e12:.4f} pF "
-              f"(spread {100 * fit['spread']:.1f} %), crossing {fast_level:.4f} V and "
-              f"{slow_level:.4f} V, lag {fast_lag * 1e9:.2f} ns and {slow_lag * 1e9:.2f} ns "
-              f"at {fast * 1e-6:.0f} and {slow * 1e-6:.0f} mV/ns, tables within "
-              f"{100 * fit['match']:.2f} % between their points")
+              f"(spread {100 * fit['spread']:.1f} %), crossing {levels}, lag "
+              f"{fit['lag'] * 1e9:.2f} ns, burst {volts * 1e3:.0f} mV over {sigma * 1e3:.0f} mV, "
+              f"tables within {100 * fit['match']:.2f} % between their points")
     print(f"fits: wrote {args.out} in {time.monotonic() - start:.0f} s")
     return 0
 

@@ -52,10 +52,10 @@ signoff run signoff/controller.toml
 | `louver/ports.py` | the check that LEF pins follow the subcircuit's ports |
 | `designs/` | the cells of this release: primitives in `primitives.py`, the ramp core in `rrg.py`, and rows at the edges of what the generator accepts in `edges.py` |
 | `louver/waveform.py` | our reader of ngspice raw files, and the duty and supply figures computed from the samples |
-| `louver/rrg.py` | the duty model (Eq. 2 to 4 of the paper with the reset time), on device tables in `louver/rrg_fits.py` that `tools/fits.py` writes |
+| `louver/rrg.py` | the duty model (Eq. 2 to 4 of the paper with the reset time and the ramp's burst at its start), on device tables in `louver/rrg_fits.py` that `tools/fits.py` writes, and the sizing code, which checks the transconductor candidates and the core as drawn (`python3 -m louver.rrg candidates` or `drawn`) at every point with the passives apart |
 | `benches/` | the signoff benches: `sweep.py` fills `sweep.sp` with a staircase of V_EA and computes the figures |
 | `benches/study/` | short decks run by `tools/study.py`, among them `rrg_core_op.sp`, the ramp core's operating point, and `bias_startup.sp` and `bias_enable.sp`, the tail reference's start-up and enable at one point |
-| `tools/` | `bins.py`, which writes `louver/bins.py`, `study.py`, which runs a deck of `benches/study/` at one corner, `fits.py`, which writes the duty model's tables, `crossings.py`, which runs the sweep at the corner crossings, `candidates.py`, which writes the tables of the transconductor candidates that `python3 -m louver.rrg candidates` compares, and `kit_compare.py`, which sets our rows beside the kit's generator |
+| `tools/` | `bins.py`, which writes `louver/bins.py`, `study.py`, which runs a deck of `benches/study/` at one corner, `fits.py`, which writes the duty model's tables, `crossings.py`, which runs the sweep at the corner crossings and at every process corner with the passives apart, `candidates.py`, which writes the tables of the transconductor candidates that `python3 -m louver.rrg candidates` compares, and `kit_compare.py`, which sets our rows beside the kit's generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with our inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the notes on the finger row and the ring fault and, later, the datasheets |
