@@ -44,7 +44,7 @@ First review
      - A rail-referred V-to-I cannot meet duty_low, duty_high and a crossing at ss at once.
      - serious
      - The crossing at ss is not required (as O1). The sizing code checks the two remaining bounds at the locked corners first.
-     - ``tests/test_rrg_model.py`` checks duty_low and duty_high at the three corners by the model, with a case just past each bound. On the extracted core it fails at ss (0.33 against 0.30) and stays in as the listed miss ``louver:miss:rrg_ss_duty_low``.
+     - ``tests/test_rrg_model.py`` checks duty_low and duty_high at the three corners by the model, with a case just past each bound. The first extracted core failed it at ss (0.33 against 0.30). The transconductor holds it, and the listed miss of that failure was removed when it passed.
    * - L2
      - trnoise does not repeat under a seed, so the jitter figure would change from run to run.
      - serious
@@ -204,15 +204,15 @@ The review of the first cells and the review of the transconductor change raised
    * - V3
      - The supply was judged at the ends of the range, where the worst point lies just below a duty of 1.
      - The sweep fills in 10 mV steps wherever the duty lies between 0.80 and 1, and supply_ua is the largest average of any one step.
-     - supply_current on the refined sweep at the three corners and in 30 samples, and the refinement's tests in ``tests/test_sweep.py``. The sizing code sums the supply at every duty from 0.85 to 1 (``tests/test_candidates.py``), and ``tests/test_review_runs.py`` runs the core at ff, -40 C and 1.65 V at a duty of 0.977: 286.5 uA, against 232.4 uA at a duty of 1.
+     - supply_current on the refined sweep at the three corners and in 30 samples, and the refinement's tests in ``tests/test_sweep.py``. The sizing code sums the supply at every step of the staircase and at every duty from 0.85 to 1 (``tests/test_candidates.py``), and ``tests/test_review_runs.py`` runs the core at ff, -40 C and 1.65 V at a duty of 0.978: 265.5 uA, against 212.6 uA at a duty of 1 (tree of 9b56570).
    * - V1
      - V_R's noise reaches the edge like noise on VEA, and a divider of 10 uA alone gives 24 ps to 29 ps of jitter.
      - V_R is filtered by 2.6 pF of pfet gate.
-     - ``tests/test_review_runs.py`` gives 12.8 ps at a duty of 0.85 at tt, over the 11.4 ps share, and stays a listed miss (``louver:miss:vr_jitter``). The jitter bench will judge the edge as a whole.
+     - ``tests/test_review_runs.py`` gives 13.2 ps at a duty of 0.85 at tt (13.1 per volt through the pair, tree of 9b56570), over the 11.4 ps share, and stays a listed miss (``louver:miss:vr_jitter``). The jitter bench will judge the edge as a whole.
    * - V4
      - With five 16/0.5 um units a side the common source sits so high at sf, -40 C and 1.35 V that the tail keeps 8 mV.
      - Eight 16/0.35 um units a side, with the n-well at the rail.
-     - ``tests/test_review_runs.py`` gives 0.290 V across the tail at V_EA = 0.30 V and 0.144 V at a duty of 0.85, which stays a listed miss (``louver:miss:tail_room_85``). The sweep at that crossing meets duty_low and duty_high.
+     - ``tests/test_review_runs.py`` gives 0.305 V across the tail at V_EA = 0.30 V and 0.149 V at a duty of 0.85 (tree of 9b56570), which stays a listed miss (``louver:miss:tail_room_85``). The sweep at that crossing meets duty_low and duty_high.
 
 
 The transconductor's candidates
@@ -320,3 +320,42 @@ The core as committed was run in full by ``signoff run signoff/controller.toml``
 * V4, the tail's headroom at sf, -40 C and 1.35 V: 0.290 V at V_EA = 0.30 V, but 0.144 V at the V_EA of a duty of 0.85, under the 0.15 V of the budget (``louver:miss:tail_room_85``). The sweep at that crossing still meets duty_low and duty_high.
 * V3, the supply just below a duty of 1 at ff, -40 C and 1.65 V: 286.5 uA at a duty of 0.977 against 232.4 uA at a duty of 1, under 400 uA.
 * V1, V_R's noise through the pair at a duty of 0.85 at tt: the pair's sensitivity is 12.7 per volt (a second calculation from two DC points agrees to 0.01%), which gives 12.8 ps of edge jitter from the divider and its 2.6 pF, over the 11.4 ps share (``louver:miss:vr_jitter``). Note that ngspice gives the kit's res_xhigh_po body no noise at all (it is a voltage-dependent behavioural resistor, and only its two heads of about 112 ohm are noisy), so the deck works out the divider's noise by hand.
+
+Review of the core as drawn
+---------------------------
+
+A third review worked cases through the core as drawn at commit 9f6e46f, on its extracted netlist at tt and at the crossings. Its four findings and what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - A step of VEA into a duty near 1 creeps for 10 cycles, because the gate between the fold and the charging mirror leaves the ramp a burst of current that depends on PWM's previous low time.
+     - Every ramp is to start from the same state of the charging path, and V_R's filter is to hold the kick of the largest step well under 1 mV.
+     - Not yet covered. The step bench, with the step into the highest duty below 1, will cover it, and the mended charging path comes with it. The wider fold below doubles the fold's drain and with it the burst, so the duty model now carries the burst as a head start that grows with the low time (``louver/rrg.py``, ``head_start``), and two crossings miss duty_monotonic through the same memory (``doc/crossings.rst``).
+   * - T2
+     - At fs, 125 C and 1.35 V the fold diode takes the pair's V_EA side out of saturation, and duty_low misses at 0.307 with high R and C.
+     - The fold is sixteen 16/1 um fingers a side. The sizing code checks the pair's source-drain voltage at vea_lo at every point with the passives apart, against 0.10 V.
+     - ``tests/test_review_runs.py`` (test_pair_stays_saturated_at_fs_hot_and_the_low_rail): 0.112 V across the V_EA side and 0.490 V on the fold diode. ``tests/test_candidates.py``: the check just past its bound, and the first fold of 4/1 um fingers failing it. The crossings give duty_min 0.192 at that point (``doc/crossings.rst``).
+   * - T3
+     - With the tail always on, the supply peaks at vea_lo, not near a duty of 1.
+     - The sizing code sums the supply at every step of the staircase, and the tail is trimmed to what duty_low needs.
+     - ``tests/test_candidates.py`` (test_drawn_supply_peaks_at_vea_lo). supply_current takes the largest step, and at all 48 crossing points the largest step is V_EA = 0.30 V.
+   * - T4
+     - The benches to come do not fit CI at 0.68 core-seconds a cycle.
+     - A time step chosen by a convergence run, and a budget table.
+     - Not yet covered. The budget table under ``doc/`` and the convergence runs will cover it.
+
+The core after the review
+-------------------------
+
+The fold was the first thing to change. Its diode sets the pair's drain on the V_EA side, and at fs, 125 C and 1.35 V (a slow lvt nfet against a fast lvt pfet) the drawn fold of eight 4/1 um fingers a side left that side 0.042 V. Eight 16/1 um fingers a side, the review's lever, bring the diode to 0.531 V there and the pair's drop to 0.087 V with nominal passives (0.083 V with high R and C), under the 0.55 V of the plan but short of the 0.10 V that keeps the pfet in saturation, and the charging current still grows by 6% when the fold is doubled again. The core therefore has sixteen 16/1 um fingers a side: 0.490 V on the diode, 0.112 V across the pair, and at least 0.107 V at every one of the 40 points with the passives apart, from ``tests/cases/pair_room.sp`` on the schematic. The fingers stay at 16 um, because a 32 um finger would put its middle beyond the latch-up reach of the ring.
+
+With the pair in saturation at fs the weakest point for duty_low moved to sf, 125 C, 1.35 V with high R and C. The tail was then trimmed from 64 fingers to what that point needs. Trial copies with the eight-finger fold, whose burst is about half as large, gave 0.255 there with 56 fingers and 0.261 with 54, against supplies of 375.8 uA and 365.8 uA at fs, -40 C, 1.65 V with low R and C, so the tail has 58 fingers (two rows of 29), about 0.249 by interpolation. With the sixteen-finger fold the larger burst lowers every duty, to 0.211 at that point, and the supply there is 386.9 uA, down from 414.1 uA. We sized the tail on the smaller burst so that duty_low stays near the goal once the mended charging path removes the burst.
+
+The sizing code in ``louver/rrg.py`` now holds the core as drawn (``DRAWN``, held to ``designs/rrg.py`` by a test) and ``python3 -m louver.rrg drawn`` prints it at every point with the passives apart: the predicted duty at both ends, the pair's drop at vea_lo, the tail's headroom and the largest supply over the staircase. Its tables take the resistor's temperature coefficient by hand, where ngspice drops it, and its duty uses the threshold band of 0.50 V to 0.60 V rather than rrg_inv's own 0.415 V to 0.623 V, so it reads duty_low higher than the sweep (0.295 at sf, -40 C, 1.35 V) and asks 73 tail fingers for a duty of 0.25 where the sweep shows that 58 give 0.211. It flags the tail's headroom at sf, -40 C and 1.35 V at a duty of 0.85 (0.149 V, the listed miss ``louver:miss:tail_room_85``) and V_R's share of the jitter at tt, ss and ff (``louver:miss:vr_jitter``), and no other point.
