@@ -20,8 +20,9 @@ build/spice/%.spice build/gds/%.gds build/lef/%.lef: $(SOURCES)
 build/louver.gds: $(VIEWS)
 	$(PYTHON) -m louver merge
 
+# the tests run on every core, each in its own folder
 test: all
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -29,9 +30,13 @@ lock:
 signoff: all
 	signoff run signoff/controller.toml
 
-# the sweep on the schematics at the three corners, before extraction
+# the benches on the schematics at the three corners, before extraction; both run even when
+# the first misses a row
 prelayout: all
-	signoff sim signoff/controller.toml sweep --schematic --samples 0
+	status=0; \
+	signoff sim signoff/controller.toml sweep --schematic --samples 0 || status=1; \
+	signoff sim signoff/controller.toml step --schematic --samples 0 || status=1; \
+	exit $$status
 
 ringcheck: all
 	$(PYTHON) -m louver ringcheck $(foreach cell,$(CELLS),build/gds/$(cell).gds)

@@ -11,6 +11,7 @@ from __future__ import annotations
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -28,8 +29,18 @@ BAND = (0.80, 1.0)
 # a period that never falls sums to 1 only within rounding
 ONE = 1 - 1e-9
 EDGE = 50e-12
-TSTEP = 50e-12
 LIMIT = 3600
+
+# Simulator settings, chosen by tools/convergence.py (doc/budget.rst)
+MAX_STEP = 1e-9
+RELTOL = 2e-4
+CAP_RUN = """\
+alter Vramp dc={bias}
+ac lin 1 {frequency} {frequency}
+let cap_f = -imag(i(Vramp)) / (2 * pi * {frequency})
+print cap_f
+"""
+CAP = re.compile(r"^cap_f = ([-+0-9.eE]+)$", re.M)
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|no such|singular matrix|timestep too small",
                    re.I | re.M)
 
@@ -101,42 +112,12 @@ def refine(points: list[tuple[float, float, float]]) -> list[float]:
     return fine
 
 
-def simulate(veas: list[float], tag: str, cell: str, settle: int, measure: int,
-             folder: Path) -> list[tuple[float, float, float]]:
+def simulate(veas: list[float], tag: str, cell: str, settle: int, measure: int, folder: Path,
+             max_step: float = MAX_STEP, reltol: float = RELTOL) -> list[tuple[float, float, float]]:
     """(V_EA, duty, supply current in A) of each step, the duty averaged over its measured cycles."""
+    data = run_deck(veas, tag, cell, settle, measure, folder, max_step, reltol)
     vdd, period = number("VDD"), 1 / number("FCLK")
     length = (settle + measure) * period
-    corners = [f"0 {veas[0]}"]
-    for k, vea in enumerate(veas[1:], start=1):
-        corners += [f"{k * length:.6e} {veas[k - 1]}", f"{k * length + 1e-9:.6e} {vea}"]
-    raw = folder / f"sweep_{tag}.raw"
-    values = {
-        "header": setting("HEADER"), "netlist": setting("NETLIST"), "vdd": f"{vdd}",
-        "edge": f"{EDGE:.3e}", "width": f"{number('TCLKP') - EDGE:.4e}", "period": f"{period:.6e}",
-        "staircase": " ".join(corners), "cell": cell, "cload": setting("CLOAD"),
-        "ports": port_nodes(Path(setting("NETLIST")), cell),
-        "tstep": f"{TSTEP:.3e}", "tstop": f"{len(veas) * length:.6e}", "raw": str(raw),
-    }
-    text = (ROOT / "benches/sweep.sp").read_text()
-    for key, value in values.items():
-        text = text.replace("{" + key + "}", value)
-    if "{" in text:
-        fail(f"benches/sweep.sp keeps a placeholder: {text[text.index('{'):][:20]}")
-    deck = folder / f"sweep_{tag}.sp"
-    deck.write_text(text)
-
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=LIMIT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        fail(f"ngspice did not finish {deck.name} ({error})")
-    output = result.stdout + result.stderr
-    (folder / f"sweep_{tag}.log").write_text(output)
-    problem = ERROR.search(output)
-    if result.returncode != 0 or problem:
-        fail(f"ngspice failed on {deck.name}: {problem.group(0) if problem else 'exit status'}")
-
-    data = waveform.read_raw(raw)
     time, pwm = data.vector("time"), data.vector("v(pwm)")
     drawn = [-value for value in data.vector("i(vdd)")]
     points = []
@@ -148,10 +129,87 @@ def simulate(veas: list[float], tag: str, cell: str, settle: int, measure: int,
     return points
 
 
+def run_deck(veas: list[float], tag: str, cell: str, settle: int, measure: int, folder: Path,
+             max_step: float, reltol: float) -> waveform.Raw:
+    """Fill the deck with a staircase of `veas`, run it and read its raw file."""
+    if not (max_step > 0 and 0 < reltol < 1):
+        fail(f"a maximum step of {max_step!r} s and a reltol of {reltol!r} are not settings")
+    vdd, period = number("VDD"), 1 / number("FCLK")
+    length = (settle + measure) * period
+    corners = [f"0 {veas[0]}"]
+    for k, vea in enumerate(veas[1:], start=1):
+        corners += [f"{k * length:.6e} {veas[k - 1]}", f"{k * length + 1e-9:.6e} {vea}"]
+    raw = folder / f"sweep_{tag}.raw"
+    values = {
+        "header": setting("HEADER"), "netlist": setting("NETLIST"), "vdd": f"{vdd}",
+        "edge": f"{EDGE:.3e}", "width": f"{number('TCLKP') - EDGE:.4e}", "period": f"{period:.6e}",
+        "staircase": " ".join(corners), "cell": cell, "cload": setting("CLOAD"),
+        "ports": port_nodes(Path(setting("NETLIST")), cell),
+        "tmax": f"{max_step:.4e}", "reltol": f"{reltol:g}",
+        "tstop": f"{len(veas) * length:.6e}", "raw": str(raw),
+    }
+    text = (ROOT / "benches/sweep.sp").read_text()
+    for key, value in values.items():
+        text = text.replace("{" + key + "}", value)
+    if "{" in text:
+        fail(f"benches/sweep.sp keeps a placeholder: {text[text.index('{'):][:20]}")
+    deck = folder / f"sweep_{tag}.sp"
+    deck.write_text(text)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice(deck, folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"cost: {deck.name}, {len(veas) * (settle + measure)} cycles in {seconds:.2f} "
+          "core-seconds")
+    return waveform.read_raw(raw)
+
+
+def ngspice(deck: Path, folder: Path) -> str:
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=LIMIT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        fail(f"ngspice did not finish {deck.name} ({error})")
+    output = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(output)
+    problem = ERROR.search(output)
+    if result.returncode != 0 or problem:
+        fail(f"ngspice failed on {deck.name}: {problem.group(0) if problem else 'exit status'}")
+    return result.stdout
+
+
+def capacitances(output: str) -> list[float]:
+    """The cap_f values that the capacitance deck printed, one a bias."""
+    from louver.rrg import CAP_BIASES
+    found = [float(value) for value in CAP.findall(output)]
+    if len(found) != len(CAP_BIASES):
+        fail(f"the capacitance deck printed {len(found)} values of cap_f, not {len(CAP_BIASES)}")
+    return found
+
+
+def ramp_capacitance(cell: str, folder: Path, vth: float) -> float:
+    """The capacitance on RAMP of the netlist under test, as tools/fits.py measures it."""
+    from louver import rrg
+    runs = "".join(CAP_RUN.format(bias=bias, frequency=f"{rrg.CAP_FREQUENCY:g}")
+                   for bias in rrg.CAP_BIASES)
+    values = {"header": setting("HEADER"), "netlist": setting("NETLIST"),
+              "vdd": f"{number('VDD')}", "ports": port_nodes(Path(setting("NETLIST")), cell),
+              "cell": cell, "runs": runs}
+    text = (ROOT / "benches/ramp_cap.sp").read_text()
+    for key, value in values.items():
+        text = text.replace("{" + key + "}", value)
+    deck = folder / "ramp_cap.sp"
+    deck.write_text(text)
+    return rrg.ramp_capacitance(capacitances(ngspice(deck, folder)), vth)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="benches/sweep.py")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--form", default="short")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="seconds")
+    parser.add_argument("--reltol", type=float, default=RELTOL)
     args = parser.parse_args(argv)
     if args.form not in FORMS:
         fail(f"form {args.form!r} is not one of {', '.join(FORMS)}")
@@ -160,10 +218,12 @@ def main(argv: list[str] | None = None) -> int:
     lo, hi = number("VEA_LO"), number("VEA_HI")
 
     try:
-        points = simulate(staircase(lo, hi, step), "coarse", args.cell, settle, measure, folder)
+        points = simulate(staircase(lo, hi, step), "coarse", args.cell, settle, measure, folder,
+                          args.max_step, args.reltol)
         fine = refine(points)
         if fine:
-            points += simulate(fine, "fine", args.cell, settle, measure, folder)
+            points += simulate(fine, "fine", args.cell, settle, measure, folder, args.max_step,
+                               args.reltol)
         points.sort()
         veas = [vea for vea, _, _ in points]
         duties = [duty for _, duty, _ in points]
@@ -176,8 +236,12 @@ def main(argv: list[str] | None = None) -> int:
         }
         if model_corner() == "tt":
             from louver import rrg
+            fit = rrg.table("tt")
+            cap = ramp_capacitance(args.cell, folder, fit["vth"])
+            print(f"model: {cap * 1e12:.4f} pF on RAMP, against {fit['cap'] * 1e12:.4f} pF in "
+                  "the tables")
             figures["model_error_pct"] = rrg.model_error_pct(
-                [(vea, duty) for vea, duty, _ in points], "tt")
+                [(vea, duty) for vea, duty, _ in points], "tt", cap=cap)
     except LouverError as error:
         fail(str(error))
 

@@ -8,10 +8,12 @@ Vea vea 0 PWL({staircase})
 Xdut {ports} {cell}
 Cload pwm 0 {cload}
 
+.option reltol={reltol}
+
 .control
 set num_threads=1
 set filetype=binary
-tran {tstep} {tstop}
+tran {tmax} {tstop} 0 {tmax}
 write {raw} v(pwm) v(vea) v(clkp) v(ramp) i(vdd)
 .endc
 .end

@@ -39,7 +39,14 @@ class RampCore:
     """A pfet pair compares VEA with V_R, and the current of its VEA side folds through an
     nfet mirror and a switch into the charging mirror, which charges C_R while PWM is high.
     The tail copies a V_GS/R reference and runs while EN is high. CLKP, or EN low, holds
-    RAMP at ground. The threshold inverter and two buffer stages give PWM."""
+    RAMP at ground. The threshold inverter and two buffer stages give PWM.
+
+    The switch opens when PWM falls and closes once PWM has risen again and CLKP has fallen.
+    While it is open the fold's output draws its current from the V_R side of
+    the pair, whose own diode takes the rest, and the charging mirror's gate is held at VDD.
+    The fold's diode then carries the same current whether the switch is open or not, so
+    every ramp starts from the same state of the charging path whatever the previous low
+    time of PWM was."""
 
     name: str = "rrg_core"
 
@@ -48,13 +55,30 @@ class RampCore:
     tail: Mos = Mos("rrg_core_tail", PFET, w=8.0, l=1.0, fingers=29, dummies=1)
     tails: int = 2
     fold: Mirror = Mirror("rrg_core_fold", NFET, w=16.0, l=1.0, units=8, ratio=1, dummies=1)
+    dump: Mos = Mos("rrg_core_dump", NFET, w=16.0, l=1.0, fingers=16, dummies=1)
     gate: Mos = Mos("rrg_core_gate", NFET, w=4.0, l=0.15, fingers=2)
     charge: Mirror = Mirror("rrg_core_charge", PFET, w=4.0, l=1.0, units=4, ratio=1, dummies=1)
 
-    # V_R: a divider of about 8 uA at 0.40 VDD with 2.6 pF of gate on it
+    # switch control: GON = PWM and not CLKP
+    nor_n: Mos = Mos("rrg_core_nor_n", NFET, w=0.42, l=0.15, fingers=2)
+    nor_p: Mos = Mos("rrg_core_nor_p", PFET, w=3.0, l=0.35, fingers=2)
+    gate_inv: ThresholdInverter = ThresholdInverter(
+        "rrg_core_gate_inv", nmos_w=0.42, nmos_l=0.15, pmos_w=0.84, pmos_l=0.35,
+        nmos_fingers=2, pmos_fingers=2)
+
+    # while the switch is open: FOLDOUT over to DUMP, MIRROR up to VDD
+    steer: Mos = Mos("rrg_core_steer", NFET, w=4.0, l=0.15, fingers=2)
+    clamp: Mos = Mos("rrg_core_clamp", PFET, w=4.0, l=0.35, fingers=2)
+
+    # V_R: a divider of about 8 uA at 0.40 VDD with about 16 pF of gate on it, against the
+    # kick of a VEA step through the pair's gates
     lower: Resistor = Resistor("rrg_core_vr_lower", width=0.35, length=10.5)
     upper: Resistor = Resistor("rrg_core_vr_upper", width=0.35, length=15.75)
-    filter: Mos = Mos("rrg_core_vr_filter", PFET, w=10.0, l=4.0, fingers=8)
+    filter: Mos = Mos("rrg_core_vr_filter", PFET, w=16.0, l=4.0, fingers=30)
+
+    # The tail's gate line holds about 16 pF of gate to VDD, so that the common source's jump
+    # on a large VEA step moves it by a few mV through the tail's overlap only
+    tail_filter: Mos = Mos("rrg_core_tail_filter", PFET, w=16.0, l=4.0, fingers=30)
 
     # V_GS/R reference: N1 holds its V_GS across R, N2 closes the loop, P and Q mirror it
     diode: Mos = Mos("rrg_core_ref_p", PFET, w=8.0, l=1.0, fingers=1, dummies=1)
@@ -90,8 +114,11 @@ class RampCore:
     def __post_init__(self) -> None:
         check_name(self.name)
         for field, model in (("pair", PFET), ("tail", PFET), ("fold", NFET), ("gate", NFET),
-                             ("charge", PFET), ("filter", PFET), ("diode", PFET),
-                             ("loop", NFET), ("pulldown", NFET), ("kick", PFET),
+                             ("charge", PFET), ("dump", NFET), ("nor_n", NFET), ("nor_p", PFET),
+                             ("steer", NFET), ("clamp", PFET),
+                             ("filter", PFET), ("tail_filter", PFET), ("diode", PFET),
+                             ("loop", NFET),
+                             ("pulldown", NFET), ("kick", PFET),
                              ("pass_n", NFET), ("pass_p", PFET), ("park", PFET),
                              ("hold", NFET), ("reset", NFET)):
             if getattr(self, field).model != model:
@@ -117,16 +144,20 @@ class RampCore:
         tails = self.tail_names
         return {
             "VEA": ("PAIR.GA",),
-            "CLKP": ("RESET.G",),
+            "CLKP": ("RESET.G", "NORN1.G", "NORP1.G"),
             "EN": ("ENINV.IN", "PASSN.G", "PARK.G"),
-            "PWM": ("BUF2.OUT", "GATE.G"),
+            "PWM": ("BUF2.OUT",),
             "RAMP": ("CHARGE.OUT", "RESET.D", "HOLD.D", "INV.IN", "CAP.TOP"),
             "ENB": ("ENINV.OUT", "PASSP.G", "HOLD.G"),
-            "PWMB": ("BUF1.OUT", "BUF2.IN"),
+            "PWMB": ("BUF1.OUT", "BUF2.IN", "NORN2.G", "NORP2.G"),
+            "NX": ("NORP1.D", "NORP2.S"),
+            "GON": ("NORN1.D", "NORN2.D", "NORP2.D", "GATEINV.IN", "GATE.G", "CLAMP.G"),
+            "GOFF": ("GATEINV.OUT", "STEER.G"),
             "TH": ("INV.OUT", "BUF1.IN"),
             "VR": ("PAIR.GB", "LOWER.Z", "UPPER.A", "FILTER.G"),
             "CS": ("PAIR.S",) + tuple(f"{name}.D" for name in tails),
-            "TG": tuple(f"{name}.G" for name in tails) + ("PASSN.D", "PASSP.D", "PARK.D"),
+            "TG": tuple(f"{name}.G" for name in tails) + ("PASSN.D", "PASSP.D", "PARK.D",
+                                                          "TAILFILTER.G"),
             "BIAS": ("P.D", "P.G", "Q.G", "N2.D", "PASSN.S", "PASSP.S", "SENSE.G", "PULL1.G",
                      "PULL2.G", "PULL3.G"),
             "Y": ("Q.D", "N1.D", "N2.G", "KICK.D"),
@@ -135,31 +166,37 @@ class RampCore:
             "K1": ("PULL1.S", "PULL2.D"),
             "K2": ("PULL2.S", "PULL3.D"),
             "FOLD": ("PAIR.DA", "FOLD.IN"),
-            "FOLDOUT": ("FOLD.OUT", "GATE.S"),
-            "MIRROR": ("GATE.D", "CHARGE.IN"),
+            "DUMP": ("PAIR.DB", "DUMP.D", "DUMP.G", "STEER.S"),
+            "FOLDOUT": ("FOLD.OUT", "GATE.S", "STEER.D"),
+            "MIRROR": ("GATE.D", "CHARGE.IN", "CLAMP.D"),
             "VDD": ("PAIR.B",) + tuple(f"{name}.{port}" for name in tails for port in "SB")
-                   + ("UPPER.Z", "FILTER.D", "FILTER.S", "FILTER.B", "P.S", "P.B", "Q.S",
-                      "Q.B", "SENSE.S", "SENSE.B", "KICK.S", "KICK.B", "PASSP.B", "PARK.S",
+                   + ("UPPER.Z", "FILTER.D", "FILTER.S", "FILTER.B", "TAILFILTER.D",
+                      "TAILFILTER.S", "TAILFILTER.B", "P.S", "P.B", "Q.S", "Q.B", "SENSE.S", "SENSE.B", "KICK.S", "KICK.B", "PASSP.B", "PARK.S",
                       "PARK.B", "CHARGE.S", "CHARGE.B", "ENINV.VDD", "INV.VDD", "BUF1.VDD",
-                      "BUF2.VDD", "TUB.N"),
-            "VSS": ("PAIR.DB", "LOWER.A", "LOWER.B", "UPPER.B", "R.Z", "R.B", "N1.S", "N1.B",
-                    "N2.B", "PULL1.B", "PULL2.B", "PULL3.S", "PULL3.B", "PASSN.B", "FOLD.S",
+                      "BUF2.VDD", "NORP1.S", "NORP1.B", "NORP2.B", "CLAMP.S", "CLAMP.B",
+                      "GATEINV.VDD", "TUB.N"),
+            "VSS": ("DUMP.S", "DUMP.B", "LOWER.A", "LOWER.B", "UPPER.B", "R.Z", "R.B", "N1.S",
+                    "N1.B", "N2.B", "PULL1.B", "PULL2.B", "PULL3.S", "PULL3.B", "PASSN.B", "FOLD.S",
                     "FOLD.B", "GATE.B", "RESET.S", "RESET.B", "HOLD.S", "HOLD.B", "ENINV.VSS",
-                    "INV.VSS", "BUF1.VSS", "BUF2.VSS", "TUB.B", "CAP.BOT", "GUARD.B"),
+                    "INV.VSS", "BUF1.VSS", "BUF2.VSS", "NORN1.S", "NORN1.B", "NORN2.S",
+                    "NORN2.B", "STEER.B", "GATEINV.VSS", "TUB.B", "CAP.BOT", "GUARD.B"),
         }
 
     def assembly(self) -> Assembly:
         tails = [(name, self.tail) for name in self.tail_names]
         half = (len(tails) + 1) // 2
-        row = [("FILTER", self.filter), ("UPPER", self.upper), ("LOWER", self.lower),
-               ("ENINV", self.logic), ("PARK", self.park), ("PASSP", self.pass_p),
-               ("PASSN", self.pass_n), ("KICK", self.kick), ("PULL1", self.pulldown),
+        row = [("FILTER", self.filter), ("TAILFILTER", self.tail_filter), ("UPPER", self.upper),
+               ("LOWER", self.lower), ("ENINV", self.logic), ("PARK", self.park),
+               ("PASSP", self.pass_p), ("PASSN", self.pass_n), ("KICK", self.kick),
+               ("PULL1", self.pulldown),
                ("PULL2", self.pulldown), ("PULL3", self.pulldown), ("SENSE", self.diode),
                ("R", self.resistor), ("N1", self.loop), ("N2", self.loop), ("Q", self.diode),
                ("P", self.diode), *tails[:half], ("PAIR", self.pair), *tails[half:],
-               ("FOLD", self.fold), ("GATE", self.gate), ("CHARGE", self.charge),
-               ("HOLD", self.hold), ("RESET", self.reset), ("INV", self.threshold),
-               ("BUF1", self.buffer1), ("BUF2", self.buffer2)]
+               ("DUMP", self.dump), ("FOLD", self.fold), ("STEER", self.steer), ("GATE", self.gate),
+               ("CLAMP", self.clamp), ("NORN1", self.nor_n), ("NORN2", self.nor_n),
+               ("NORP1", self.nor_p), ("NORP2", self.nor_p), ("GATEINV", self.gate_inv),
+               ("CHARGE", self.charge), ("HOLD", self.hold), ("RESET", self.reset),
+               ("INV", self.threshold), ("BUF1", self.buffer1), ("BUF2", self.buffer2)]
         boxes = {name: cell.draw().at_origin().bbox() for name, cell in row}
 
         # the row inside the tub, bottoms aligned
@@ -177,9 +214,9 @@ class RampCore:
         # tracks above and below the tub, counted on the row alone
         upper = outer.y1 + CHANNEL_GAP
         lower = outer.y0 - CHANNEL_GAP
-        order = ("PWMB", "TH", "X", "Y", "K1", "K2", "START", "BIAS", "TG", "CS", "FOLD",
-                 "FOLDOUT", "MIRROR", "VR", "ENB", "VEA", "CLKP", "EN", "PWM", "RAMP", "VDD",
-                 "VSS")
+        order = ("PWMB", "TH", "X", "Y", "K1", "K2", "START", "BIAS", "TG", "CS", "DUMP", "FOLD",
+                 "FOLDOUT", "MIRROR", "GON", "GOFF", "NX", "VR", "ENB", "VEA",
+                 "CLKP", "EN", "PWM", "RAMP", "VDD", "VSS")
         nets = self.nets()
         fixed = {"TUB.B": inside.x0 + 400, "TUB.N": inside.x0 + 400 + SLOT}
         taps = [Tap(net, *member.split("."), x=fixed.get(member))

@@ -187,7 +187,7 @@ V_th lies in the 0.50 V to 0.60 V that the budget asks at tt, and in 0.41 V to 0
 Later findings
 --------------
 
-The review of the first cells and the review of the transconductor change raised findings of their own. V2 and V5 wait for the step bench and the monitor.
+The review of the first cells and the review of the transconductor change raised findings of their own. V5 waits for the monitor.
 
 .. list-table::
    :header-rows: 1
@@ -207,8 +207,12 @@ The review of the first cells and the review of the transconductor change raised
      - supply_current on the refined sweep at the three corners and in 30 samples, and the refinement's tests in ``tests/test_sweep.py``. The sizing code sums the supply at every step of the staircase and at every duty from 0.85 to 1 (``tests/test_candidates.py``), and ``tests/test_review_runs.py`` runs the core at ff, -40 C and 1.65 V at a duty of 0.978: 265.5 uA, against 212.6 uA at a duty of 1 (tree of 9b56570).
    * - V1
      - V_R's noise reaches the edge like noise on VEA, and a divider of 10 uA alone gives 24 ps to 29 ps of jitter.
-     - V_R is filtered by 2.6 pF of pfet gate.
-     - ``tests/test_review_runs.py`` gives 13.2 ps at a duty of 0.85 at tt (13.1 per volt through the pair, tree of 9b56570), over the 11.4 ps share, and stays a listed miss (``louver:miss:vr_jitter``). The jitter bench will judge the edge as a whole.
+     - V_R is filtered by pfet gate, 2.6 pF at first and about 16 pF (thirty 16/4 um fingers) since the mended charging path.
+     - ``tests/test_review_runs.py`` gave 13.2 ps at a duty of 0.85 at tt with 2.6 pF (13.1 per volt through the pair, tree of 9b56570), over the 11.4 ps share, and with 15.6 pF it gives 2.2 ps, within the share, so ``louver:miss:vr_jitter`` is closed. The jitter bench will judge the edge as a whole.
+   * - V2
+     - At both ends of a full-range step the pair is saturated, so a slow V_R or tail node reads as settled.
+     - The step bench also steps between the points of a duty of 0.4 and 0.85, and from 0.85 to the highest duty that holds, both ways and at two phases of the clock.
+     - The step bench (``benches/step.py``). On the mended core the steps between 0.4 and 0.85 settle in at most 1 cycle at tt and ff. Before the tail's gate line had its own filter, the move from vea_lo to the 0.4 point took 2 cycles there, through a 6 mV kick of the tail's gate, which the full-range steps did not show.
    * - V4
      - With five 16/0.5 um units a side the common source sits so high at sf, -40 C and 1.35 V that the tail keeps 8 mV.
      - Eight 16/0.35 um units a side, with the n-well at the rail.
@@ -336,8 +340,8 @@ A third review worked cases through the core as drawn at commit 9f6e46f, on its 
      - Covered by
    * - T1
      - A step of VEA into a duty near 1 creeps for 10 cycles, because the gate between the fold and the charging mirror leaves the ramp a burst of current that depends on PWM's previous low time.
-     - Every ramp is to start from the same state of the charging path, and V_R's filter is to hold the kick of the largest step well under 1 mV.
-     - Not yet covered. The step bench, with the step into the highest duty below 1, will cover it, and the mended charging path comes with it. The wider fold below doubles the fold's drain and with it the burst, so the duty model now carries the burst as a head start that grows with the low time (``louver/rrg.py``, ``head_start``), and two crossings miss duty_monotonic through the same memory (``doc/crossings.rst``).
+     - The switch opens when PWM falls and closes once PWM has risen and CLKP has fallen. While it is open the fold's output draws its current from the pair's V_R side, which has a diode of its own, and the charging mirror's gate is held at VDD, so every ramp starts from the same state. V_R and the tail's gate line carry about 16 pF each.
+     - The step bench: 1 cycle at tt and at ff on the extracted core. At ss no level above the 0.85 point holds a steady duty, through a second mechanism in the threshold inverter, and ``settle`` stays pending (see the charging path after the review, below). The two crossings that missed duty_monotonic through the memory now hold (``doc/crossings.rst``).
    * - T2
      - At fs, 125 C and 1.35 V the fold diode takes the pair's V_EA side out of saturation, and duty_low misses at 0.307 with high R and C.
      - The fold is sixteen 16/1 um fingers a side. The sizing code checks the pair's source-drain voltage at vea_lo at every point with the passives apart, against 0.10 V.
@@ -349,7 +353,7 @@ A third review worked cases through the core as drawn at commit 9f6e46f, on its 
    * - T4
      - The benches to come do not fit CI at 0.68 core-seconds a cycle.
      - A time step chosen by a convergence run, and a budget table.
-     - Not yet covered. The budget table under ``doc/`` and the convergence runs will cover it.
+     - ``doc/budget.rst``: a 1 ns maximum step with reltol 2e-4 holds the duty within 0.002 and the supply within 1 uA at tt, ss and ff, at 0.18 to 0.23 core-seconds a cycle on the core of 4b58ba9, short of the 0.17 target.
 
 The core after the review
 -------------------------
@@ -359,3 +363,16 @@ The fold was the first thing to change. Its diode sets the pair's drain on the V
 With the pair in saturation at fs the weakest point for duty_low moved to sf, 125 C, 1.35 V with high R and C. The tail was then trimmed from 64 fingers to what that point needs. Trial copies with the eight-finger fold, whose burst is about half as large, gave 0.255 there with 56 fingers and 0.261 with 54, against supplies of 375.8 uA and 365.8 uA at fs, -40 C, 1.65 V with low R and C, so the tail has 58 fingers (two rows of 29), about 0.249 by interpolation. With the sixteen-finger fold the larger burst lowers every duty, to 0.211 at that point, and the supply there is 386.9 uA, down from 414.1 uA. We sized the tail on the smaller burst so that duty_low stays near the goal once the mended charging path removes the burst.
 
 The sizing code in ``louver/rrg.py`` now holds the core as drawn (``DRAWN``, held to ``designs/rrg.py`` by a test) and ``python3 -m louver.rrg drawn`` prints it at every point with the passives apart: the predicted duty at both ends, the pair's drop at vea_lo, the tail's headroom and the largest supply over the staircase. Its tables take the resistor's temperature coefficient by hand, where ngspice drops it, and its duty uses the threshold band of 0.50 V to 0.60 V rather than rrg_inv's own 0.415 V to 0.623 V, so it reads duty_low higher than the sweep (0.295 at sf, -40 C, 1.35 V) and asks 73 tail fingers for a duty of 0.25 where the sweep shows that 58 give 0.211. It flags the tail's headroom at sf, -40 C and 1.35 V at a duty of 0.85 (0.149 V, the listed miss ``louver:miss:tail_room_85``) and V_R's share of the jitter at tt, ss and ff (``louver:miss:vr_jitter``), and no other point.
+
+The charging path after the review
+----------------------------------
+
+Finding T1 traced the memory to the switch between the fold and the charging mirror. The first trials showed a second store of memory in the fold's own diode: when the switch opened, the fold's output fell to 0 V, left saturation and took charge from FOLD, and FOLD recovered over a few ns, so the state at the next ramp still depended on PWM's low time. Three arrangements were tried in turn, each on a working tree that was not committed. The figures on the extracted core come from ``signoff sim signoff/controller.toml sweep --samples 0`` and ``signoff sim signoff/controller.toml step --corner C --samples 0``, the others from short transients of the schematic at tt.
+
+1. Closing the switch on CLKP or PWM, with MIRROR clamped to VDD and FOLDOUT to ground while it was open. A step from V_EA = 0.70 V to 0.72 V on the schematic still crept from a duty of 0.806 to 0.852 over four cycles, and FOLD at the start of a cycle moved from 0.424 V to 0.387 V with the duty.
+2. Steering FOLDOUT into FOLD while the switch was open, so that the fold's output stayed in saturation. On the schematic the creep was gone below a duty of 0.87. Closing on CLKP or PWM left the clamp no time near a duty of 0.93, where the duty alternated. Closing a few hundred ps after CLKP rose, by an OAI gate and a delayed CLKP, reopened the switch between the end of the reset and PWM's rise, which comes 3.5 ns after CLKP on the extracted core, and duty_min rose to 0.209 at tt. The extracted core then settled in 3 cycles at tt, because FOLD sat about 25 mV lower while the fold's two halves shared one current, and the duty rang from cycle to cycle.
+3. Steering FOLDOUT into a diode of its own on the pair's V_R side (DUMP, sixteen 16/1 um fingers like the fold's input), with the switch closed by a NOR of PWMB and CLKP. The fold's diode carries the pair's V_EA current whether the switch is open or not, and the switch closes only after PWM's rise, so the ramp cannot start before PWM is high. This is the core as drawn. A 6 mV kick of the tail's gate line through the tail's overlap on the largest steps (0.30 V to 0.64 V) still took 2 cycles to die, so the gate line and V_R now carry about 16 pF of pfet gate each.
+
+On the core as drawn the step bench gives 1 cycle at tt and at ff. duty_min is 0.146 at tt, 0.224 at ss and 0.099 at ff, and the supply at ff is 357.4 uA, against 0.135, 0.207, 0.089 and 345.6 uA before. At vea_lo, where the V_R side carries almost nothing, FOLDOUT falls to near 0 V while the switch is open, and the charge it then takes from MIRROR speeds the start of the ramp. The start is the same in every cycle, so it shows as a shorter duty at the bottom of the range, not as memory.
+
+At ss no V_EA above the 0.85 point holds a steady duty. Near the top of the range the ramp crosses the threshold just before the reset, TH falls only part of the way before RAMP is pulled down, and rrg_inv's weak pfet then lifts it again from a level that depends on the previous cycle. PWM's rise alternates between 3.3 ns and 3.8 ns after CLKP, and the duty between 0.87 and 0.91 at V_EA = 0.634 V. A faster rise of TH would remove this, but PWM would then rise within the reset and every duty would grow by about 0.05 to 0.09, which duty_low at ss cannot take unless the ramp is made faster too. The row stays pending with this finding.

@@ -39,6 +39,13 @@ CORNERS: dict[str, Corner] = {
     "ff_cold_1v35": Corner("ff", 1.35, -40, "low"),
 }
 
+# RAMP biases of the capacitance runs, which tools/fits.py and the sweep bench share. Biases
+# within CAP_CLEAR of the threshold are dropped, because there the inverter's gain multiplies
+# its gate-drain capacitance, and the ramp passes that point too fast for it to count.
+CAP_BIASES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+CAP_CLEAR = 0.1
+CAP_FREQUENCY = 1e6
+
 # Table grids
 VEA_BOTTOM = 0.2
 VEA_STEP = 0.025
@@ -146,8 +153,23 @@ def ramp_time(fit: dict, vea: float, top: float, ratio: float = 1.0) -> float:
     return fit["cap"] * step * (sum(inverse) - (inverse[0] + inverse[-1]) / 2)
 
 
+def ramp_capacitance(caps: list[float], vth: float) -> float:
+    """The capacitance on RAMP (F): the mean of the runs at CAP_BIASES, less those within
+    CAP_CLEAR of the threshold."""
+    if len(caps) != len(CAP_BIASES):
+        raise LouverError(f"cap: {len(caps)} capacitance runs, not {len(CAP_BIASES)}")
+    if not all(math.isfinite(cap) and cap > 0 for cap in caps):
+        raise LouverError(f"cap: the capacitance runs gave {caps}")
+    kept = [cap for cap, bias in zip(caps, CAP_BIASES) if abs(bias - vth) >= CAP_CLEAR]
+    if not kept:
+        raise LouverError(f"cap: every bias lies within {CAP_CLEAR} V of {vth:.3f} V")
+    return sum(kept) / len(kept)
+
+
 def duty(corner: str, vea: float, fclk: float = 30e6, tclkp: float = 2e-9,
-         ratio: float = 1.0) -> float:
+         ratio: float = 1.0, cap: float | None = None) -> float:
+    """The duty at `vea`. `cap` replaces the tables' capacitance on RAMP with that of the
+    netlist under test, which is what its parasitics change most."""
     if not (math.isfinite(fclk) and fclk > 0):
         raise LouverError(f"fclk: {fclk!r} is not a positive frequency")
     if not (math.isfinite(tclkp) and 0 <= tclkp * fclk < 1):
@@ -157,6 +179,10 @@ def duty(corner: str, vea: float, fclk: float = 30e6, tclkp: float = 2e-9,
     if not math.isfinite(vea):
         raise LouverError(f"vea: {vea!r} is not a voltage")
     fit = table(corner)
+    if cap is not None:
+        if not (math.isfinite(cap) and cap > 0):
+            raise LouverError(f"cap: {cap!r} is not a capacitance")
+        fit = dict(fit, cap=cap)
     speed = slope(fit, vea, ratio)
     fixed = tclkp + fit["lag"] + ramp_time(fit, vea, crossing(fit, speed), ratio)
 
@@ -190,7 +216,8 @@ def gain(corner: str, vea: float, step: float = 0.005) -> float:
     return (duty(corner, vea + step) - duty(corner, vea - step)) / (2 * step)
 
 
-def model_error_pct(points: list[tuple[float, float]], corner: str = "tt") -> float:
+def model_error_pct(points: list[tuple[float, float]], corner: str = "tt",
+                    cap: float | None = None) -> float:
     if not points:
         raise LouverError("points: no simulated duty to compare")
     for vea, simulated in points:
@@ -201,7 +228,8 @@ def model_error_pct(points: list[tuple[float, float]], corner: str = "tt") -> fl
     below = [(vea, simulated) for vea, simulated in points if simulated < 1]
     if not below:
         raise LouverError("points: every simulated duty is 1, so nothing checks the model")
-    return max(abs(duty(corner, vea) - simulated) / simulated * 100 for vea, simulated in below)
+    return max(abs(duty(corner, vea, cap=cap) - simulated) / simulated * 100
+               for vea, simulated in below)
 
 
 def feasible(corners=("tt", "ss", "ff"), vea_lo: float = 0.30, vea_hi: float = 1.05,
@@ -312,7 +340,7 @@ REFERENCES = (
 
 # rrg_core as drawn (designs/rrg.py)
 DRAWN = Candidate("16/0.35x8 rail", "vgs/r 8/1", 58,
-                  Reference("0.40 VDD, 7.8 uA + 2.6 pF", current=7.8e-6, filter=2.6e-12),
+                  Reference("0.40 VDD, 7.8 uA + 15.6 pF", current=7.8e-6, filter=15.6e-12),
                   fold="16x16/1", gating="fold", capacitor=1.0805e-12)
 
 ALL = tuple(CORNERS)

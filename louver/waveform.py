@@ -201,6 +201,37 @@ def cycle_duties(time: list[float], signal: list[float], level: float, start: fl
     return duties
 
 
+def fall_offsets(time: list[float], signal: list[float], level: float, start: float,
+                 period: float, count: int) -> list[float]:
+    """The time from each cycle's start to the first fall of `signal` through `level` in it.
+    A cycle with no fall gives no offset, so it fails here rather than read as an edge."""
+    check_samples(time, signal, level, start, period, what="fall_offsets")
+    stop = start + count * period
+    if count < 1 or period <= 0 or start < time[0] - SLACK or stop > time[-1] + SLACK:
+        raise WaveformError(f"fall_offsets: fewer whole cycles than asked ({count} of "
+                            f"{period:g} s from {start:g} s, with samples from {time[0]:g} "
+                            f"to {time[-1]:g} s)")
+    falls = [edge for edge in crossings(time, signal, level, rising=False)
+             if start <= edge < stop]
+    offsets = []
+    for cycle in range(count):
+        begin = start + cycle * period
+        inside = [edge for edge in falls if begin <= edge < begin + period]
+        if not inside:
+            raise WaveformError(f"fall_offsets: no fall in the cycle from {begin:g} s")
+        offsets.append(inside[0] - begin)
+    return offsets
+
+
+def edge_rms(offsets: list[float], least: int) -> float:
+    """rms deviation of the edges from their mean position, over at least `least` edges."""
+    check_finite(offsets, "edge_rms")
+    if len(offsets) < least:
+        raise WaveformError(f"edge_rms: {len(offsets)} edges, fewer than {least}")
+    mean = sum(offsets) / len(offsets)
+    return math.sqrt(sum((offset - mean) ** 2 for offset in offsets) / len(offsets))
+
+
 def high_spans(time: list[float], signal: list[float],
                level: float) -> list[tuple[float, float]]:
     # a level held at either end of the record extends without limit
@@ -313,3 +344,45 @@ def duty_mid(veas: list[float], duties: list[float], vea_lo: float, vea_hi: floa
 def supply_ua(currents_a: list[float]) -> float:
     check_steps(currents_a, "supply_ua")
     return max(currents_a) * 1e6
+
+
+# settling after a V_EA step, whole cycles after the step's own cycle
+
+# a duty this close to the edge of the band counts as inside it, whatever rounding did
+BAND_TIE = 1e-9
+
+
+def settle_cycles(duties: list[float], within: float = 0.01, final: int = 4) -> int:
+    """Whole cycles before the duty stays within `within` of its final duty, the mean of the
+    last `final` cycles. A hold whose last cycles still spread past `within`, or still creep
+    by more than half of it, has no final duty, so it fails rather than read as settled."""
+    if isinstance(final, bool) or not isinstance(final, int) or final < 1:
+        raise WaveformError(f"settle_cycles: final {final!r} is not a count of cycles")
+    if not (isinstance(within, (int, float)) and math.isfinite(within) and within > 0):
+        raise WaveformError(f"settle_cycles: within {within!r} is not a positive duty")
+    if len(duties) < final + 1:
+        raise WaveformError(f"settle_cycles: {len(duties)} cycles, fewer than {final + 1}")
+    check_finite(duties, "settle_cycles")
+
+    settled = sum(duties[-final:]) / final
+    inside = [abs(duty - settled) <= within + BAND_TIE for duty in duties]
+    if not all(inside[-final:]):
+        spread = max(abs(duty - settled) for duty in duties[-final:])
+        raise WaveformError(f"settle_cycles: the last {final} cycles lie up to {spread:.4f} "
+                            f"from their mean {settled:.4f}, past {within:g}")
+    # a slow creep can keep every last cycle inside the band, so its trend must stay small too
+    half = final // 2
+    if half:
+        trend = abs(sum(duties[-half:]) - sum(duties[-2 * half:-half])) / half
+        if trend > within / 2 + BAND_TIE:
+            raise WaveformError(f"settle_cycles: the last {final} cycles still creep by "
+                                f"{trend:.4f} over {half} cycles, past {within / 2:g}")
+    first = len(duties) - final
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    return first
+
+
+def settle_worst(figures: list[int]) -> int:
+    check_steps(figures, "settle_worst")
+    return max(figures)

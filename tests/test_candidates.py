@@ -231,8 +231,11 @@ def test_drawn_candidate_is_the_drawn_core():
     # ten 7.2 by 7.2 um plates give 1.08045 pF at nominal (tests/test_rrg_model.py)
     assert (core.capacitor.rows * core.capacitor.columns, core.capacitor.w,
             core.capacitor.l) == (10, 7.2, 7.2)
-    assert rrg.DRAWN.capacitor == pytest.approx(1.08045e-12, rel=1e-3)
+    assert rrg.DRAWN.capacitor == pytest.approx(1.08045e-12, rel=1e-3, abs=0)
     assert rrg.DRAWN.gating == "fold"
+    # V_R's filter at the 2.6 pF that eight 10/4 um fingers gave
+    gate = core.filter.w * core.filter.l * core.filter.fingers
+    assert rrg.DRAWN.reference.filter == pytest.approx(gate * 2.6e-12 / 320, rel=0.01)
 
 
 @pytest.mark.parametrize("name, apart, expected", [
@@ -249,7 +252,7 @@ def test_high_passives_slow_the_ramp():
     fits = rrg.pair_tables()
     nominal = rrg.Point(fits, rrg.DRAWN, "fs_hot_1v35", "nominal")
     high = rrg.Point(fits, rrg.DRAWN, "fs_hot_1v35", "high")
-    assert high.cap == pytest.approx(nominal.cap * 1.1457)
+    assert high.cap == pytest.approx(nominal.cap * 1.1457, rel=1e-9, abs=0)
     assert high.floor() < nominal.floor()
 
 

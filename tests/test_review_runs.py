@@ -129,9 +129,6 @@ def jitter(made):
                    "sensitivity_per_v", "vr_jitter_ps")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="louver:miss:vr_jitter V_R noise gives 13.2 ps of edge jitter at a "
-                   "duty of 0.85 (tt, 27 C, 1.5 V), over 11.4 ps")
 def test_vr_jitter_within_its_share(jitter):
     print(f"vr_jitter_ps = {jitter['vr_jitter_ps']:.2f}, "
           f"sensitivity_per_v = {jitter['sensitivity_per_v']:.3f}")

@@ -327,3 +327,36 @@ def test_fits_holds_leakage_at_its_floor():
 def test_fits_refuses_a_bottom_row_that_does_not_charge(bottom):
     with pytest.raises(SystemExit, match="no charging current at V_EA"):
         fits.hold_leakage([bottom, [1e-6, 1e-6]], "test")
+
+
+# The capacitance on RAMP of the netlist under test
+
+def test_ramp_capacitance_drops_the_biases_near_the_threshold():
+    caps = [1.0e-12] * 9
+    caps[4] = 5e-12          # 0.5 V, within 0.1 V of a 0.52 V threshold
+    assert rrg.ramp_capacitance(caps, 0.52) == pytest.approx(1.0e-12, abs=0)
+    caps[5] = 5e-12          # 0.6 V lies 0.08 V away, and is dropped too
+    assert rrg.ramp_capacitance(caps, 0.52) == pytest.approx(1.0e-12, abs=0)
+    assert rrg.ramp_capacitance([1e-12] * 8 + [2e-12], 0.52) == pytest.approx(8 / 7 * 1e-12, abs=0)
+
+
+@pytest.mark.parametrize("caps, says", [([1e-12] * 8, "8 capacitance runs"),
+                                        ([1e-12] * 8 + [-1e-13], "gave"),
+                                        ([1e-12] * 8 + [math.nan], "gave")])
+def test_ramp_capacitance_refusals(caps, says):
+    with pytest.raises(LouverError, match=says):
+        rrg.ramp_capacitance(caps, 0.52)
+
+
+def test_duty_with_another_capacitance_is_the_table_with_it(monkeypatch):
+    fit = rrg.table("tt")
+    given = rrg.duty("tt", 0.6, cap=1.1e-12)
+    scaled(monkeypatch, cap=1.1e-12)
+    assert given == rrg.duty("tt", 0.6)
+    assert given < rrg.duty("tt", 0.6, cap=fit["cap"])
+
+
+@pytest.mark.parametrize("cap", [0.0, -1e-12, math.inf])
+def test_duty_refuses_a_bad_capacitance(cap):
+    with pytest.raises(LouverError, match="cap"):
+        rrg.duty("tt", 0.6, cap=cap)

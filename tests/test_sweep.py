@@ -95,3 +95,24 @@ def test_ports_refused(tmp_path, text, says):
 def test_ports_of_a_missing_netlist(tmp_path):
     with pytest.raises(SystemExit, match="cannot read the netlist"):
         sweep.port_nodes(tmp_path / "none.spice", "rrg_core")
+
+
+# the capacitance on RAMP for the duty model
+
+def test_capacitances_read_one_value_a_bias():
+    output = "".join(f"cap_f = {1.2e-12 + index * 1e-15:.6e}\n" for index in range(9))
+    assert sweep.capacitances(output) == pytest.approx([1.2e-12 + i * 1e-15 for i in range(9)], abs=0)
+
+
+@pytest.mark.parametrize("output", ["", "cap_f = 1.2e-12\n" * 8, "cap_f = 1.2e-12\n" * 10])
+def test_capacitances_missing_or_extra_fail(output):
+    with pytest.raises(SystemExit, match="printed"):
+        sweep.capacitances(output)
+
+
+# the simulator settings
+
+@pytest.mark.parametrize("max_step, reltol", [(0.0, 1e-4), (1e-9, 0.0), (1e-9, 1.0)])
+def test_settings_refused(max_step, reltol, tmp_path):
+    with pytest.raises(SystemExit, match="are not settings"):
+        sweep.run_deck([0.3], "coarse", "rrg_core", 1, 1, tmp_path, max_step, reltol)

@@ -292,3 +292,51 @@ def test_figure_refusals(figure, args, says):
     with pytest.raises(WaveformError) as caught:
         getattr(waveform, figure)(*args)
     assert str(caught.value).startswith(f"{figure}: ") and says in str(caught.value)
+
+
+# Edge positions and their rms, which the convergence runs hold a noiseless edge to
+
+def edges(falls, period=PERIOD, width=0.1e-9):
+    """A pulse a period that rises at each cycle's start and falls at the given offsets."""
+    time, signal = [0.0], [0.0]
+    for cycle, fall in enumerate(falls):
+        begin = cycle * period
+        time += [begin + width, begin + 2 * width, begin + fall, begin + fall + width]
+        signal += [0.0, 1.5, 1.5, 0.0]
+    time.append(len(falls) * period)
+    signal.append(0.0)
+    return time, signal
+
+
+def test_fall_offsets_of_known_falls():
+    falls = [20e-9, 20.5e-9, 19.5e-9]
+    time, signal = edges(falls)
+    found = waveform.fall_offsets(time, signal, 0.75, 0.0, PERIOD, 3)
+    assert found == pytest.approx([fall + 0.05e-9 for fall in falls], abs=1e-15)
+
+
+def test_a_cycle_without_a_fall_fails():
+    # high from the first cycle's start into the third, so the second has no fall
+    time = [0.0, 0.1e-9, 0.2e-9, 2 * PERIOD + 20e-9, 2 * PERIOD + 20.1e-9, 3 * PERIOD]
+    signal = [0.0, 0.0, 1.5, 1.5, 0.0, 0.0]
+    with pytest.raises(WaveformError, match="no fall in the cycle"):
+        waveform.fall_offsets(time, signal, 0.75, 0.0, PERIOD, 3)
+
+
+def test_edge_rms_by_hand():
+    # offsets 1, 2 and 3 ps about their mean of 2 ps: sqrt(2/3) ps
+    assert waveform.edge_rms([1 * PS, 2 * PS, 3 * PS], 3) == pytest.approx(math.sqrt(2 / 3) * PS, abs=0)
+    assert waveform.edge_rms([5 * PS] * 4, 4) == 0.0
+
+
+def test_edge_rms_just_past_a_bound():
+    # one edge x off in 100 gives an rms of x sqrt(0.99) / 10, so 1 ps at x = 10.0504 ps
+    assert waveform.edge_rms([0.0] * 99 + [10.06 * PS], 100) > 1 * PS
+    assert waveform.edge_rms([0.0] * 99 + [10.04 * PS], 100) < 1 * PS
+
+
+@pytest.mark.parametrize("offsets, says", [([PS] * 99, "fewer than 100"),
+                                           ([PS] * 99 + [math.nan], "nan")])
+def test_edge_rms_refusals(offsets, says):
+    with pytest.raises(WaveformError, match=says):
+        waveform.edge_rms(offsets, 100)

@@ -67,23 +67,37 @@ def header(kit: Path, process: str, vdd: float, temp: float, res: str, cap: str)
     return "\n".join(lines) + "\n"
 
 
-def run(crossing: tuple, netlist: Path, kit: Path, work: Path, cell: str) -> dict[str, float]:
-    name, process, vdd, temp, res, cap = crossing
-    folder = work / name
+def environment(point: tuple, netlist: Path, kit: Path, folder: Path) -> dict[str, str]:
+    """A run folder for one point with its models, and the settings that signoff would give a
+    bench there."""
+    name, process, vdd, temp, res, cap = point
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(header(kit, process, vdd, temp, res, cap))
     (folder / ".spiceinit").write_text((kit / "libs.tech/combined/spinit").read_text())
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
-               SIGNOFF_NETLIST=str(netlist), SIGNOFF_CORNER=name, SIGNOFF_PROCESS=process,
-               SIGNOFF_VDD=f"{vdd}", SIGNOFF_TEMP=f"{temp}", SIGNOFF_FCLK="3e7",
-               SIGNOFF_TCLKP="2e-9", SIGNOFF_VEA_LO="0.3", SIGNOFF_VEA_HI="1.05",
-               SIGNOFF_CLOAD="1e-13")
-    result = subprocess.run([sys.executable, str(ROOT / "benches/sweep.py"), "--cell", cell],
-                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=7200)
+    return dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                SIGNOFF_NETLIST=str(netlist), SIGNOFF_CORNER=name, SIGNOFF_PROCESS=process,
+                SIGNOFF_VDD=f"{vdd}", SIGNOFF_TEMP=f"{temp}", SIGNOFF_FCLK="3e7",
+                SIGNOFF_TCLKP="2e-9", SIGNOFF_VEA_LO="0.3", SIGNOFF_VEA_HI="1.05",
+                SIGNOFF_CLOAD="1e-13")
+
+
+def sweep(point: tuple, netlist: Path, kit: Path, folder: Path, cell: str,
+          extra: tuple[str, ...] = ()) -> str:
+    """Run the sweep bench at one point in `folder` and return what it printed."""
+    name = point[0]
+    result = subprocess.run([sys.executable, str(ROOT / "benches/sweep.py"), "--cell", cell,
+                             *extra], cwd=ROOT, env=environment(point, netlist, kit, folder),
+                            capture_output=True, text=True, timeout=7200)
     (folder / "sweep.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SystemExit(f"crossings: {name}: {result.stderr.strip() or 'sweep failed'}")
-    figures = {key: float(value) for key, value in FIGURE.findall(result.stdout)}
+    return result.stdout
+
+
+def run(crossing: tuple, netlist: Path, kit: Path, work: Path, cell: str) -> dict[str, float]:
+    name = crossing[0]
+    output = sweep(crossing, netlist, kit, work / name, cell)
+    figures = {key: float(value) for key, value in FIGURE.findall(output)}
     missing = [figure for _, figure, _, _ in ROWS if figure not in figures]
     if missing:
         raise SystemExit(f"crossings: {name}: no {', '.join(missing)} printed")

@@ -18,8 +18,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from louver.rrg import (CORNERS, RAMP_STEP, RAMP_TOP, VEA_BOTTOM, VEA_STEP,  # noqa: E402
-                        head_start, interpolate, ramp_time, slope)
+from louver import LouverError  # noqa: E402
+from louver.rrg import (CAP_BIASES, CAP_CLEAR, CAP_FREQUENCY, CORNERS, RAMP_STEP, RAMP_TOP,  # noqa: E402
+                        VEA_BOTTOM, VEA_STEP, head_start, interpolate, ramp_capacitance,
+                        ramp_time, slope)
 from study import ERROR, FIGURE  # noqa: E402
 
 CORE = ROOT / "build" / "spice" / "rrg_core.spice"
@@ -46,7 +48,10 @@ TCLKP = 2e-9
 EDGE = 50e-12
 CLOAD = 1e-13
 FAST_VEA = 0.30
-SLOW_DUTY = 0.5
+# The slow point: the first of these duties, by the DC current alone, at which PWM still
+# falls within the period. The ramp's late start after the reset lengthens the duty most at
+# low currents, so at the slowest corners the DC estimate of 0.5 can already hold PWM high.
+SLOW_DUTIES = (0.5, 0.45, 0.4, 0.35, 0.3)
 PERIODS = 10
 
 # The top point: the first of these duties, by the DC current alone, at which PWM still falls
@@ -58,12 +63,6 @@ TOP_DUTIES = (0.95, 0.9, 0.85, 0.8, 0.75, 0.7, 0.65, 0.6)
 SIGMA_RANGE = (1e-3, 10.0)
 SIGMA_STEPS = 500
 
-# RAMP biases of the capacitance runs. Biases within CAP_CLEAR of the threshold are dropped,
-# because there the inverter's gain multiplies its gate-drain capacitance, and the ramp
-# passes that point too fast for it to count.
-CAP_BIASES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
-CAP_CLEAR = 0.1
-CAP_FREQUENCY = 1e6
 
 PROBLEM = re.compile(ERROR.pattern + r"|timestep too small|singular matrix", re.I)
 
@@ -286,17 +285,18 @@ def corner_fits(name: str, netlist: Path) -> dict:
     vth = crossing([row[0] for row in rows], [row[1] for row in rows], corner.vdd / 2,
                    f"{name} inverter")
     caps = figures(stdout, "cap_f")
-    if len(caps) != len(CAP_BIASES) or min(caps) <= 0:
-        fail(f"{name}: the capacitance runs gave {caps}")
-    caps = [cap for cap, bias in zip(caps, CAP_BIASES) if abs(bias - vth) >= CAP_CLEAR]
+    try:
+        cap = ramp_capacitance(caps, vth)
+    except LouverError as error:
+        fail(f"{name}: {error}")
+    kept = [cap for cap, bias in zip(caps, CAP_BIASES) if abs(bias - vth) >= CAP_CLEAR]
 
-    fits = {"charge": [row[::2] for row in charge[::2]], "vth": vth,
-            "cap": sum(caps) / len(caps)}
+    fits = {"charge": [row[::2] for row in charge[::2]], "vth": vth, "cap": cap}
     worst = interpolation_error(fits, vea, ramp, charge)
     if worst > MATCH_LIMIT:
         fail(f"{name}: the tables miss the points between them by {100 * worst:.1f} %")
     fits["match"] = worst
-    fits["spread"] = max(caps) / min(caps) - 1
+    fits["spread"] = max(kept) / min(kept) - 1
     points = transient_points(name, netlist, fits)
     lag0, volts, sigma = burst_fit(points, name)
     fits["crossing"] = [(speed, level) for speed, level, _, _ in points]
@@ -324,14 +324,14 @@ def vea_at(name: str, fits: dict, target: float) -> float:
     return (low + high) / 2
 
 
-def slow_vea(name: str, fits: dict) -> float:
-    """The first V_EA on the table's grid at which the ramp to V_th alone takes SLOW_DUTY of
-    the period, so the slow point keeps clear of a duty of 1 at every corner."""
+def slow_vea(name: str, fits: dict, duty: float) -> float:
+    """The first V_EA on the table's grid at which the ramp to V_th alone takes `duty` of
+    the period."""
     top = CORNERS[name].vdd
     for vea in grid(FAST_VEA + VEA_STEP, top, VEA_STEP):
-        if dc_duty(fits, vea) >= SLOW_DUTY:
+        if dc_duty(fits, vea) >= duty:
             return vea
-    fail(f"{name}: the ramp never takes {SLOW_DUTY:g} of the period")
+    fail(f"{name}: the ramp never takes {duty:g} of the period")
 
 
 def transient(name: str, netlist: Path, fits: dict, vea: float,
@@ -395,11 +395,18 @@ def transient(name: str, netlist: Path, fits: dict, vea: float,
 def transient_points(name: str, netlist: Path, fits: dict) -> list[tuple[float, ...]]:
     """The fast, slow and top points, fastest first."""
     points = []
-    for label, vea in (("fast", FAST_VEA), ("slow", slow_vea(name, fits))):
-        point = transient(name, netlist, fits, vea, label)
-        if point is None:
-            fail(f"{name} {label}: PWM stays high through the period at V_EA = {vea:g} V")
-        points.append(point)
+    point = transient(name, netlist, fits, FAST_VEA, "fast")
+    if point is None:
+        fail(f"{name} fast: PWM stays high through the period at V_EA = {FAST_VEA:g} V")
+    points.append(point)
+    for duty in SLOW_DUTIES:
+        point = transient(name, netlist, fits, slow_vea(name, fits, duty), f"slow {duty:g}")
+        if point is not None:
+            points.append(point)
+            break
+    else:
+        fail(f"{name}: PWM stays high through the period at every slow duty, "
+             f"{', '.join(f'{duty:g}' for duty in SLOW_DUTIES)}")
     for target in TOP_DUTIES:
         point = transient(name, netlist, fits, vea_at(name, fits, target), f"top {target:g}")
         if point is not None:

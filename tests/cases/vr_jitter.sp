@@ -8,7 +8,7 @@
 .csparam f_clk=30e6
 .csparam t_reset=2e-9
 .csparam duty=0.85
-.csparam c_filter=2.6e-12
+.csparam c_filter=15.6e-12
 .csparam i_divider=10e-6
 .csparam kelvin={temp}+273.15
 Vdd vdd 0 {vdd}
@@ -23,7 +23,7 @@ Xcore vea clkp vdd pwm ramp vdd 0 rrg_core
 Vcopy top 0 dc {vdd} ac 1
 Xupper copy top 0 rrg_core_vr_upper
 Xlower 0 copy 0 rrg_core_vr_lower
-Ccopy copy 0 2.6p
+Ccopy copy 0 15.6p
 
 .control
 set num_threads=1

@@ -1,0 +1,323 @@
+"""The step bench: whole cycles until the PWM duty settles after a step of V_EA."""
+
+from __future__ import annotations
+
+import argparse
+import math
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import sweep  # noqa: E402
+from louver import LouverError  # noqa: E402
+from louver import waveform  # noqa: E402
+from louver.waveform import WaveformError  # noqa: E402
+
+# DC grid
+VEA_STEP = 0.005
+RAMP_STEP = 5e-3
+
+# duty asked of each point, and the band its measured duty must fall in
+POINTS = {"p40": (0.40, 0.30, 0.50), "p85": (0.85, 0.75, 0.95)}
+
+# Eq. 4 leaves out the late rise of PWM and the ramp's start, which lengthen the duty by
+# up to a third near 1, so the check holds a ladder of estimates, close together at the top,
+# and the points are picked from what it measures
+LADDER = (0.28, 0.34, 0.40, 0.50, 0.57, 0.60, 0.63, 0.66, 0.69, 0.72, 0.75, 0.78, 0.81)
+
+# cycles of each check level, of which the last few are measured
+CHECK = 3
+CHECK_MEASURED = 2
+
+# cycles at vea_lo before the first step, and whole cycles after each step's own cycle
+WARM = 30
+HOLD = 8
+
+VEA_EDGE = 0.2e-9
+AFTER_FALL = 0.5e-9
+
+# settling band and the cycles that set the final duty
+WITHIN = 0.01
+FINAL = 4
+
+# Phase A steps just after CLKP falls and phase B in the middle of the ramp. The move from
+# lo to p40 is a step too and is judged with the rest.
+CHAIN = [
+    ("lo", "hi", "A"),
+    ("hi", "lo", "A"),
+    ("lo", "hi", "B"),
+    ("hi", "lo", "B"),
+    ("lo", "p40", "A"),
+    ("p40", "p85", "A"),
+    ("p85", "top", "A"),
+    ("top", "p85", "A"),
+    ("p85", "p40", "A"),
+    ("p40", "p85", "B"),
+    ("p85", "top", "B"),
+    ("top", "p85", "B"),
+    ("p85", "p40", "B"),
+]
+
+
+def fail(message: str) -> None:
+    raise SystemExit(f"step: {message}")
+
+
+@dataclass
+class Level:
+    name: str
+    target: float
+    vea: float
+    cycles: list[float]
+
+    @property
+    def duty(self) -> float:
+        measured = self.cycles[-CHECK_MEASURED:]
+        return sum(measured) / len(measured)
+
+    @property
+    def holds(self) -> bool:
+        """Every cycle falls, and the measured ones agree within the settling band, which a
+        level that alternates from cycle to cycle does not."""
+        measured = self.cycles[-CHECK_MEASURED:]
+        return max(self.cycles) < sweep.ONE and max(measured) - min(measured) <= WITHIN
+
+
+def fill(template: str, values: dict[str, str], folder: Path, name: str) -> Path:
+    text = (ROOT / "benches" / template).read_text()
+    for key, value in values.items():
+        text = text.replace("{" + key + "}", value)
+    if "{" in text:
+        fail(f"benches/{template} keeps a placeholder: {text[text.index('{'):][:20]}")
+    deck = folder / name
+    deck.write_text(text)
+    return deck
+
+
+def read(path: Path) -> waveform.Raw:
+    try:
+        return waveform.read_raw(path)
+    except WaveformError as error:
+        fail(str(error))
+
+
+def deck_values(cell: str, raw: Path) -> dict[str, str]:
+    return {"header": sweep.setting("HEADER"), "netlist": sweep.setting("NETLIST"),
+            "vdd": f"{sweep.number('VDD')}", "cell": cell,
+            "ports": sweep.port_nodes(Path(sweep.setting("NETLIST")), cell), "raw": str(raw)}
+
+
+# points from DC and Eq. 4
+
+def dc_run(tag: str, cell: str, folder: Path, ramp: float, analysis: str,
+           vectors: str) -> waveform.Raw:
+    raw = folder / f"step_{tag}.raw"
+    values = deck_values(cell, raw) | {"vea": f"{sweep.number('VEA_LO')}", "ramp": f"{ramp:.6f}",
+                                  "sweep": analysis, "vectors": vectors}
+    deck = fill("step_dc.sp", values, folder, f"step_{tag}.sp")
+    sweep.ngspice(deck, folder)
+    return read(raw)
+
+
+def threshold(cell: str, folder: Path) -> float:
+    """The RAMP voltage at which the threshold inverter's output falls through VDD/2."""
+    vdd = sweep.number("VDD")
+    data = dc_run("threshold", cell, folder, 0.0,
+                  f"dc Vramp 0 {vdd + RAMP_STEP / 4:g} {RAMP_STEP:g}", "v(xdut.th)")
+    falls = waveform.crossings(data.vector("v(v-sweep)"), data.vector("v(xdut.th)"), vdd / 2,
+                               rising=False)
+    if not falls:
+        fail(f"v(xdut.th) never falls through {vdd / 2:g} V over the RAMP sweep")
+    return falls[0]
+
+
+def charging_currents(cell: str, folder: Path, vth: float) -> tuple[list[float], list[float]]:
+    """The static charging current into RAMP held at half the threshold, over the V_EA grid."""
+    grid = sweep.staircase(sweep.number("VEA_LO"), sweep.number("VEA_HI"), VEA_STEP)
+    data = dc_run("charge", cell, folder, vth / 2,
+                  f"dc Vea {grid[0]:g} {grid[-1] + VEA_STEP / 4:g} {VEA_STEP:g}", "i(Vramp)")
+    veas = data.vector("v(v-sweep)")
+    if len(veas) != len(grid) or any(abs(a - b) > 1e-6 for a, b in zip(veas, grid)):
+        fail(f"the charging sweep gave {len(veas)} points, not the {len(grid)} of the V_EA grid")
+    return grid, data.vector("i(vramp)")
+
+
+def dc_duties(currents: list[float], cap: float, vth: float, fclk: float,
+              tclkp: float) -> list[float]:
+    """Eq. 4 with the reset pulse added: D = f (t_CLKP + C_R V_th / I_chg)."""
+    return [fclk * (tclkp + cap * vth / current) if current > 0 else math.inf
+            for current in currents]
+
+
+def vea_at(veas: list[float], duties: list[float], target: float) -> float:
+    """The first V_EA at which the duty rises through `target`, linear between grid points."""
+    for v0, v1, d0, d1 in zip(veas, veas[1:], duties, duties[1:]):
+        if d0 <= target <= d1 and d0 < d1:
+            if not math.isfinite(d1):
+                fail(f"no charging current at V_EA = {v1:.3f} V, next to a duty of {target:g}")
+            return v0 + (target - d0) / (d1 - d0) * (v1 - v0)
+    finite = [duty for duty in duties if math.isfinite(duty)]
+    span = f"{min(finite):.3f} to {max(finite):.3f}" if finite else "no duty"
+    fail(f"a duty of {target:g} is outside what the DC grid gives ({span})")
+
+
+# the check transient
+
+def transient(tag: str, cell: str, folder: Path, corners: list[tuple[float, float]],
+              cycles: int) -> waveform.Raw:
+    """Run step.sp with V_EA through `corners` (time, volts) for `cycles` clock periods."""
+    period = 1 / sweep.number("FCLK")
+    raw = folder / f"step_{tag}.raw"
+    values = deck_values(cell, raw) | {
+        "edge": f"{sweep.EDGE:.3e}", "width": f"{sweep.number('TCLKP') - sweep.EDGE:.4e}",
+        "period": f"{period:.9e}", "cload": sweep.setting("CLOAD"),
+        "steps": " ".join(f"{time:.9e} {vea:.6f}" for time, vea in corners),
+        "tmax": f"{sweep.MAX_STEP:.4e}", "reltol": f"{sweep.RELTOL:g}",
+        "tstop": f"{cycles * period:.9e}",
+    }
+    deck = fill("step.sp", values, folder, f"step_{tag}.sp")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sweep.ngspice(deck, folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"cost: {deck.name}, {cycles} cycles in {seconds:.2f} core-seconds")
+    return read(raw)
+
+
+def check(cell: str, folder: Path, estimates: list[tuple[str, float, float]]) -> list[Level]:
+    """Hold each (name, duty, V_EA) estimate for CHECK cycles and keep its cycle duties. The
+    estimates must rise in V_EA, so that each level is a small step from the last."""
+    vdd, period = sweep.number("VDD"), 1 / sweep.number("FCLK")
+    length = CHECK * period
+    corners = [(0.0, estimates[0][2])]
+    for k in range(1, len(estimates)):
+        corners += [(k * length, estimates[k - 1][2]), (k * length + VEA_EDGE, estimates[k][2])]
+    data = transient("check", cell, folder, corners, CHECK * len(estimates))
+    time, pwm = data.vector("time"), data.vector("v(pwm)")
+    return [Level(name, target, vea,
+                  waveform.cycle_duties(time, pwm, vdd / 2, k * length, period, CHECK))
+            for k, (name, target, vea) in enumerate(estimates)]
+
+
+def pick(checked: list[Level]) -> dict[str, Level]:
+    """The level measured nearest each point's duty, which must lie in its band, and as the
+    top point the highest duty above p85 whose every cycle falls."""
+    ladder = [level for level in checked if level.name != "lo"]
+    if not ladder:
+        fail("the check holds no level")
+    chosen = {}
+    for name, (duty, low, high) in POINTS.items():
+        level = min(ladder, key=lambda level: (abs(level.duty - duty), level.vea))
+        if not low <= level.duty <= high:
+            fail(f"no level measures a duty between {low:g} and {high:g} for the {name} point "
+                 f"(nearest {level.duty:.4f} at V_EA = {level.vea:.4f} V)")
+        chosen[name] = level
+    fitting = [level for level in ladder if level.holds and level.duty > chosen["p85"].duty]
+    if not fitting:
+        fail(f"no level holds a duty below 1 in its last {CHECK_MEASURED} cycles above the "
+             f"p85 point's {chosen['p85'].duty:.4f}")
+    chosen["top"] = max(fitting, key=lambda level: (level.duty, -level.vea))
+    return chosen
+
+
+# the step transient
+
+def offset(phase: str, duty: float, tclkp: float, period: float) -> float:
+    """Time of the step after its cycle's start."""
+    if phase == "A":
+        return tclkp + AFTER_FALL
+    # PWM rises well after CLKP falls, so the ramp's middle lies near half its duty
+    if phase == "B":
+        if duty >= sweep.ONE:
+            return period / 2
+        return tclkp + duty * period / 2
+    fail(f"phase {phase!r} is not A or B")
+
+
+def hold_start(step: int, period: float) -> float:
+    """Start of the step's own cycle, which the hold's whole cycles follow."""
+    return (WARM + step * (HOLD + 1)) * period
+
+
+def schedule(levels: dict[str, tuple[float, float]], tclkp: float,
+             period: float) -> list[tuple[float, float]]:
+    """The V_EA corners of the chain, from the (V_EA, duty) of each level."""
+    corners = [(0.0, levels[CHAIN[0][0]][0])]
+    for step, (source, target, phase) in enumerate(CHAIN):
+        instant = hold_start(step, period) + offset(phase, levels[source][1], tclkp, period)
+        corners += [(instant, levels[source][0]), (instant + VEA_EDGE, levels[target][0])]
+    return corners
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="benches/step.py")
+    parser.add_argument("--cell", required=True)
+    args = parser.parse_args(argv)
+    folder = Path(sweep.setting("DIR"))
+    vdd, fclk, tclkp = sweep.number("VDD"), sweep.number("FCLK"), sweep.number("TCLKP")
+    lo, hi = sweep.number("VEA_LO"), sweep.number("VEA_HI")
+    period = 1 / fclk
+
+    try:
+        # points from DC and Eq. 4
+        vth = threshold(args.cell, folder)
+        cap = sweep.ramp_capacitance(args.cell, folder, vth)
+        veas, currents = charging_currents(args.cell, folder, vth)
+        duties = dc_duties(currents, cap, vth, fclk, tclkp)
+        print(f"dc: V_th {vth:.4f} V, C_R {cap * 1e12:.4f} pF, I_chg {currents[0] * 1e6:.2f} uA "
+              f"at {lo:.3f} V to {currents[-1] * 1e6:.3f} uA at {hi:.3f} V")
+        estimates = [("lo", duties[0], lo)]
+        estimates += [(f"ladder {duty:.2f}", duty, round(vea_at(veas, duties, duty), 6))
+                      for duty in LADDER if duty > duties[0]]
+
+        # check transient
+        checked = check(args.cell, folder, estimates)
+        for level in checked:
+            print(f"level: {level.name}, estimate {level.target:.2f}: V_EA {level.vea:.4f} V, "
+                  f"duty {level.duty:.4f}, cycles "
+                  + " ".join(f"{duty:.4f}" for duty in level.cycles))
+        chosen = pick(checked)
+        for name, level in chosen.items():
+            print(f"point: {name}, V_EA {level.vea:.4f} V, duty {level.duty:.4f}")
+
+        # V_EA at vea_hi holds the duty at 1, and phase B steps from there at half the period
+        levels = {name: (level.vea, level.duty) for name, level in chosen.items()}
+        levels["lo"] = (lo, checked[0].duty)
+        levels["hi"] = (hi, 1.0)
+
+        # step transient
+        data = transient("chain", args.cell, folder, schedule(levels, tclkp, period),
+                         WARM + len(CHAIN) * (HOLD + 1))
+        time, pwm = data.vector("time"), data.vector("v(pwm)")
+        figures, failures = [], []
+        for step, (source, target, phase) in enumerate(CHAIN):
+            cycles = waveform.cycle_duties(time, pwm, vdd / 2, hold_start(step, period) + period,
+                                           period, HOLD)
+            listed = " ".join(f"{duty:.4f}" for duty in cycles)
+            name = f"{source} -> {target} at phase {phase}"
+            try:
+                figures.append(waveform.settle_cycles(cycles, WITHIN, FINAL))
+                outcome = f"settles in {figures[-1]}"
+            except WaveformError as error:
+                failures.append(f"{name} has no final duty (cycles {listed}; {error})")
+                outcome = "never settles"
+            print(f"step: {name}: V_EA {levels[source][0]:.3f} V -> {levels[target][0]:.3f} V, "
+                  f"cycles {listed}, {outcome}")
+        if failures:
+            fail("; ".join(failures))
+        worst = waveform.settle_worst(figures)
+    except LouverError as error:
+        fail(str(error))
+
+    print(f"settle_cycles = {worst}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

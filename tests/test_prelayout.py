@@ -1,0 +1,57 @@
+"""Which failures of make prelayout may stand."""
+
+import sys
+
+from tests.shared import ROOT
+
+sys.path.insert(0, str(ROOT / "tools"))
+
+import prelayout  # noqa: E402
+
+PENDING = """# rows
+controller:spec:settle                no step bench result yet
+louver:run:prelayout                  the duty model on the schematic
+"""
+END = "Not a sign-off. Schematics; runs in build/x\n"
+
+
+def test_pending_misses_stand():
+    output = ("row duty_low, met: 0.2 (at most 0.3) at tt\n"
+              "row settle, not measured: 1 of 3 runs gave no value\n"
+              "row model_agreement, missed: 20 % (at most 15) at tt\n" + END)
+    assert prelayout.unexplained(output, PENDING) == []
+
+
+def test_a_miss_of_a_row_not_pending_fails():
+    output = "row duty_low, missed: 0.31 (at most 0.3) at ss\n" + END
+    assert prelayout.unexplained(output, PENDING) == ["row duty_low, missed"]
+
+
+def test_model_agreement_needs_the_prelayout_row():
+    output = "row model_agreement, missed: 20 % (at most 15) at tt\n" + END
+    assert prelayout.unexplained(output, PENDING.replace("louver:run:prelayout", "x")) \
+        == ["row model_agreement, missed"]
+
+
+def test_a_run_cut_short_fails():
+    output = "row duty_low, met: 0.2 (at most 0.3) at tt\nTraceback (most recent call last):\n"
+    assert prelayout.unexplained(output, PENDING) == ["signoff did not run to its end"]
+
+
+def test_empty_or_garbled_output_fails():
+    assert prelayout.unexplained("", PENDING) == ["signoff did not run to its end"]
+    assert prelayout.unexplained("row duty_low maybe\n" + END, PENDING) \
+        == ["a row line could not be read"]
+    assert prelayout.unexplained(END, PENDING) == ["a row line could not be read"]
+
+
+def test_every_run_must_end():
+    output = "row duty_low, met: 0.2 (at most 0.3) at tt\n" + END
+    assert prelayout.unexplained(output + "make: *** [Makefile:33: prelayout] Error 1\n",
+                                 PENDING) == []
+    assert prelayout.unexplained(output, PENDING, runs=2) == ["signoff did not run to its end"]
+    assert prelayout.unexplained(output + output, PENDING, runs=2) == []
+
+
+def test_missing_file_fails(tmp_path):
+    assert prelayout.main([str(tmp_path / "none.txt"), str(tmp_path / "pending"), "1"]) == 1

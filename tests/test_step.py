@@ -1,0 +1,274 @@
+"""The step bench: settling count, its points from DC and Eq. 4, the chain and its refusals."""
+
+import math
+import re
+import sys
+
+import pytest
+
+from louver import waveform
+from louver.waveform import WaveformError
+from tests.shared import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+
+import step  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# settle_cycles
+
+def hold(*head, final=0.5, length=12):
+    return list(head) + [final] * (length - len(head))
+
+
+@pytest.mark.parametrize("duties, cycles", [
+    (hold(0.62, 0.55), 2),
+    (hold(0.70, 0.61, 0.53), 3),
+    (hold(0.30, 0.20, 0.45, 0.505), 3),     # the fourth is already inside
+    (hold(), 0),
+    (hold(0.51), 0),                        # exactly `within` off counts as settled
+    (hold(0.49), 0),
+    (hold(0.5101), 1),
+    (hold(0.4899), 1),
+    (hold(0.9, 0.5, 0.5, 0.7), 4),          # back inside, then out once more
+])
+def test_settle_cycles(duties, cycles):
+    assert waveform.settle_cycles(duties) == cycles
+
+
+def test_settle_cycles_within_and_final_are_used():
+    duties = hold(0.6, 0.53)
+    assert waveform.settle_cycles(duties, within=0.05) == 1
+    assert waveform.settle_cycles(duties, within=0.1) == 0
+    assert waveform.settle_cycles([0.5, 0.7, 0.5, 0.5], final=2) == 2
+
+
+@pytest.mark.parametrize("duties", [
+    hold(0.2, 0.3) + [0.90, 0.92, 0.94, 0.96],      # still creeping at the end
+    hold(length=8) + [0.5, 0.5, 0.5, 0.53],         # one late cycle off
+    hold(length=8) + [1.0, 1.0, 1.0, 0.9],
+])
+def test_hold_without_a_final_duty_fails(duties):
+    with pytest.raises(WaveformError, match="last 4 cycles"):
+        waveform.settle_cycles(duties)
+
+
+@pytest.mark.parametrize("rise, creeps", [(0.0026, True), (0.0024, False)])
+def test_a_slow_creep_has_no_final_duty(rise, creeps):
+    # the last four cycles stay within 0.01 of their mean, but climb by `rise` a cycle
+    duties = [0.5] * 8 + [0.5 + rise * index for index in range(4)]
+    if creeps:
+        with pytest.raises(WaveformError, match="creep"):
+            waveform.settle_cycles(duties)
+    else:
+        assert waveform.settle_cycles(duties) <= 8
+
+
+def test_a_creep_from_the_tt_run_of_the_core_as_drawn_has_no_final_duty():
+    # the last four cycles of the p40 -> p85 hold at tt on the core of 4b58ba9, which the
+    # spread alone let by, after one cycle of the same hold's start put in front
+    duties = [0.70, 0.7636, 0.7693, 0.7737, 0.7770]
+    with pytest.raises(WaveformError, match="creep"):
+        waveform.settle_cycles(duties)
+
+
+@pytest.mark.parametrize("duties, within, final, says", [
+    ([0.5] * 4, 0.01, 4, "fewer than 5"),
+    ([], 0.01, 4, "fewer than 5"),
+    (hold(math.nan), 0.01, 4, "nan"),
+    (hold(final=math.inf), 0.01, 4, "inf"),
+    (hold(), 0.0, 4, "within"),
+    (hold(), -0.01, 4, "within"),
+    (hold(), math.nan, 4, "within"),
+    (hold(), 0.01, 0, "final"),
+    (hold(), 0.01, 1.5, "final"),
+    (hold(), 0.01, True, "final"),
+])
+def test_settle_cycles_refusals(duties, within, final, says):
+    with pytest.raises(WaveformError, match=says):
+        waveform.settle_cycles(duties, within=within, final=final)
+
+
+def test_shortest_hold_is_accepted():
+    assert waveform.settle_cycles([0.7, 0.5, 0.5, 0.5, 0.5]) == 1
+
+
+@pytest.mark.parametrize("figures", [[2, 3], [3, 2], [0, 3, 1]])
+def test_worst_step(figures):
+    assert waveform.settle_worst(figures) == 3
+
+
+def test_worst_of_no_step_fails():
+    with pytest.raises(WaveformError, match="settle_worst"):
+        waveform.settle_worst([])
+
+
+# the hand count of one real step
+
+def test_hand_count():
+    text = (CASES / "step_hand_count.txt").read_text()
+    cycles = re.search(r"cycles ((?:[0-9.]+ ?)+),", text).group(1).split()
+    counted = int(re.search(r"^hand count: (\d+)$", text, re.M).group(1))
+    assert len(cycles) == step.HOLD
+    assert counted > 0
+    assert waveform.settle_cycles([float(duty) for duty in cycles]) == counted
+
+
+# raw files
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(SystemExit, match="step: .*cannot be read"):
+        step.read(tmp_path / "step_chain.raw")
+
+
+def test_garbled_raw_fails(tmp_path):
+    path = tmp_path / "step_chain.raw"
+    path.write_bytes(b"no raw here\n")
+    with pytest.raises(SystemExit, match="step: "):
+        step.read(path)
+
+
+# points from DC and Eq. 4
+
+VEAS = [0.5, 0.6, 0.7]
+CURRENTS = [40e-6, 20e-6, 10e-6]
+
+
+def test_equation_4_with_the_reset():
+    duties = step.dc_duties(CURRENTS, 1e-12, 0.5, 3e7, 2e-9)
+    assert duties == pytest.approx([0.435, 0.81, 1.56])
+
+
+def test_vea_at_a_duty_between_grid_points():
+    duties = step.dc_duties(CURRENTS, 1e-12, 0.5, 3e7, 2e-9)
+    # 0.6 lies 0.165 / 0.375 of the way from 0.435 to 0.81
+    assert step.vea_at(VEAS, duties, 0.6) == pytest.approx(0.544)
+    assert step.vea_at(VEAS, duties, 0.435) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("target", [0.43, 1.57])
+def test_vea_at_a_duty_off_the_grid_fails(target):
+    duties = step.dc_duties(CURRENTS, 1e-12, 0.5, 3e7, 2e-9)
+    with pytest.raises(SystemExit, match="outside what the DC grid gives"):
+        step.vea_at(VEAS, duties, target)
+
+
+def test_vea_at_next_to_no_current_fails():
+    duties = step.dc_duties([40e-6, 0.0, -1e-9], 1e-12, 0.5, 3e7, 2e-9)
+    assert math.isinf(duties[1])
+    with pytest.raises(SystemExit, match="no charging current at V_EA = 0.600"):
+        step.vea_at(VEAS, duties, 0.6)
+
+
+# the check
+
+def level(name, duty, vea, tail=None):
+    return step.Level(name, duty, vea, [duty] * 2 + [tail or duty] * 2)
+
+
+def checked(p40=0.4, p85=0.85, tops=(0.9, 0.95, 0.97)):
+    duties = [0.3, p40, 0.5, 0.75, p85, *tops]
+    return [level("lo", 0.13, 0.3)] + [level(f"ladder {index}", duty, 0.6 + 0.01 * index)
+                                       for index, duty in enumerate(duties)]
+
+
+def test_points_are_the_levels_measured_nearest():
+    chosen = step.pick(checked(p40=0.43, p85=0.83))
+    assert chosen["p40"].duty == 0.43 and chosen["p85"].duty == 0.83
+
+
+def test_top_is_the_highest_duty_that_falls():
+    assert step.pick(checked())["top"].duty == pytest.approx(0.97)
+    assert step.pick(checked(tops=(0.9, 0.95, 1.0)))["top"].duty == pytest.approx(0.95)
+    assert step.pick(checked(tops=(0.95, 0.9, 1.0)))["top"].duty == pytest.approx(0.95)
+
+
+@pytest.mark.parametrize("values, says", [
+    ({"p40": 0.2999}, "p40 point"),
+    ({"p40": 0.5001}, "p40 point"),
+    ({"p85": 0.7499, "tops": (1.0, 1.0, 1.0)}, "p85 point"),
+    ({"p85": 0.9501, "tops": (1.0, 1.0, 1.0)}, "p85 point"),
+    ({"tops": (1.0, 1.0, 1.0)}, "no level holds"),
+    ({"tops": (0.84, 0.80, 1.0)}, "no level holds"),
+])
+def test_check_refusals(values, says):
+    levels = checked(**values)
+    if "p40" in values:
+        # nothing else near 0.4
+        levels[1].cycles[:] = [0.2] * 4
+        levels[3].cycles[:] = [0.6] * 4
+    if "p85" in values:
+        levels[4].cycles[:] = [0.6] * 4
+    with pytest.raises(SystemExit, match=says):
+        step.pick(levels)
+
+
+def test_check_bands_are_inclusive():
+    levels = checked(p40=0.3, p85=0.95, tops=(0.96, 1.0, 1.0))
+    levels[1].cycles[:] = [0.2] * 4
+    levels[3].cycles[:] = [0.6] * 4
+    chosen = step.pick(levels)
+    assert chosen["p40"].duty == pytest.approx(0.3) and chosen["top"].duty == pytest.approx(0.96)
+
+
+def test_level_that_reaches_one_in_an_early_cycle_is_refused():
+    levels = checked()
+    levels[-1].cycles[0] = 1.0
+    assert step.pick(levels)["top"].duty == pytest.approx(0.95)
+
+
+@pytest.mark.parametrize("swing, holds", [(0.0099, True), (0.0101, False)])
+def test_level_that_alternates_does_not_hold(swing, holds):
+    levels = checked()
+    levels[-1].cycles[:] = [0.97, 0.97 - swing, 0.97, 0.97 - swing]
+    assert levels[-1].holds is holds
+    assert (step.pick(levels)["top"] is levels[-1]) is holds
+
+
+def test_check_without_a_ladder_fails():
+    with pytest.raises(SystemExit, match="no level"):
+        step.pick([level("lo", 0.13, 0.3)])
+
+
+# the chain
+
+def test_every_asked_step_at_both_phases():
+    taken = {(source, target, phase) for source, target, phase in step.CHAIN}
+    for low, high in [("lo", "hi"), ("p40", "p85"), ("p85", "top")]:
+        for phase in "AB":
+            assert (low, high, phase) in taken
+            assert (high, low, phase) in taken
+
+
+def test_chain_is_continuous_from_the_warm_up():
+    assert step.CHAIN[0][0] == "lo"
+    for (_, target, _), (source, _, _) in zip(step.CHAIN, step.CHAIN[1:]):
+        assert target == source
+
+
+def test_budget():
+    levels = 1 + len(step.LADDER)
+    cycles = step.WARM + len(step.CHAIN) * (step.HOLD + 1) + levels * step.CHECK
+    assert cycles == 189
+
+
+def test_step_instants():
+    period, tclkp = 1 / 3e7, 2e-9
+    assert step.offset("A", 0.2, tclkp, period) == pytest.approx(2.5e-9)
+    assert step.offset("B", 0.5, tclkp, period) == pytest.approx(tclkp + period / 4)
+    assert step.offset("B", 1.0, tclkp, period) == pytest.approx(period / 2)
+    with pytest.raises(SystemExit, match="phase 'C'"):
+        step.offset("C", 0.5, tclkp, period)
+
+    levels = {"lo": (0.3, 0.13), "hi": (1.05, 1.0), "p40": (0.63, 0.4), "p85": (0.70, 0.85),
+              "top": (0.71, 0.95)}
+    corners = step.schedule(levels, tclkp, period)
+    assert len(corners) == 1 + 2 * len(step.CHAIN)
+    assert corners[0] == (0.0, 0.3)
+    assert corners[1] == pytest.approx((30 * period + 2.5e-9, 0.3))
+    assert corners[2] == pytest.approx((30 * period + 2.7e-9, 1.05))
+    assert corners[-2] == pytest.approx(((30 + 12 * 9) * period + tclkp + 0.85 * period / 2,
+                                         0.70))
+    assert all(later[0] > earlier[0] for earlier, later in zip(corners, corners[1:]))
