@@ -195,9 +195,14 @@ def check(cell: str, folder: Path, estimates: list[tuple[str, float, float]]) ->
     estimates must rise in V_EA, so that each level is a small step from the last."""
     vdd, period = sweep.number("VDD"), 1 / sweep.number("FCLK")
     length = CHECK * period
+
+    # each level starts just after CLKP falls, because a corner of V_EA on CLKP's own edge
+    # leaves ngspice a time step too small on the schematic
+    shift = sweep.number("TCLKP") + AFTER_FALL
     corners = [(0.0, estimates[0][2])]
     for k in range(1, len(estimates)):
-        corners += [(k * length, estimates[k - 1][2]), (k * length + VEA_EDGE, estimates[k][2])]
+        start = k * length + shift
+        corners += [(start, estimates[k - 1][2]), (start + VEA_EDGE, estimates[k][2])]
     data = transient("check", cell, folder, corners, CHECK * len(estimates))
     time, pwm = data.vector("time"), data.vector("v(pwm)")
     return [Level(name, target, vea,

@@ -159,7 +159,7 @@ The target of 0.17 core-seconds a cycle is not reached: the chosen settings cost
 Benches
 -------
 
-The cost a cycle is each bench's own ``cost:`` lines on the extracted core of commit COMMIT, from ``signoff sim signoff/controller.toml sweep --samples 0`` and ``signoff sim signoff/controller.toml step --corner tt --samples 30 -j 1``, on a machine that ran eight to ten such processes on eight cores at the time, which inflates the figures. The step bench's chain costs more a cycle than the sweep, because every step of VEA is an edge of 0.2 ns that the simulator must follow.
+The cost a cycle is each bench's own ``cost:`` lines on the extracted core of commit ffc02f9, from ``signoff sim signoff/controller.toml sweep --samples 0`` and ``signoff sim signoff/controller.toml step --corner tt --samples 30 -j 1``, on a machine that ran eight to ten such processes on eight cores at the time, which inflates the figures. The step bench's chain costs more a cycle than the sweep, because every step of VEA is an edge of 0.2 ns that the simulator must follow.
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +180,30 @@ The cost a cycle is each bench's own ``cost:`` lines on the extracted core of co
 Stages of .ci/run
 -----------------
 
-Measured on a clean clone beside ``../shared`` with ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``.
+Measured on a clean clone of ffc02f9 beside ``../shared`` with ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, which took 45.2 minutes. The wall minutes of the first four stages come from the time stamps of the run's output, and the signoff checks are the seconds that signoff reports for each. signoff runs some checks side by side, so its checks add up to more than the 34.7 wall minutes that it took.
 
-STAGES
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Minutes
+   * - pip, and ``make -j2`` of every cell
+     - 1.0
+   * - ``make test`` (pytest on both cores)
+     - 5.5
+   * - ``make ringcheck``
+     - 0.1
+   * - ``make prelayout`` (sweep and step on the schematics at tt, ss and ff)
+     - 4.0
+   * - signoff: DRC
+     - 1.5
+   * - signoff: extraction
+     - 2.1
+   * - signoff: LVS
+     - 2.1
+   * - signoff: spec (sweep 35 runs, step 33 runs)
+     - 32.2
+   * - signoff: faults (two sweeps at three corners, and the ring rule)
+     - 4.8
+
+The step bench takes about 18 of the spec's 32 minutes. The jitter, noise and power_on benches and the whole modulator do not fit in the 9 minutes left under 54 at these costs, so the next benches need a cheaper cycle or fewer cycles, and the sweep's 35 runs and the step's 33 are the first place to look.

@@ -1,7 +1,7 @@
 Duty against V_EA, at the corners and their crossings
 ======================================================
 
-The sweep bench steps VEA into the extracted ``rrg_core`` from 0.30 V to 1.05 V at 30 MHz and measures the duty of PWM at each step (see the README for the bench). Every figure here was made from the tree of commit COMMIT, whose core has the mended charging path (see the design review, the charging path after the review).
+The sweep bench steps VEA into the extracted ``rrg_core`` from 0.30 V to 1.05 V at 30 MHz and measures the duty of PWM at each step (see the README for the bench). Every figure here was made from the tree of commit ffc02f9, whose core has the mended charging path (see the design review, the charging path after the review).
 
 At the three corners
 --------------------
@@ -32,7 +32,7 @@ From ``signoff sim signoff/controller.toml sweep --samples 0``, on the netlists 
      - 0
      - 357.4
 
-duty_low, duty_high, duty_monotonic and supply_current hold at all three corners, and so do the two crossing rows: duty_min is 0.224 at ss, -40 C and 1.35 V, and duty_max is 1 at ff, 125 C and 1.65 V. MCFIGURES
+duty_low, duty_high, duty_monotonic and supply_current hold at all three corners, and so do the two crossing rows: duty_min is 0.224 at ss, -40 C and 1.35 V, and duty_max is 1 at ff, 125 C and 1.65 V. Their 30-sample rows at tt hold in every sample in ``signoff run signoff/controller.toml`` on a clean clone of the same commit (duty_min from 0.139 to 0.152, supply from 273.6 uA to 310.4 uA). The duty model (``louver/rrg.py``) still holds the tables fitted to the core of 4b58ba9 and misses the mended core by 32.1% at tt, so model_agreement is pending again.
 
 At the crossings
 ----------------

@@ -208,11 +208,11 @@ The review of the first cells and the review of the transconductor change raised
    * - V1
      - V_R's noise reaches the edge like noise on VEA, and a divider of 10 uA alone gives 24 ps to 29 ps of jitter.
      - V_R is filtered by pfet gate, 2.6 pF at first and about 16 pF (thirty 16/4 um fingers) since the mended charging path.
-     - ``tests/test_review_runs.py`` gave 13.2 ps at a duty of 0.85 at tt with 2.6 pF (13.1 per volt through the pair, tree of 9b56570), over the 11.4 ps share, and with 15.6 pF it gives 2.2 ps, within the share, so ``louver:miss:vr_jitter`` is closed. The jitter bench will judge the edge as a whole.
+     - ``tests/test_review_runs.py`` gave 13.2 ps at a duty of 0.85 at tt with 2.6 pF (13.1 per volt through the pair, tree of 9b56570), over the 11.4 ps share, and with 15.6 pF it gives 5.5 ps (13.0 per volt, tree of ffc02f9 with the deck set to the drawn filter), within the share, so ``louver:miss:vr_jitter`` is closed. The jitter bench will judge the edge as a whole.
    * - V2
      - At both ends of a full-range step the pair is saturated, so a slow V_R or tail node reads as settled.
      - The step bench also steps between the points of a duty of 0.4 and 0.85, and from 0.85 to the highest duty that holds, both ways and at two phases of the clock.
-     - The step bench (``benches/step.py``). On the mended core the steps between 0.4 and 0.85 settle in at most 1 cycle at tt and ff. Before the tail's gate line had its own filter, the move from vea_lo to the 0.4 point took 2 cycles there, through a 6 mV kick of the tail's gate, which the full-range steps did not show.
+     - The step bench (``benches/step.py``). On the core of ffc02f9 the steps between 0.4 and 0.85 settle in at most 1 cycle at tt and ff, and in the 30 samples the worst step takes 2. Before the tail's gate line had its own filter, the move from vea_lo to the 0.4 point took 2 cycles at tt and ff, through a 6 mV kick of the tail's gate, which the full-range steps did not show, since they settle in 1 cycle or less.
    * - V4
      - With five 16/0.5 um units a side the common source sits so high at sf, -40 C and 1.35 V that the tail keeps 8 mV.
      - Eight 16/0.35 um units a side, with the n-well at the rail.
@@ -341,7 +341,7 @@ A third review worked cases through the core as drawn at commit 9f6e46f, on its 
    * - T1
      - A step of VEA into a duty near 1 creeps for 10 cycles, because the gate between the fold and the charging mirror leaves the ramp a burst of current that depends on PWM's previous low time.
      - The switch opens when PWM falls and closes once PWM has risen and CLKP has fallen. While it is open the fold's output draws its current from the pair's V_R side, which has a diode of its own, and the charging mirror's gate is held at VDD, so every ramp starts from the same state. V_R and the tail's gate line carry about 16 pF each.
-     - The step bench: 1 cycle at tt and at ff on the extracted core. At ss no level above the 0.85 point holds a steady duty, through a second mechanism in the threshold inverter, and ``settle`` stays pending (see the charging path after the review, below). The two crossings that missed duty_monotonic through the memory now hold (``doc/crossings.rst``).
+     - The step bench, in ``signoff run signoff/controller.toml`` on a clean clone of ffc02f9: 1 cycle at tt and at ff, and 1 to 2 cycles in the 30 samples, so ``settle_mc`` is met. At ss the duty near the top of the range alternates from cycle to cycle, through a second mechanism in the threshold inverter, the step into it never reaches a final duty, and ``settle`` stays pending (see the charging path after the review, below). The two crossings that missed duty_monotonic through the memory now hold (``doc/crossings.rst``).
    * - T2
      - At fs, 125 C and 1.35 V the fold diode takes the pair's V_EA side out of saturation, and duty_low misses at 0.307 with high R and C.
      - The fold is sixteen 16/1 um fingers a side. The sizing code checks the pair's source-drain voltage at vea_lo at every point with the passives apart, against 0.10 V.
@@ -373,6 +373,6 @@ Finding T1 traced the memory to the switch between the fold and the charging mir
 2. Steering FOLDOUT into FOLD while the switch was open, so that the fold's output stayed in saturation. On the schematic the creep was gone below a duty of 0.87. Closing on CLKP or PWM left the clamp no time near a duty of 0.93, where the duty alternated. Closing a few hundred ps after CLKP rose, by an OAI gate and a delayed CLKP, reopened the switch between the end of the reset and PWM's rise, which comes 3.5 ns after CLKP on the extracted core, and duty_min rose to 0.209 at tt. The extracted core then settled in 3 cycles at tt, because FOLD sat about 25 mV lower while the fold's two halves shared one current, and the duty rang from cycle to cycle.
 3. Steering FOLDOUT into a diode of its own on the pair's V_R side (DUMP, sixteen 16/1 um fingers like the fold's input), with the switch closed by a NOR of PWMB and CLKP. The fold's diode carries the pair's V_EA current whether the switch is open or not, and the switch closes only after PWM's rise, so the ramp cannot start before PWM is high. This is the core as drawn. A 6 mV kick of the tail's gate line through the tail's overlap on the largest steps (0.30 V to 0.64 V) still took 2 cycles to die, so the gate line and V_R now carry about 16 pF of pfet gate each.
 
-On the core as drawn the step bench gives 1 cycle at tt and at ff. duty_min is 0.146 at tt, 0.224 at ss and 0.099 at ff, and the supply at ff is 357.4 uA, against 0.135, 0.207, 0.089 and 345.6 uA before. At vea_lo, where the V_R side carries almost nothing, FOLDOUT falls to near 0 V while the switch is open, and the charge it then takes from MIRROR speeds the start of the ramp. The start is the same in every cycle, so it shows as a shorter duty at the bottom of the range, not as memory.
+On the core as drawn (commit ffc02f9) the step bench gives 1 cycle at tt and at ff, and 1 to 2 in the 30 samples. duty_min is 0.146 at tt, 0.224 at ss and 0.099 at ff, and the supply at ff is 357.4 uA, against 0.135, 0.207, 0.089 and 345.6 uA before. At vea_lo, where the V_R side carries almost nothing, FOLDOUT falls to near 0 V while the switch is open, and the charge it then takes from MIRROR speeds the start of the ramp. The start is the same in every cycle, so it shows as a shorter duty at the bottom of the range, not as memory.
 
 At ss no V_EA above the 0.85 point holds a steady duty. Near the top of the range the ramp crosses the threshold just before the reset, TH falls only part of the way before RAMP is pulled down, and rrg_inv's weak pfet then lifts it again from a level that depends on the previous cycle. PWM's rise alternates between 3.3 ns and 3.8 ns after CLKP, and the duty between 0.87 and 0.91 at V_EA = 0.634 V. A faster rise of TH would remove this, but PWM would then rise within the reset and every duty would grow by about 0.05 to 0.09, which duty_low at ss cannot take unless the ramp is made faster too. The row stays pending with this finding.

@@ -53,5 +53,28 @@ def test_every_run_must_end():
     assert prelayout.unexplained(output + output, PENDING, runs=2) == []
 
 
+def test_a_crash_fails_even_where_its_row_is_pending():
+    output = ("step tt: the command of bench step exited with 1: sweep: ngspice failed on "
+              "step_check.sp: Timestep too small; see x\n"
+              "row settle, not measured: 1 of 3 runs gave no value: at tt\n" + END)
+    assert prelayout.unexplained(output, PENDING) == [
+        "a bench failed: sweep: ngspice failed on step_check.sp: Timestep too small; see x"]
+
+
+def test_a_finding_of_the_bench_stands_where_its_row_is_pending():
+    output = ("step ss: the command of bench step exited with 1: step: no level holds a duty "
+              "below 1 in its last 2 cycles above the p85 point's 0.8510; see x\n"
+              "row settle, not measured: 1 of 3 runs gave no value: at ss\n" + END)
+    assert prelayout.unexplained(output, PENDING) == []
+    assert prelayout.unexplained(output, PENDING.replace("controller:spec:settle", "x")) \
+        == ["row settle, not measured"]
+
+
+def test_findings_are_what_the_step_bench_prints():
+    source = (ROOT / "benches" / "step.py").read_text()
+    for finding in prelayout.FINDINGS:
+        assert finding in source
+
+
 def test_missing_file_fails(tmp_path):
     assert prelayout.main([str(tmp_path / "none.txt"), str(tmp_path / "pending"), "1"]) == 1

@@ -114,7 +114,7 @@ dc Vea {vea_bottom} {vea_top} {vea_step} Vramp 0 {ramp_top} {ramp_step}
 wrdata charge.txt v(ramp) i(Vramp)
 
 * threshold: the ramp voltage at which the inverter's output crosses VDD/2
-dc Vramp 0 {vdd} 0.5m
+dc Vramp 0 {vdd} 2m
 wrdata inverter.txt v(xdut.th)
 
 * capacitance with the reset switch and the charging branch off
@@ -337,7 +337,7 @@ def slow_vea(name: str, fits: dict, duty: float) -> float:
 def transient(name: str, netlist: Path, fits: dict, vea: float,
               label: str) -> tuple[float, float, float, float] | None:
     """(slope, crossing voltage, lag, low time) in the last period at `vea`, or None where PWM
-    does not fall within it.
+    does not rise in it or does not fall within a period of its rise.
 
     The lag is what the high time holds beyond the clock pulse and the model's ramp time to
     the crossing voltage: the ramp's late start after CLKP falls less PWM's own delay in
@@ -379,7 +379,8 @@ def transient(name: str, netlist: Path, fits: dict, vea: float,
     rise = rises[0]
     after = next(index for index, instant in enumerate(instants) if instant >= rise)
     falls = passes(after, len(instants), False)
-    if not falls or falls[0] > begin + period:
+    # PWM rises a few ns into the period, so its fall may come after the next CLKP
+    if not falls or falls[0] > rise + period:
         return None
     fall = falls[0]
     index = next(index for index, instant in enumerate(instants) if instant >= fall)

@@ -8,7 +8,11 @@ import sys
 from pathlib import Path
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b")
+RUN = re.compile(r"^\S+ \S+: the command of bench \S+ exited with \d+: (.*)$")
 END = "Not a sign-off"
+
+# What the step bench prints when the design gives it no figure, as against a crash
+FINDINGS = ("has no final duty", "no level holds a duty", "no level measures a duty")
 
 
 def pending_rows(text: str) -> set[str]:
@@ -27,6 +31,10 @@ def unexplained(output: str, pending: str, runs: int = 1) -> list[str]:
     rows = [ROW.match(line) for line in lines if line.startswith("row ")]
     if not rows or not all(rows):
         return ["a row line could not be read"]
+    crashes = [match.group(1) for match in map(RUN.match, lines)
+               if match and not any(finding in match.group(1) for finding in FINDINGS)]
+    if crashes:
+        return [f"a bench failed: {crash}" for crash in crashes]
     listed = pending_rows(pending)
     carried = {f"controller:spec:{match.group(1)}" for match in rows} & listed
     if "louver:run:prelayout" in listed:
