@@ -25,9 +25,9 @@ RAMP_STEP = 5e-3
 # duty asked of each point, and the band its measured duty must fall in
 POINTS = {"p40": (0.40, 0.30, 0.50), "p85": (0.85, 0.75, 0.95)}
 
-# Eq. 4 leaves out the late rise of PWM and the ramp's start, which lengthen the duty by
-# up to a third near 1, so the check holds a ladder of estimates, close together at the top,
-# and the points are picked from what it measures
+# Eq. 4 leaves out the charging mirror's late turn-on after the reset, which lengthens the
+# duty by up to a third near 1, so the check holds a ladder of estimates, close together at
+# the top, and the points are picked from what it measures
 LADDER = (0.28, 0.34, 0.40, 0.50, 0.57, 0.60, 0.63, 0.66, 0.69, 0.72, 0.75, 0.78, 0.81)
 
 # cycles of each check level, of which the last few are measured
@@ -178,7 +178,7 @@ def transient(tag: str, cell: str, folder: Path, corners: list[tuple[float, floa
         "period": f"{period:.9e}", "cload": sweep.setting("CLOAD"),
         "steps": " ".join(f"{time:.9e} {vea:.6f}" for time, vea in corners),
         "tmax": f"{sweep.MAX_STEP:.4e}", "reltol": f"{sweep.RELTOL:g}",
-        "tstop": f"{cycles * period:.9e}",
+        "tstop": f"{(cycles + sweep.TAIL) * period:.9e}",
     }
     deck = fill("step.sp", values, folder, f"step_{tag}.sp")
 
@@ -237,7 +237,8 @@ def offset(phase: str, duty: float, tclkp: float, period: float) -> float:
     """Time of the step after its cycle's start."""
     if phase == "A":
         return tclkp + AFTER_FALL
-    # PWM rises well after CLKP falls, so the ramp's middle lies near half its duty
+    # the ramp runs from a little after CLKP falls to PWM's fall, so its middle lies near
+    # tclkp and half the duty
     if phase == "B":
         if duty >= sweep.ONE:
             return period / 2
@@ -321,6 +322,9 @@ def main(argv: list[str] | None = None) -> int:
         fail(str(error))
 
     print(f"settle_cycles = {worst}")
+    # an analog figure of the same run beside the count, which shows mismatch acting where
+    # every sample settles in the same number of cycles
+    print(f"duty_top = {chosen['top'].duty:.6g}")
     return 0
 
 

@@ -34,6 +34,12 @@ LIMIT = 3600
 # Simulator settings, chosen by tools/convergence.py (doc/budget.rst)
 MAX_STEP = 1e-9
 RELTOL = 2e-4
+
+# Share of a period that a transient runs past its last whole cycle, off CLKP's next edge. A
+# stop on the edge itself ended the step bench's check on the schematic at tt with "Timestep
+# too small".
+TAIL = 0.25
+
 CAP_RUN = """\
 alter Vramp dc={bias}
 ac lin 1 {frequency} {frequency}
@@ -146,7 +152,7 @@ def run_deck(veas: list[float], tag: str, cell: str, settle: int, measure: int, 
         "staircase": " ".join(corners), "cell": cell, "cload": setting("CLOAD"),
         "ports": port_nodes(Path(setting("NETLIST")), cell),
         "tmax": f"{max_step:.4e}", "reltol": f"{reltol:g}",
-        "tstop": f"{len(veas) * length:.6e}", "raw": str(raw),
+        "tstop": f"{len(veas) * length + TAIL * period:.6e}", "raw": str(raw),
     }
     text = (ROOT / "benches/sweep.sp").read_text()
     for key, value in values.items():

@@ -41,6 +41,9 @@ class RampCore:
     The tail copies a V_GS/R reference and runs while EN is high. CLKP, or EN low, holds
     RAMP at ground. The threshold inverter and two buffer stages give PWM.
 
+    While CLKP is high a pfet sets TH, so PWM rises within the reset from the same state
+    whatever the previous crossing left on TH, and the ramp starts as CLKP falls.
+
     The switch opens when PWM falls and closes once PWM has risen again and CLKP has fallen.
     While it is open the fold's output draws its current from the V_R side of
     the pair, whose own diode takes the rest, and the charging mirror's gate is held at VDD.
@@ -69,6 +72,11 @@ class RampCore:
     # while the switch is open: FOLDOUT over to DUMP, MIRROR up to VDD
     steer: Mos = Mos("rrg_core_steer", NFET, w=4.0, l=0.15, fingers=2)
     clamp: Mos = Mos("rrg_core_clamp", PFET, w=4.0, l=0.35, fingers=2)
+
+    # while CLKP is high: TH set to VDD through CLKB, from an inverter like GATEINV. Left to
+    # rrg_inv's weak pfet, TH rose from wherever a crossing just before the reset had left it,
+    # and near the top of the range the duty alternated from cycle to cycle at ss.
+    th_set: Mos = Mos("rrg_core_th_set", PFET, w=1.0, l=0.35, fingers=2)
 
     # V_R: a divider of about 8 uA at 0.40 VDD with about 16 pF of gate on it, against the
     # kick of a VEA step through the pair's gates
@@ -109,13 +117,13 @@ class RampCore:
     buffer2: ThresholdInverter = ThresholdInverter(
         "rrg_core_buf2", nmos_w=2.0, nmos_l=0.15, nmos_fingers=2,
         pmos_w=2.0, pmos_l=0.35, pmos_fingers=4)
-    capacitor: MimArray = MimArray("rrg_core_cap", rows=2, columns=5, w=7.2, l=7.2, ring=False)
+    capacitor: MimArray = MimArray("rrg_core_cap", rows=2, columns=4, w=7.2, l=7.2, ring=False)
 
     def __post_init__(self) -> None:
         check_name(self.name)
         for field, model in (("pair", PFET), ("tail", PFET), ("fold", NFET), ("gate", NFET),
                              ("charge", PFET), ("dump", NFET), ("nor_n", NFET), ("nor_p", PFET),
-                             ("steer", NFET), ("clamp", PFET),
+                             ("steer", NFET), ("clamp", PFET), ("th_set", PFET),
                              ("filter", PFET), ("tail_filter", PFET), ("diode", PFET),
                              ("loop", NFET),
                              ("pulldown", NFET), ("kick", PFET),
@@ -144,7 +152,8 @@ class RampCore:
         tails = self.tail_names
         return {
             "VEA": ("PAIR.GA",),
-            "CLKP": ("RESET.G", "NORN1.G", "NORP1.G"),
+            "CLKP": ("RESET.G", "NORN1.G", "NORP1.G", "CLKINV.IN"),
+            "CLKB": ("CLKINV.OUT", "THSET.G"),
             "EN": ("ENINV.IN", "PASSN.G", "PARK.G"),
             "PWM": ("BUF2.OUT",),
             "RAMP": ("CHARGE.OUT", "RESET.D", "HOLD.D", "INV.IN", "CAP.TOP"),
@@ -153,7 +162,7 @@ class RampCore:
             "NX": ("NORP1.D", "NORP2.S"),
             "GON": ("NORN1.D", "NORN2.D", "NORP2.D", "GATEINV.IN", "GATE.G", "CLAMP.G"),
             "GOFF": ("GATEINV.OUT", "STEER.G"),
-            "TH": ("INV.OUT", "BUF1.IN"),
+            "TH": ("INV.OUT", "BUF1.IN", "THSET.D"),
             "VR": ("PAIR.GB", "LOWER.Z", "UPPER.A", "FILTER.G"),
             "CS": ("PAIR.S",) + tuple(f"{name}.D" for name in tails),
             "TG": tuple(f"{name}.G" for name in tails) + ("PASSN.D", "PASSP.D", "PARK.D",
@@ -174,12 +183,13 @@ class RampCore:
                       "TAILFILTER.S", "TAILFILTER.B", "P.S", "P.B", "Q.S", "Q.B", "SENSE.S", "SENSE.B", "KICK.S", "KICK.B", "PASSP.B", "PARK.S",
                       "PARK.B", "CHARGE.S", "CHARGE.B", "ENINV.VDD", "INV.VDD", "BUF1.VDD",
                       "BUF2.VDD", "NORP1.S", "NORP1.B", "NORP2.B", "CLAMP.S", "CLAMP.B",
-                      "GATEINV.VDD", "TUB.N"),
+                      "GATEINV.VDD", "CLKINV.VDD", "THSET.S", "THSET.B", "TUB.N"),
             "VSS": ("DUMP.S", "DUMP.B", "LOWER.A", "LOWER.B", "UPPER.B", "R.Z", "R.B", "N1.S",
                     "N1.B", "N2.B", "PULL1.B", "PULL2.B", "PULL3.S", "PULL3.B", "PASSN.B", "FOLD.S",
                     "FOLD.B", "GATE.B", "RESET.S", "RESET.B", "HOLD.S", "HOLD.B", "ENINV.VSS",
                     "INV.VSS", "BUF1.VSS", "BUF2.VSS", "NORN1.S", "NORN1.B", "NORN2.S",
-                    "NORN2.B", "STEER.B", "GATEINV.VSS", "TUB.B", "CAP.BOT", "GUARD.B"),
+                    "NORN2.B", "STEER.B", "GATEINV.VSS", "CLKINV.VSS", "TUB.B", "CAP.BOT",
+                    "GUARD.B"),
         }
 
     def assembly(self) -> Assembly:
@@ -196,7 +206,8 @@ class RampCore:
                ("CLAMP", self.clamp), ("NORN1", self.nor_n), ("NORN2", self.nor_n),
                ("NORP1", self.nor_p), ("NORP2", self.nor_p), ("GATEINV", self.gate_inv),
                ("CHARGE", self.charge), ("HOLD", self.hold), ("RESET", self.reset),
-               ("INV", self.threshold), ("BUF1", self.buffer1), ("BUF2", self.buffer2)]
+               ("CLKINV", self.gate_inv), ("THSET", self.th_set), ("INV", self.threshold),
+               ("BUF1", self.buffer1), ("BUF2", self.buffer2)]
         boxes = {name: cell.draw().at_origin().bbox() for name, cell in row}
 
         # the row inside the tub, bottoms aligned
@@ -215,7 +226,7 @@ class RampCore:
         upper = outer.y1 + CHANNEL_GAP
         lower = outer.y0 - CHANNEL_GAP
         order = ("PWMB", "TH", "X", "Y", "K1", "K2", "START", "BIAS", "TG", "CS", "DUMP", "FOLD",
-                 "FOLDOUT", "MIRROR", "GON", "GOFF", "NX", "VR", "ENB", "VEA",
+                 "FOLDOUT", "MIRROR", "GON", "GOFF", "CLKB", "NX", "VR", "ENB", "VEA",
                  "CLKP", "EN", "PWM", "RAMP", "VDD", "VSS")
         nets = self.nets()
         fixed = {"TUB.B": inside.x0 + 400, "TUB.N": inside.x0 + 400 + SLOT}

@@ -52,10 +52,8 @@ VEA_STEP = 0.025
 RAMP_TOP = 1.1
 RAMP_STEP = 0.025
 
-# Points per RAMP_STEP in the integral over the ramp, and steps of the duty in the search
-# for its fixed point
+# Points per RAMP_STEP in the integral over the ramp
 SUBSTEPS = 5
-FIXED_STEPS = 400
 
 
 def table(corner: str) -> dict:
@@ -126,20 +124,24 @@ def crossing(fit: dict, speed: float) -> float:
     return points[index][1] + share * (points[index + 1][1] - points[index][1])
 
 
-def head_start(fit: dict, low: float, speed: float) -> float:
-    """The ramp's head start (V on C_R) after PWM was low for `low` seconds, the ramp
-    running at `speed` (V/s).
+def lag(fit: dict, vea: float) -> float:
+    """What the high time holds beyond the clock pulse and the ramp time (s), at `vea`.
 
-    While PWM is low the gate between the fold and the charging mirror is open, the fold's
-    output falls and the mirror's gate floats up, and when the gate closes their charge
-    sharing gives the next ramp a burst of current (finding T1). The fold's output falls at
-    a rate set by the charging current, so the burst grows with u = low speed / sigma, where
-    sigma is the fold output's charge in volts on C_R, and saturates: volts u^2 / (1 + u^2),
-    both fitted from the transients.
+    The switch closes a gate delay after CLKP falls, and the charging mirror then turns on as
+    the fold's current pulls MIRROR down from VDD, where the clamp held it, to the charging
+    mirror's gate voltage; PWM's rise within the reset takes some of it back. The turn-on
+    takes about a fixed charge over the fold's current, which is the table's current at V_th
+    whatever the charging mirror's ratio, so the lag is piecewise straight in 1/I through the
+    transient points, (I, lag) fastest first, and straight beyond the outer ones.
     """
-    volts, sigma = fit["burst"]
-    share = max(low, 0.0) * speed / sigma
-    return volts * share ** 2 / (1 + share ** 2)
+    points = fit["lags"]
+    inverse = [1 / current for current, _ in points]
+    here = 1 / interpolate(fit["charge"], vea, fit["vth"])
+    index = 0
+    while index < len(points) - 2 and here > inverse[index + 1]:
+        index += 1
+    share = (here - inverse[index]) / (inverse[index + 1] - inverse[index])
+    return points[index][1] + share * (points[index + 1][1] - points[index][1])
 
 
 def ramp_time(fit: dict, vea: float, top: float, ratio: float = 1.0) -> float:
@@ -168,8 +170,10 @@ def ramp_capacitance(caps: list[float], vth: float) -> float:
 
 def duty(corner: str, vea: float, fclk: float = 30e6, tclkp: float = 2e-9,
          ratio: float = 1.0, cap: float | None = None) -> float:
-    """The duty at `vea`. `cap` replaces the tables' capacitance on RAMP with that of the
-    netlist under test, which is what its parasitics change most."""
+    """The duty at `vea`: Eq. 4 with the reset, the lag (the switch's closing and the
+    charging mirror's turn-on) and the ramp to the crossing, at most 1. `cap` replaces the tables'
+    capacitance on RAMP with that of the netlist under test, which is what its parasitics
+    change most."""
     if not (math.isfinite(fclk) and fclk > 0):
         raise LouverError(f"fclk: {fclk!r} is not a positive frequency")
     if not (math.isfinite(tclkp) and 0 <= tclkp * fclk < 1):
@@ -184,30 +188,8 @@ def duty(corner: str, vea: float, fclk: float = 30e6, tclkp: float = 2e-9,
             raise LouverError(f"cap: {cap!r} is not a capacitance")
         fit = dict(fit, cap=cap)
     speed = slope(fit, vea, ratio)
-    fixed = tclkp + fit["lag"] + ramp_time(fit, vea, crossing(fit, speed), ratio)
-
-    # The burst shrinks as the duty rises, so the duty is a fixed point of the cycle. We take
-    # the lowest, which a duty rising from below reaches.
-    # a mirror of `ratio` scales the burst but not the fold's current that sets its growth
-    def excess(guess: float) -> float:
-        start = ratio * head_start(fit, (1 - guess) / fclk, speed / ratio)
-        return (fixed - start / speed) * fclk - guess
-
-    lower = 0.0
-    if excess(lower) <= 0:
-        return max(lower, excess(lower))
-    for index in range(1, FIXED_STEPS + 1):
-        upper = index / FIXED_STEPS
-        if excess(upper) <= 0:
-            for _ in range(40):
-                middle = (lower + upper) / 2
-                if excess(middle) > 0:
-                    lower = middle
-                else:
-                    upper = middle
-            return (lower + upper) / 2
-        lower = upper
-    return 1.0
+    high = tclkp + lag(fit, vea) + ramp_time(fit, vea, crossing(fit, speed), ratio)
+    return min(1.0, max(0.0, high * fclk))
 
 
 def gain(corner: str, vea: float, step: float = 0.005) -> float:
@@ -341,7 +323,7 @@ REFERENCES = (
 # rrg_core as drawn (designs/rrg.py)
 DRAWN = Candidate("16/0.35x8 rail", "vgs/r 8/1", 58,
                   Reference("0.40 VDD, 7.8 uA + 15.6 pF", current=7.8e-6, filter=15.6e-12),
-                  fold="16x16/1", gating="fold", capacitor=1.0805e-12)
+                  fold="16x16/1", gating="fold", capacitor=0.8644e-12)
 
 ALL = tuple(CORNERS)
 

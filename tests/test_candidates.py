@@ -228,10 +228,10 @@ def test_drawn_candidate_is_the_drawn_core():
     fold_w, fold_l, fold_units, charge = rrg.pair_tables().FOLDS[rrg.DRAWN.fold]
     assert (core.fold.w, core.fold.l, 2 * core.fold.units) == (fold_w, fold_l, fold_units)
     assert (core.charge.w, core.charge.l, 2 * core.charge.units) == (4.0, 1.0, charge)
-    # ten 7.2 by 7.2 um plates give 1.08045 pF at nominal (tests/test_rrg_model.py)
+    # eight 7.2 by 7.2 um plates give 0.86436 pF at nominal (tests/test_rrg_model.py)
     assert (core.capacitor.rows * core.capacitor.columns, core.capacitor.w,
-            core.capacitor.l) == (10, 7.2, 7.2)
-    assert rrg.DRAWN.capacitor == pytest.approx(1.08045e-12, rel=1e-3, abs=0)
+            core.capacitor.l) == (8, 7.2, 7.2)
+    assert rrg.DRAWN.capacitor == pytest.approx(0.86436e-12, rel=1e-3, abs=0)
     assert rrg.DRAWN.gating == "fold"
     # V_R's filter at the 2.6 pF that eight 10/4 um fingers gave
     gate = core.filter.w * core.filter.l * core.filter.fingers

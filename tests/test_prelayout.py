@@ -10,16 +10,27 @@ import prelayout  # noqa: E402
 
 PENDING = """# rows
 controller:spec:settle                no step bench result yet
+controller:spec:dead_rise             the dead-time controller is not built yet
 louver:run:prelayout                  the duty model on the schematic
 """
 END = "Not a sign-off. Schematics; runs in build/x\n"
 
 
-def test_pending_misses_stand():
+def test_pending_rows_with_no_figure_stand():
     output = ("row duty_low, met: 0.2 (at most 0.3) at tt\n"
               "row settle, not measured: 1 of 3 runs gave no value\n"
-              "row model_agreement, missed: 20 % (at most 15) at tt\n" + END)
+              "row dead_rise, not measured: 1 of 1 runs gave no value\n" + END)
     assert prelayout.unexplained(output, PENDING) == []
+
+
+def test_a_row_with_no_figure_and_no_pending_row_fails():
+    output = "row overlap, not measured: 1 of 1 runs gave no value\n" + END
+    assert prelayout.unexplained(output, PENDING) == ["row overlap, not measured"]
+
+
+def test_a_measured_miss_fails_even_where_its_row_is_pending():
+    output = "row dead_rise, missed: 0.5 ns (at least 1) at tt\n" + END
+    assert prelayout.unexplained(output, PENDING) == ["row dead_rise, missed"]
 
 
 def test_a_miss_of_a_row_not_pending_fails():
@@ -27,10 +38,9 @@ def test_a_miss_of_a_row_not_pending_fails():
     assert prelayout.unexplained(output, PENDING) == ["row duty_low, missed"]
 
 
-def test_model_agreement_needs_the_prelayout_row():
+def test_model_agreement_missed_on_the_schematic_fails_whatever_is_pending():
     output = "row model_agreement, missed: 20 % (at most 15) at tt\n" + END
-    assert prelayout.unexplained(output, PENDING.replace("louver:run:prelayout", "x")) \
-        == ["row model_agreement, missed"]
+    assert prelayout.unexplained(output, PENDING) == ["row model_agreement, missed"]
 
 
 def test_a_run_cut_short_fails():

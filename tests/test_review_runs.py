@@ -68,7 +68,7 @@ def test_tail_room_at_the_bottom_of_v_ea(room):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="louver:miss:tail_room_85 VDD - V(CS) is 0.149 V at a duty of 0.85 "
+                   reason="louver:miss:tail_room_85 VDD - V(CS) is 0.128 V at a duty of 0.85 "
                    "(sf, -40 C, 1.35 V), under 0.15 V")
 def test_tail_room_at_a_duty_of_0_85(room):
     print(f"room_85_v = {room['room_85_v']:.4f} at V_EA = {room['vea_85_v']:.4f}")

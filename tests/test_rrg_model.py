@@ -21,7 +21,7 @@ PERIOD = 1 / 30e6
 def test_table_says_it_is_generated_and_from_what():
     first = (ROOT / "louver" / "rrg_fits.py").read_text().splitlines()[0]
     assert first.startswith("# Written by tools/fits.py from "
-                            "build/signoff/controller.sim.sweep/spec/sweep/tt/cells.spice")
+                            "build/fits/rrg_core_extracted.spice")
     assert "Do not edit by hand" in first
 
 
@@ -74,22 +74,23 @@ def test_duty_matches_hand_calculation_at_tt():
     share = (math.sqrt(speed) - math.sqrt(fast)) / (math.sqrt(slow) - math.sqrt(fast))
     level = fast_level + share * (slow_level - fast_level)
 
-    # ramp at the current halfway up it, less the burst's head start after the low time,
-    # which settles in a few rounds because the burst hardly changes here
+    # the lag between the fast and the slow point, straight in 1/I, and the ramp at the
+    # current halfway up it
+    (fast_current, fast_lag), (slow_current, slow_lag), _ = fit["lags"]
+    current = speed * fit["cap"]
+    share = (1 / current - 1 / fast_current) / (1 / slow_current - 1 / fast_current)
+    lag = fast_lag + share * (slow_lag - fast_lag)
     middle = currents[round(level / 2 / rrg.RAMP_STEP)]
-    volts, sigma = fit["burst"]
-    by_hand = 0.1
-    for _ in range(50):
-        share = (1 - by_hand) * PERIOD * speed / sigma
-        start = volts * share ** 2 / (1 + share ** 2)
-        by_hand = (2e-9 + fit["lag"] + fit["cap"] * level / middle - start / speed) / PERIOD
+    by_hand = (2e-9 + lag + fit["cap"] * level / middle) / PERIOD
     assert rrg.duty("tt", 0.45) == pytest.approx(by_hand, rel=0.01)
 
 
-# Signoff's sweep of the extracted core at tt, V_EA (V) and duty
-EXTRACTED_TT = [(0.300, 0.1345), (0.375, 0.1389), (0.450, 0.1500), (0.525, 0.1767),
-                (0.600, 0.2376), (0.675, 0.3913), (0.685, 0.4322), (0.695, 0.4950),
-                (0.705, 0.6240), (0.715, 0.9279), (0.725, 1.0)]
+# Signoff's sweep of the extracted core at tt, V_EA (V) and duty, from signoff run
+# signoff/controller.toml on the core with TH set during the reset and eight plates of C_R
+EXTRACTED_TT = [(0.300, 0.1812), (0.375, 0.1852), (0.450, 0.1971), (0.525, 0.2286),
+                (0.600, 0.3515), (0.675, 0.5299), (0.685, 0.5675), (0.695, 0.6114),
+                (0.705, 0.6620), (0.715, 0.7207), (0.725, 0.7901), (0.735, 0.8750),
+                (0.750, 1.0)]
 
 
 def test_model_follows_the_extracted_sweep_at_tt():
@@ -99,7 +100,8 @@ def test_model_follows_the_extracted_sweep_at_tt():
 # Capacitance and crossing terms
 
 # MIM plates alone by setting (F), by hand from the kit's area and growth parameters
-PLATES = {"nominal": 1.08045e-12, "high": 1.23604e-12, "low": 0.93690e-12}
+# for the eight 7.2 by 7.2 um plates of C_R
+PLATES = {"nominal": 0.86436e-12, "high": 0.98883e-12, "low": 0.74952e-12}
 
 
 def scaled(monkeypatch, **changes):
@@ -117,10 +119,9 @@ def test_capacitance_is_the_plates_and_a_little_more():
 
 def test_doubled_capacitance_doubles_the_ramp(monkeypatch):
     fit = rrg.table("tt")
-    fixed = (2e-9 + fit["lag"]) / PERIOD
-    scaled(monkeypatch, burst=(0.0, 1e-8))
+    fixed = (2e-9 + rrg.lag(fit, 0.45)) / PERIOD
     ramp = rrg.duty("tt", 0.45) - fixed
-    scaled(monkeypatch, cap=2 * fit["cap"], burst=(0.0, 1e-8), crossing=tuple(
+    scaled(monkeypatch, cap=2 * fit["cap"], crossing=tuple(
         (speed / 2, level) for speed, level in fit["crossing"]))
     assert rrg.duty("tt", 0.45) - fixed == pytest.approx(2 * ramp)
     scaled(monkeypatch, cap=2 * fit["cap"])
@@ -135,19 +136,18 @@ def test_crossing_is_a_gate_delay_past_the_threshold():
         for speed, level in fit["crossing"]:
             assert fit["vth"] < level < fit["vth"] + 0.45, name
             assert 0.5e-9 < (level - fit["vth"]) / speed < 12e-9, name
-        # the lag holds PWM's late rise after the clock pulse, up to 4.6 ns
-        assert abs(fit["lag"]) < 5e-9, name
+        # the lag holds the switch's closing and the charging mirror's turn-on
+        assert all(abs(lag) < 8e-9 for _, lag in fit["lags"]), name
 
 
-def test_burst_and_transients_agree_at_every_corner():
+def test_lags_are_the_transients_at_every_corner():
     for name in rrg.CORNERS:
         fit = rrg.table(name)
-        volts, sigma = fit["burst"]
-        assert 0 < volts < rrg.RAMP_TOP and 1e-3 < sigma < 10, name
-        for speed, _, lag, low in fit["transients"]:
+        assert len(fit["lags"]) == len(fit["transients"]) in (2, 3), name
+        for (current, lag), (speed, _, measured, low) in zip(fit["lags"], fit["transients"]):
             assert 0 < low < PERIOD, name
-            assert lag == pytest.approx(fit["lag"] - rrg.head_start(fit, low, speed) / speed,
-                                        abs=1e-12), name
+            assert current == pytest.approx(speed * fit["cap"], rel=1e-4), name
+            assert lag == pytest.approx(measured, rel=1e-4), name
 
 
 def test_halved_crossing_misses_the_extracted_sweep(monkeypatch):
@@ -168,85 +168,62 @@ def test_gain_is_the_slope_of_the_duty():
     assert rrg.gain("ss", 0.60) == pytest.approx(slope, rel=0.03)
 
 
-# The burst and the duty's fixed point
+# The lag and Eq. 4
 
-def test_head_start_grows_with_the_low_time_and_the_current_and_saturates():
-    # 0.2 V of fold charge at 20 mV/ns: half the head start after 10 ns
-    fit = {"burst": (0.3, 0.2)}
-    speed = 2e7
-    assert rrg.head_start(fit, 0.0, speed) == 0.0
-    assert rrg.head_start(fit, -1e-9, speed) == 0.0
-    assert rrg.head_start(fit, 10e-9, speed) == pytest.approx(0.15)
-    assert rrg.head_start(fit, 1e-9, speed) == pytest.approx(0.3 / 101)
-    assert rrg.head_start(fit, 1e-6, speed) == pytest.approx(0.3, rel=1e-3)
-    # half the current takes twice as long, and leakage gives none
-    assert rrg.head_start(fit, 20e-9, speed / 2) == pytest.approx(0.15)
-    assert rrg.head_start(fit, 30e-9, 1.0) < 1e-12
-
-
-def flat(monkeypatch, ramp_ns, volts, sigma=0.06):
+def flat(monkeypatch, ramp_ns, lags=None):
     """A table whose charging current is 20 uA everywhere on 1 pF, so the ramp to a 0.6 V
-    crossing takes 30 ns, with a fixed lag making the ramp `ramp_ns` in all, and a burst."""
+    crossing takes 30 ns, with a fixed lag making the ramp `ramp_ns` in all, or `lags`."""
     columns = round(rrg.RAMP_TOP / rrg.RAMP_STEP) + 1
+    lag = (ramp_ns - 30) * 1e-9
     fit = {"charge": tuple((20e-6,) * columns for _ in range(5)), "cap": 1e-12, "vth": 0.5,
-           "crossing": ((4e7, 0.6), (1e7, 0.6)), "lag": (ramp_ns - 30) * 1e-9,
-           "burst": (volts, sigma)}
+           "crossing": ((4e7, 0.6), (1e7, 0.6)),
+           "lags": lags or ((40e-6, lag), (20e-6, lag), (10e-6, lag))}
     monkeypatch.setattr(rrg, "table", lambda corner: fit)
+    return fit
 
 
-def fixed_points(ramp_ns, volts, sigma=0.06):
-    """Where D = (2 ns + ramp - head start / slope) / T crosses the diagonal, by a fine scan."""
-    period = PERIOD * 1e9
-    found = []
-    previous = None
-    for index in range(100001):
-        guess = index / 100000
-        share = (1 - guess) * period * 0.02 / sigma
-        start = volts * share ** 2 / (1 + share ** 2)
-        excess = (2 + ramp_ns - start / 0.02) / period - guess
-        if previous is not None and (previous > 0) != (excess > 0):
-            found.append(guess)
-        previous = excess
-    return found
+@pytest.mark.parametrize("current, expected", [
+    (40e-6, 1e-9), (20e-6, 2e-9), (10e-6, 6e-9),
+    # halfway in 1/I between the points, not in I
+    (1 / (0.5 / 40e-6 + 0.5 / 20e-6), 1.5e-9), (1 / (0.5 / 20e-6 + 0.5 / 10e-6), 4e-9),
+    # straight beyond the outer points
+    (80e-6, 0.5e-9), (5e-6, 14e-9)])
+def test_lag_is_straight_in_one_over_the_current(monkeypatch, current, expected):
+    fit = flat(monkeypatch, 30, ((40e-6, 1e-9), (20e-6, 2e-9), (10e-6, 6e-9)))
+    fit["charge"] = tuple((current,) * len(row) for row in fit["charge"])
+    assert rrg.lag(fit, 0.25) == pytest.approx(expected)
 
 
-def test_duty_without_a_burst_is_eq4():
-    monkeypatch = pytest.MonkeyPatch()
-    flat(monkeypatch, 30, 0.0)
-    assert rrg.duty("tt", 0.25) == pytest.approx(32e-9 / PERIOD)
-    monkeypatch.undo()
+def test_duty_is_eq4_with_the_lag(monkeypatch):
+    flat(monkeypatch, 20)
+    assert rrg.duty("tt", 0.25) == pytest.approx(22e-9 / PERIOD)
+    # a doubled mirror halves the ramp but not the fold's current that sets the lag
+    assert rrg.duty("tt", 0.25, ratio=2.0) == pytest.approx(7e-9 / PERIOD)
 
 
-@pytest.mark.parametrize("ramp_ns", [31.0, 33.0])
-def test_duty_takes_the_lowest_fixed_point(monkeypatch, ramp_ns):
-    # with 33 ns of ramp the duty would be 1 without the burst, and the burst, fading as the
-    # low time shrinks, crosses the diagonal back up near 1, so a duty of 1 holds as well
-    flat(monkeypatch, ramp_ns, 0.3)
-    roots = fixed_points(ramp_ns, 0.3)
-    assert len(roots) == (1 if ramp_ns == 31.0 else 2)
-    assert rrg.duty("tt", 0.25) == pytest.approx(roots[0], abs=1e-4)
-    assert rrg.duty("tt", 0.25) < 32e-9 / PERIOD
+@pytest.mark.parametrize("ramp_ns, expected", [(31.0, 33e-9 / PERIOD), (32.0, 1.0),
+                                               (40.0, 1.0)])
+def test_duty_stops_at_one(monkeypatch, ramp_ns, expected):
+    flat(monkeypatch, ramp_ns)
+    assert rrg.duty("tt", 0.25) == pytest.approx(expected)
 
 
-def test_burst_fit_recovers_its_terms():
-    lag0, volts, sigma = -1e-9, 0.3, 0.15
-    fit = {"burst": (volts, sigma)}
-    points = [(speed, 0.6, lag0 - rrg.head_start(fit, low, speed) / speed, low)
-              for speed, low in ((1.4e8, 29e-9), (3e7, 17e-9), (2e7, 3e-9))]
-    found = fits.burst_fit(points, "test")
-    assert found == pytest.approx((lag0, volts, sigma), rel=1e-6)
+def test_fits_keep_the_transients_lags_fastest_first():
+    points = [(1.4e8, 0.8, -1e-9, 27e-9), (3e7, 0.6, 2.5e-9, 7e-9), (2e7, 0.6, 3e-9, 2e-9)]
+    found = fits.lags(points, 1e-12, "test")
+    expected = [(1.4e-4, -1e-9), (3e-5, 2.5e-9), (2e-5, 3e-9)]
+    assert [pair for pair in found] == [pytest.approx(pair) for pair in expected]
 
 
-@pytest.mark.parametrize("top", [-50e-9, 5e-9])
-def test_burst_fit_refuses_points_that_no_charge_fits(top):
-    points = [(1.4e8, 0.6, -1e-9, 29e-9), (3e7, 0.6, -2e-9, 17e-9), (2e7, 0.6, top, 29e-9)]
-    with pytest.raises(SystemExit, match="no burst charge"):
-        fits.burst_fit(points, "test")
-
-
-def test_burst_fit_refuses_two_points():
-    with pytest.raises(SystemExit, match="2 transient points"):
-        fits.burst_fit([(1.4e8, 0.6, -1e-9, 29e-9), (3e7, 0.6, -2e-9, 17e-9)], "test")
+def test_fits_refuse_one_point_or_currents_out_of_order():
+    points = [(1.4e8, 0.8, -1e-9, 27e-9), (3e7, 0.6, 2.5e-9, 7e-9), (2e7, 0.6, 3e-9, 2e-9)]
+    with pytest.raises(SystemExit, match="1 transient points"):
+        fits.lags(points[:1], 1e-12, "test")
+    assert len(fits.lags(points[:2], 1e-12, "test")) == 2
+    with pytest.raises(SystemExit, match="do not fall"):
+        fits.lags([points[0], points[2], points[1]], 1e-12, "test")
+    with pytest.raises(SystemExit, match="do not fall"):
+        fits.lags([points[0], points[1], points[1]], 1e-12, "test")
 
 
 # Refusals
@@ -350,8 +327,10 @@ def test_ramp_capacitance_refusals(caps, says):
 
 def test_duty_with_another_capacitance_is_the_table_with_it(monkeypatch):
     fit = rrg.table("tt")
-    given = rrg.duty("tt", 0.6, cap=1.1e-12)
-    scaled(monkeypatch, cap=1.1e-12)
+    # the schematic's RAMP carries less than the extracted netlist of the tables
+    smaller = 0.85 * fit["cap"]
+    given = rrg.duty("tt", 0.6, cap=smaller)
+    scaled(monkeypatch, cap=smaller)
     assert given == rrg.duty("tt", 0.6)
     assert given < rrg.duty("tt", 0.6, cap=fit["cap"])
 
@@ -360,3 +339,38 @@ def test_duty_with_another_capacitance_is_the_table_with_it(monkeypatch):
 def test_duty_refuses_a_bad_capacitance(cap):
     with pytest.raises(LouverError, match="cap"):
         rrg.duty("tt", 0.6, cap=cap)
+
+
+# The fits' check of the tables against the points between them
+
+def half_grid(value=20e-6):
+    """A flat charging current on the decks' grid of half the tables' steps, and its table."""
+    vea = [rrg.VEA_BOTTOM + index * rrg.VEA_STEP / 2 for index in range(9)]
+    ramp = [index * rrg.RAMP_STEP / 2 for index in range(5)]
+    charge = [[value] * len(ramp) for _ in vea]
+    return vea, ramp, charge, {"charge": [row[::2] for row in charge[::2]]}
+
+
+@pytest.mark.parametrize("share, caught", [(0.0099, False), (0.0101, True)])
+def test_interpolation_error_just_past_its_limit(share, caught):
+    vea, ramp, charge, table = half_grid()
+    charge[3][1] = 20e-6 / (1 + share)
+    worst, where = fits.interpolation_error(table, vea, ramp, charge)
+    assert (worst > fits.MATCH_LIMIT) == caught
+    assert where == (pytest.approx(vea[3]), pytest.approx(ramp[1]))
+
+
+def test_interpolation_error_takes_the_worst_in_either_order():
+    vea, ramp, charge, table = half_grid()
+    charge[1][1], charge[5][3] = 20e-6 / 1.02, 20e-6 / 1.03
+    assert fits.interpolation_error(table, vea, ramp, charge)[1] == (
+        pytest.approx(vea[5]), pytest.approx(ramp[3]))
+    charge[1][1], charge[5][3] = 20e-6 / 1.03, 20e-6 / 1.02
+    assert fits.interpolation_error(table, vea, ramp, charge)[1] == (
+        pytest.approx(vea[1]), pytest.approx(ramp[1]))
+
+
+def test_interpolation_error_leaves_currents_under_the_floor():
+    vea, ramp, charge, table = half_grid(0.9 * fits.MATCH_FLOOR)
+    charge[3][1] = 0.9 * fits.MATCH_FLOOR / 1.05
+    assert fits.interpolation_error(table, vea, ramp, charge)[0] == 0.0

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import hashlib
+import json
 import math
 import os
 import re
@@ -20,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from louver import LouverError  # noqa: E402
 from louver.rrg import (CAP_BIASES, CAP_CLEAR, CAP_FREQUENCY, CORNERS, RAMP_STEP, RAMP_TOP,  # noqa: E402
-                        VEA_BOTTOM, VEA_STEP, head_start, interpolate, ramp_capacitance,
+                        VEA_BOTTOM, VEA_STEP, interpolate, ramp_capacitance,
                         ramp_time, slope)
 from study import ERROR, FIGURE  # noqa: E402
 
@@ -36,10 +37,12 @@ CAP_FILES = {"nominal": ("nom", "res_typical__cap_typical"),
 
 # The decks sweep at half the table's steps, and the points in between must agree with
 # the model's interpolation to within MATCH_LIMIT wherever the charging current is at
-# least MATCH_FLOOR. Under 1 uA C_R takes more than ten periods to reach V_th, so the duty
-# there is 1 whatever the table gives, and the log-linear table bends most near leakage.
+# least MATCH_FLOOR. Under 5 uA C_R takes more than two periods to reach V_th at every
+# corner, so the duty there is 1 whatever the table gives, and the log-linear table bends
+# most near leakage (1.4% at 1.1 uA at fs, 125 C and 1.35 V, and 1.1% at 2.0 uA at fs,
+# 125 C and 1.65 V, on the core with eight plates of C_R).
 MATCH_LIMIT = 0.01
-MATCH_FLOOR = 1e-6
+MATCH_FLOOR = 5e-6
 LEAK = 1e-12
 
 # Transient conditions, as in the sweep bench
@@ -55,13 +58,15 @@ SLOW_DUTIES = (0.5, 0.45, 0.4, 0.35, 0.3)
 PERIODS = 10
 
 # The top point: the first of these duties, by the DC current alone, at which PWM still falls
-# within the period. Its short low time sets the burst's time constant.
-TOP_DUTIES = (0.95, 0.9, 0.85, 0.8, 0.75, 0.7, 0.65, 0.6)
+# within the period and holds its duty. Its low current sets the charging mirror's turn-on. At
+# ss, -40 C and 1.35 V the charging mirror's late turn-on at low currents takes a DC duty of
+# 0.6 to a duty of 1, and a DC duty of 0.55 to one that alternates from cycle to cycle.
+TOP_DUTIES = (0.95, 0.9, 0.85, 0.8, 0.75, 0.7, 0.65, 0.6, 0.55, 0.5, 0.45, 0.4)
 
-# The fold output's charge in volts on C_R (sigma of head_start), searched on a
-# logarithmic grid for the least that fits
-SIGMA_RANGE = (1e-3, 10.0)
-SIGMA_STEPS = 500
+# A point holds its duty where PWM's high time in the last period is within STEADY of the
+# period's high time before it.
+STEADY = 0.002
+
 
 
 PROBLEM = re.compile(ERROR.pattern + r"|timestep too small|singular matrix", re.I)
@@ -257,10 +262,23 @@ def hold_leakage(charge: list[list[float]], name: str) -> list[list[float]]:
     return [[max(value, LEAK) for value in row] for row in charge]
 
 
-def corner_fits(name: str, netlist: Path) -> dict:
+def kept_file(keep: Path | None, netlist: Path, name: str, part: str) -> Path | None:
+    """Where a corner's DC runs or finished fits are kept for a run on the same netlist."""
+    if keep is None:
+        return None
+    digest = hashlib.sha256(netlist.read_bytes()).hexdigest()[:16]
+    return keep / f"{digest}_{name}_{part}.json"
+
+
+def dc_runs(name: str, netlist: Path, keep: Path | None) -> tuple[str, dict[str, str]]:
+    """ngspice's output and files of the DC deck at `name`, from `keep` where a run on the same
+    netlist left them."""
     corner = CORNERS[name]
     vea = grid(VEA_BOTTOM, corner.vdd, VEA_STEP / 2)
-    ramp = grid(0.0, RAMP_TOP, RAMP_STEP / 2)
+    kept = kept_file(keep, netlist, name, "dc")
+    if kept is not None and kept.is_file():
+        found = json.loads(kept.read_text())
+        return found["stdout"], found["files"]
     cap_runs = "".join(CAP_RUN.format(bias=bias, frequency=f"{CAP_FREQUENCY:g}")
                        for bias in CAP_BIASES)
     text = DC_DECK.format(models=models(name), netlist=netlist, temp=f"{corner.temp:g}",
@@ -269,6 +287,19 @@ def corner_fits(name: str, netlist: Path) -> dict:
                           ramp_top=f"{RAMP_TOP + RAMP_STEP / 4:g}", ramp_step=RAMP_STEP / 2,
                           cap_runs=cap_runs)
     stdout, files = ngspice(text, ["charge.txt", "inverter.txt"], name)
+    if kept is not None:
+        kept.write_text(json.dumps({"stdout": stdout, "files": files}))
+    return stdout, files
+
+
+def corner_fits(name: str, netlist: Path, keep: Path | None = None) -> dict:
+    store = kept_file(keep, netlist, name, "fits")
+    if store is not None and store.is_file():
+        return json.loads(store.read_text())
+    corner = CORNERS[name]
+    vea = grid(VEA_BOTTOM, corner.vdd, VEA_STEP / 2)
+    ramp = grid(0.0, RAMP_TOP, RAMP_STEP / 2)
+    stdout, files = dc_runs(name, netlist, keep)
 
     # charging current, V_EA inner and V_RAMP outer
     rows = columns(files["charge.txt"], 3, f"{name} charge")
@@ -292,16 +323,28 @@ def corner_fits(name: str, netlist: Path) -> dict:
     kept = [cap for cap, bias in zip(caps, CAP_BIASES) if abs(bias - vth) >= CAP_CLEAR]
 
     fits = {"charge": [row[::2] for row in charge[::2]], "vth": vth, "cap": cap}
-    worst = interpolation_error(fits, vea, ramp, charge)
+    worst, where = interpolation_error(fits, vea, ramp, charge)
     if worst > MATCH_LIMIT:
-        fail(f"{name}: the tables miss the points between them by {100 * worst:.1f} %")
+        fail(f"{name}: the tables miss the points between them by {100 * worst:.1f} % "
+             f"at V_EA = {where[0]:.4f} V and V_RAMP = {where[1]:.4f} V")
     fits["match"] = worst
     fits["spread"] = max(kept) / min(kept) - 1
-    points = transient_points(name, netlist, fits)
-    lag0, volts, sigma = burst_fit(points, name)
+    found = kept_file(keep, netlist, name, "points")
+    if found is not None and found.is_file():
+        points = [tuple(point) for point in json.loads(found.read_text())]
+    else:
+        points = transient_points(name, netlist, fits)
+        if found is not None:
+            found.write_text(json.dumps(points))
+    # where no top duty holds above the slow point, the search ends at the slow point's own
+    # current or a little above it (at tt, -40 C and 1.35 V), and the fits keep two points
+    if len(points) == 3 and points[2][0] >= points[1][0]:
+        points = points[:2]
+    fits["lags"] = lags(points, cap, name)
     fits["crossing"] = [(speed, level) for speed, level, _, _ in points]
     fits["points"] = points
-    fits["lag"], fits["burst"] = lag0, (volts, sigma)
+    if store is not None:
+        store.write_text(json.dumps(fits))
     return fits
 
 
@@ -337,12 +380,13 @@ def slow_vea(name: str, fits: dict, duty: float) -> float:
 def transient(name: str, netlist: Path, fits: dict, vea: float,
               label: str) -> tuple[float, float, float, float] | None:
     """(slope, crossing voltage, lag, low time) in the last period at `vea`, or None where PWM
-    does not rise in it or does not fall within a period of its rise.
+    does not rise in it, does not fall within a period of its rise, or has a high time that
+    differs from the period's before by more than STEADY of the period.
 
     The lag is what the high time holds beyond the clock pulse and the model's ramp time to
-    the crossing voltage: the ramp's late start after CLKP falls less PWM's own delay in
-    rising, less the head start that the previous low time gave the ramp. The low time runs
-    from PWM's fall in the period before to its rise.
+    the crossing voltage: the switch's closing after CLKP falls and the charging mirror's
+    turn-on, less PWM's rise within the reset. The low time runs from PWM's fall in the
+    period before to its rise.
     """
     corner = CORNERS[name]
     period = 1 / FCLK
@@ -383,6 +427,12 @@ def transient(name: str, netlist: Path, fits: dict, vea: float,
     if not falls or falls[0] > rise + period:
         return None
     fall = falls[0]
+    # the period before: PWM's rise in it and the fall that ends it
+    earlier = passes(before, first + 1, True)
+    if not earlier or earlier[0] > previous[-1]:
+        return None
+    if abs((fall - rise) - (previous[-1] - earlier[0])) > STEADY * period:
+        return None
     index = next(index for index, instant in enumerate(instants) if instant >= fall)
     share = (fall - instants[index - 1]) / (instants[index] - instants[index - 1])
     level = ramp[index - 1] + share * (ramp[index] - ramp[index - 1])
@@ -417,61 +467,32 @@ def transient_points(name: str, netlist: Path, fits: dict) -> list[tuple[float, 
          f"{', '.join(f'{target:g}' for target in TOP_DUTIES)}")
 
 
-def burst_fit(points: list[tuple[float, ...]], name: str) -> tuple[float, float, float]:
-    """The lag that every ramp has (s), the burst's saturated head start (V) and the fold
-    output's charge in volts (sigma), through the three transient points exactly.
-
-    Each point's lag is lag0 - head_start(low, slope) / slope. For a given sigma that is
-    linear in lag0 and volts, fixed by the fast and slow points, and sigma is the least at
-    which the top point agrees too.
-    """
-    if len(points) != 3:
-        fail(f"{name}: {len(points)} transient points, not 3")
-
-    def solve(sigma: float) -> tuple[float, float, float]:
-        shares = [head_start({"burst": (1.0, sigma)}, low, speed) / speed
-                  for speed, _, _, low in points]
-        (_, _, lag_fast, _), (_, _, lag_slow, _), (_, _, lag_top, _) = points
-        if shares[0] == shares[1]:
-            return math.nan, math.nan, math.nan
-        volts = (lag_slow - lag_fast) / (shares[0] - shares[1])
-        lag0 = lag_fast + volts * shares[0]
-        return lag0, volts, lag0 - volts * shares[2] - lag_top
-
-    low, high = (math.log(value) for value in SIGMA_RANGE)
-    sigmas = [math.exp(low + (high - low) * index / SIGMA_STEPS)
-              for index in range(SIGMA_STEPS + 1)]
-    residuals = [solve(sigma)[2] for sigma in sigmas]
-    for index in range(SIGMA_STEPS):
-        a, b = residuals[index], residuals[index + 1]
-        if math.isfinite(a) and math.isfinite(b) and a * b <= 0:
-            left, right = sigmas[index], sigmas[index + 1]
-            for _ in range(60):
-                middle = math.sqrt(left * right)
-                if solve(left)[2] * solve(middle)[2] <= 0:
-                    right = middle
-                else:
-                    left = middle
-            sigma = math.sqrt(left * right)
-            lag0, volts, residual = solve(sigma)
-            # a sign change across a pole of the solution is no fit
-            if abs(residual) < 1e-13 and abs(volts) <= RAMP_TOP:
-                return lag0, volts, sigma
-    fail(f"{name}: no burst charge from {SIGMA_RANGE[0]:g} V to {SIGMA_RANGE[1]:g} V fits "
-         "the three transient points")
+def lags(points: list[tuple[float, ...]], cap: float, name: str) -> list[tuple[float, float]]:
+    """(charging current at V_th in A, lag in s) at the two or three transient points, fastest
+    first."""
+    if len(points) not in (2, 3):
+        fail(f"{name}: {len(points)} transient points, not 2 or 3")
+    found = [(speed * cap, lag) for speed, _, lag, _ in points]
+    currents = [current for current, _ in found]
+    if not all(high > low for high, low in zip(currents, currents[1:])):
+        fail(f"{name}: the transient points' currents do not fall from the fast point to the "
+             f"top one ({', '.join(f'{current * 1e6:.2f} uA' for current in currents)})")
+    return found
 
 
 def interpolation_error(fits: dict, vea: list[float], ramp: list[float],
-                        charge: list[list[float]]) -> float:
-    """Largest relative miss of the model's interpolation at the points the tables drop."""
-    worst = 0.0
+                        charge: list[list[float]]) -> tuple[float, tuple[float, float]]:
+    """Largest relative miss of the model's interpolation at the points the tables drop, and
+    its (V_EA, V_RAMP)."""
+    worst, where = 0.0, (math.nan, math.nan)
     for row, gate in enumerate(vea):
         for column, level in enumerate(ramp):
             direct = charge[row][column]
             if (row % 2 or column % 2) and direct >= MATCH_FLOOR:
                 found = interpolate(fits["charge"], gate, level)
-                worst = max(worst, abs(found / direct - 1))
-    return worst
+                if abs(found / direct - 1) > worst:
+                    worst, where = abs(found / direct - 1), (gate, level)
+    return worst, where
 
 
 def numbers(values: list[float]) -> str:
@@ -491,16 +512,16 @@ def write(fits: dict[str, dict], netlist: Path) -> str:
         "# VEA_STEP and at V_RAMP from 0 to RAMP_TOP in RAMP_STEP (held at 1 pA where the pair",
         "# leaves only leakage), rrg_inv's DC threshold (V),",
         "# the capacitance on RAMP (F), at a fast, a slow and a top ramp the slope (V/s) and",
-        "# the ramp at PWM's fall (V), the lag that every ramp has beyond the clock pulse and",
-        "# the ramp time (s), the burst's saturated head start (V) and the fold output's charge",
-        "# in volts on C_R (V), and the transient points themselves: slope, crossing, lag (s)",
-        "# and PWM's low time (s).",
+        "# the ramp at PWM's fall (V), at the same points the charging current at V_th (A) and",
+        "# what the high time holds beyond the clock pulse and the ramp time (s), and the",
+        "# transient points themselves: slope, crossing, lag (s) and PWM's low time (s).",
         "",
         "FITS = {",
     ]
     for name, corner in CORNERS.items():
         fit = fits[name]
         points = ", ".join(f"({numbers(point)})" for point in fit["crossing"])
+        lags_text = ", ".join(f"({numbers(point)})" for point in fit["lags"])
         transients = ", ".join(f"({numbers(point)})" for point in fit["points"])
         lines += [
             f"    {name!r}: {{",
@@ -512,8 +533,7 @@ def write(fits: dict[str, dict], netlist: Path) -> str:
             f"        \"vth\": {fit['vth']:.6g},",
             f"        \"cap\": {fit['cap']:.6g},",
             f"        \"crossing\": ({points}),",
-            f"        \"lag\": {fit['lag']:.6g},",
-            f"        \"burst\": ({numbers(fit['burst'])}),",
+            f"        \"lags\": ({lags_text}),",
             f"        \"transients\": ({transients}),",
             "    },",
         ]
@@ -527,6 +547,8 @@ def main(argv: list[str] | None = None) -> int:
                         help="a netlist that defines the subcircuit rrg_core")
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--keep", type=Path, help="keep each corner's DC runs and fits here, "
+                        "and take them from here in a later run on the same netlist")
     args = parser.parse_args(argv)
     if args.workers < 1:
         fail(f"--workers {args.workers} is not a count of ngspice runs")
@@ -537,23 +559,29 @@ def main(argv: list[str] | None = None) -> int:
     netlist = args.netlist.resolve()
     start = time.monotonic()
 
+    if args.keep is not None:
+        args.keep.mkdir(parents=True, exist_ok=True)
+    # every corner runs to its end, so that one failure leaves the others kept
     with ThreadPoolExecutor(args.workers) as pool:
-        jobs = {name: pool.submit(corner_fits, name, netlist) for name in CORNERS}
-        try:
-            fits = {name: job.result() for name, job in jobs.items()}
-        except SystemExit:
-            pool.shutdown(cancel_futures=True)
-            raise
+        jobs = {name: pool.submit(corner_fits, name, netlist, args.keep) for name in CORNERS}
+        fits, failures = {}, []
+        for name, job in jobs.items():
+            try:
+                fits[name] = job.result()
+            except SystemExit as error:
+                failures.append(str(error.code))
+    if failures:
+        raise SystemExit("\n".join(failures))
 
     args.out.write_text(write(fits, netlist))
     for name, fit in fits.items():
         levels = " ".join(f"{level:.4f} V at {speed * 1e-6:.0f} mV/ns"
                           for speed, level in fit["crossing"])
-        volts, sigma = fit["burst"]
         print(f"{name}: vth {fit['vth']:.4f} V, C {fit['cap'] * 1e12:.4f} pF "
               f"(spread {100 * fit['spread']:.1f} %), crossing {levels}, lag "
-              f"{fit['lag'] * 1e9:.2f} ns, burst {volts * 1e3:.0f} mV over {sigma * 1e3:.0f} mV, "
-              f"tables within {100 * fit['match']:.2f} % between their points")
+              + " ".join(f"{lag * 1e9:.2f} ns at {current * 1e6:.1f} uA"
+                         for current, lag in fit["lags"])
+              + f", tables within {100 * fit['match']:.2f} % between their points")
     print(f"fits: wrote {args.out} in {time.monotonic() - start:.0f} s")
     return 0
 

@@ -1,5 +1,6 @@
 """Decide whether a failing `make prelayout` may stand: only when signoff ran to its end and
-every row it did not meet is pending."""
+every row it did not meet is pending and was not measured, because its bench prints no figure
+for it yet. A row that a bench measures and misses on the schematic fails, pending or not."""
 
 from __future__ import annotations
 
@@ -21,7 +22,7 @@ def pending_rows(text: str) -> set[str]:
 
 
 def unexplained(output: str, pending: str, runs: int = 1) -> list[str]:
-    """Rows that missed or were not measured with no pending row to carry them, or the
+    """Rows that missed, or were not measured with no pending row to carry them, or the
     reason the output of `runs` signoff runs cannot be judged."""
     lines = [line for line in output.splitlines()
              if line.strip() and not line.startswith(("make:", "make["))]
@@ -36,11 +37,10 @@ def unexplained(output: str, pending: str, runs: int = 1) -> list[str]:
     if crashes:
         return [f"a bench failed: {crash}" for crash in crashes]
     listed = pending_rows(pending)
-    carried = {f"controller:spec:{match.group(1)}" for match in rows} & listed
-    if "louver:run:prelayout" in listed:
-        carried.add("controller:spec:model_agreement")
     return [match.group(0) for match in rows
-            if match.group(2) != "met" and f"controller:spec:{match.group(1)}" not in carried]
+            if match.group(2) == "missed"
+            or (match.group(2) == "not measured"
+                and f"controller:spec:{match.group(1)}" not in listed)]
 
 
 def main(argv: list[str]) -> int:

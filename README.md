@@ -15,7 +15,7 @@ make test   # runs the tests (pytest)
 
 `make ringcheck` holds every built cell to the guard-ring rule of `louver/ringcheck.py`, which extraction cannot see: each tap loop closed on tap and on its li1 strap, nfets in a p-tap loop, pfets in an n-well closed by an n-tap loop, a deep n-well's p-tap loop inside its n-tap loop, and every device inside a loop. It prints `ring open` or `device outside ring` with the cell and place, and fails.
 
-`make prelayout` runs the sweep and step benches on the schematics at tt, ss and ff (`signoff sim signoff/controller.toml sweep --schematic --samples 0`, and the same for `step`), and `python -m louver size` prints the duty model's prediction against V_EA at each corner with the modulator gain dD/dV_EA.
+`make prelayout` runs the sweep and step benches on the schematics at tt, ss and ff (`signoff sim signoff/controller.toml sweep --schematic --samples 0`, and the same for `step`). It fails while the sweep prints no dead-time figures, and `.ci/run` lets that stand through `tools/prelayout.py` only for rows that no bench prints yet and that are pending; a measured miss, a crashed bench or a run cut short fails CI. `python -m louver size` prints the duty model's prediction against V_EA at each corner with the modulator gain dD/dV_EA.
 
 `make lock` copies the locked specification from `../shared/lock` without its pending list. `.ci/run` is what CI runs: it installs what it needs, builds, tests, runs the ring rule, prints `signoff/pending` and signs off.
 
@@ -39,11 +39,12 @@ signoff run signoff/controller.toml
 | `supply_ua` | largest average VDD current over the measured periods of any one step |
 | `model_error_pct` | at tt only, the largest error of `louver/rrg.py` against the steps whose duty is below 1 |
 
-The `step` bench finds its points at its own corner and sample. A DC run gives the static charging current into RAMP over the VEA range, the threshold of rrg_inv and the capacitance on RAMP, and Eq. 4 of the paper with the reset added turns them into estimates of VEA for a ladder of duties. Eq. 4 leaves out PWM's late rise after the reset, so one short transient holds every estimate for three cycles, and the bench takes the levels measured nearest a duty of 0.4 and of 0.85, and as the top point the highest level above 0.85 whose cycles all fall and agree within 0.01. After 30 cycles at `vea_lo` it steps VEA between `vea_lo` and `vea_hi`, between the 0.4 and 0.85 points and between the 0.85 and top points, both ways, just after CLKP falls and in the middle of the ramp, with one move from `vea_lo` to the 0.4 point, and holds each step for eight whole cycles.
+The `step` bench finds its points at its own corner and sample. A DC run gives the static charging current into RAMP over the VEA range, the threshold of rrg_inv and the capacitance on RAMP, and Eq. 4 of the paper with the reset added turns them into estimates of VEA for a ladder of duties. Eq. 4 leaves out the charging mirror's late turn-on after the reset, so one short transient holds every estimate for three cycles, and the bench takes the levels measured nearest a duty of 0.4 and of 0.85, and as the top point the highest level above 0.85 whose cycles all fall and agree within 0.01. After 30 cycles at `vea_lo` it steps VEA between `vea_lo` and `vea_hi`, between the 0.4 and 0.85 points and between the 0.85 and top points, both ways, just after CLKP falls and in the middle of the ramp, with one move from `vea_lo` to the 0.4 point, and holds each step for eight whole cycles.
 
 | Figure | Meaning |
 |---|---|
 | `settle_cycles` | the largest, over every step, of the whole cycles after the step's own cycle before every later cycle's duty lies within 0.01 of the final duty, the mean of the hold's last four cycles. A hold whose last four cycles spread past 0.01 about their mean, or creep by more than 0.005 from one pair to the next, has no final duty, and the bench fails. |
+| `duty_top` | the duty of the top point, printed beside the count so that the 30 samples show mismatch acting even where each settles in the same number of cycles; no row reads it |
 
 ## Layout of the repository
 
@@ -58,7 +59,7 @@ The `step` bench finds its points at its own corner and sample. A DC run gives t
 | `louver/ports.py` | the check that LEF pins follow the subcircuit's ports |
 | `designs/` | the cells of this release: primitives in `primitives.py`, the ramp core in `rrg.py`, and rows at the edges of what the generator accepts in `edges.py` |
 | `louver/waveform.py` | our reader of ngspice raw files, and the duty and supply figures computed from the samples |
-| `louver/rrg.py` | the duty model (Eq. 2 to 4 of the paper with the reset time and the ramp's burst at its start), on device tables in `louver/rrg_fits.py` that `tools/fits.py` writes, and the sizing code, which checks the transconductor candidates and the core as drawn (`python3 -m louver.rrg candidates` or `drawn`) at every point with the passives apart |
+| `louver/rrg.py` | the duty model (Eq. 2 to 4 of the paper with the reset time, and the lag of the switch's closing and the charging mirror's turn-on, straight in 1/I between transient points), on device tables in `louver/rrg_fits.py` that `tools/fits.py` writes, and the sizing code, which checks the transconductor candidates and the core as drawn (`python3 -m louver.rrg candidates` or `drawn`) at every point with the passives apart |
 | `benches/` | the signoff benches: `sweep.py` fills `sweep.sp` with a staircase of V_EA and computes the figures, and `step.py` finds its points with `step_dc.sp` and steps V_EA in `step.sp` |
 | `benches/study/` | short decks run by `tools/study.py`, among them `rrg_core_op.sp`, the ramp core's operating point, and `bias_startup.sp` and `bias_enable.sp`, the tail reference's start-up and enable at one point |
 | `tools/` | `bins.py`, which writes `louver/bins.py`, `study.py`, which runs a deck of `benches/study/` at one corner, `fits.py`, which writes the duty model's tables, `crossings.py`, which runs the sweep at the corner crossings and at every process corner with the passives apart, `candidates.py`, which writes the tables of the transconductor candidates that `python3 -m louver.rrg candidates` compares, `kit_compare.py`, which sets our rows beside the kit's generator, `convergence.py`, which chooses the benches' simulator settings (`doc/budget.rst`), and `prelayout.py`, which lets a failing `make prelayout` stand in CI only where signoff ran to its end and every row it missed is pending |
@@ -79,7 +80,7 @@ The `step` bench finds its points at its own corner and sample. A DC run gives t
 | `res_w035_l0705_s5`, `res_w141_l10_s1` | res_xhigh_po strings in a p-tap ring: five 0.35 by 0.705 um segments with four taps (24.9 kOhm at tt, taps at fifths), and one 1.41 by 10 um segment |
 | `rrg_inv` | the ramp core's threshold inverter, 0.527 V at tt, an nfet row beside a pfet row, each in its ring |
 | `ring_dnw` | the deep n-well ring on its own: a p-tap loop for the isolated p-well inside an n-tap loop on an n-well ring over the deep n-well's edge |
-| `rrg_core` | the ramp core: the pfet pair against V_R (a res_xhigh_po divider at 0.40 VDD with 2.6 pF of gate), its tail and V_GS/R reference with start-up and enable, the fold mirror, the switch that PWM opens, the charging mirror, the reset switches, C_R (1.08 pF), the threshold inverter and two buffer stages, its NMOS in a deep n-well |
+| `rrg_core` | the ramp core: the pfet pair against V_R (a res_xhigh_po divider at 0.40 VDD with about 16 pF of gate), its tail and V_GS/R reference with start-up and enable, the fold mirror, the switch that PWM opens, the charging mirror, the reset switches, C_R (0.86 pF of plates), the threshold inverter with the pfet that sets its output while CLKP is high, and two buffer stages, its NMOS in a deep n-well |
 | `edge_*` | rows at the edges of what the generator accepts: dummies at the least length of each model, the tallest rows of 20.2 um fingers that the ring alone keeps within the latch-up reach, and a 1000.005 um wide finger |
 
 A `Mos` row has the ports `D G S B`, a `Mirror` `IN OUT S B` (IN is the diode-connected reference), a `DiffPair` `GA GB DA DB S B`, a `Ring` `B` (a `dnw` ring `B N`, N being the deep n-well's tap), a `MimArray` `TOP BOT B` (top plate first), a `Resistor` `A Z T1 ... B` (the ends, then the taps in order along the string), and a `ThresholdInverter` `IN OUT VDD VSS`. Dummy fingers have their gates on `S`.
