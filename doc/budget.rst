@@ -152,6 +152,8 @@ and ``python3 tools/convergence.py NETLIST 1.5n:2e-4 1n:3e-4 1n:5e-4 --workers 3
      - 0.1
      - holds
 
+The chosen setting was checked again on the core that sets TH during the reset and has eight plates of C_R, with ``python3 tools/convergence.py NETLIST 1n:2e-4 --workers 4``, where NETLIST is the tt netlist that ``signoff run signoff/controller.toml`` extracted from the tree of commit 50bc098 (``build/signoff/controller/spec/sweep/tt/cells.spice``), with the sweep deck as it stood before its stop moved a quarter period past the last cycle. It still holds at all three corners: the duty moved by 0.0007 at tt, 0.0011 at ss and 0.0008 at ff, and the supply by 0.3 uA, 0.2 uA and 0.2 uA, at 0.31 to 0.40 core-seconds a cycle on a machine that ran eight or more processes on eight cores.
+
 The same command with ``--edge`` also held a noiseless edge at the step of the highest duty up to 0.85 for 100 cycles after 30 of warm-up. On that core no setting held it under 1 ps at all three corners: at 1 ns and 2e-4 the rms was 1.8 ps at tt, 9.0 ps at ss and 30.9 ps at ff, and 0.5 ns with 1e-4 gave 1.2 ps, 6.7 ps and 0.6 ps. The core of 4b58ba9 carried the charging path's memory (finding T1 of the review), which moves the edge from cycle to cycle by itself, so these figures do not separate the simulator's noise from the circuit's. The edge criterion has to be run again on the mended core before the jitter bench takes its settings.
 
 The target of 0.17 core-seconds a cycle is not reached: the chosen settings cost 0.18 to 0.23 on the core of 4b58ba9, against 0.68 with the forced 50 ps step.
@@ -205,5 +207,7 @@ Measured on a clean clone of ffc02f9 beside ``../shared`` with ``HOME=$(mktemp -
      - 32.2
    * - signoff: faults (two sweeps at three corners, and the ring rule)
      - 4.8
+
+The clean clone of 99c9481, with the step bench's levels moved off CLKP's edge, took 49.6 minutes with the same command: spec 2061 s, faults 312 s, DRC 80 s, extraction and LVS 110 s each, and pytest 323 s. The core of this tree, with TH set during the reset and eight plates of C_R, runs the same benches with the same cycles; on a machine shared with other runs its spec took 746 s on eight cores (``signoff run signoff/controller.toml``, tree of 50bc098), and 1052 s in an earlier run of the same core beside the refit of the duty model.
 
 The step bench takes about 18 of the spec's 32 minutes. The jitter, noise and power_on benches and the whole modulator do not fit in the 9 minutes left under 54 at these costs, so the next benches need a cheaper cycle or fewer cycles, and the sweep's 35 runs and the step's 33 are the first place to look.

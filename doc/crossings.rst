@@ -1,12 +1,12 @@
 Duty against V_EA, at the corners and their crossings
 ======================================================
 
-The sweep bench steps VEA into the extracted ``rrg_core`` from 0.30 V to 1.05 V at 30 MHz and measures the duty of PWM at each step (see the README for the bench). Every figure here was made from the tree of commit ffc02f9, whose core has the mended charging path (see the design review, the charging path after the review).
+The sweep bench steps VEA into the extracted ``rrg_core`` from 0.30 V to 1.05 V at 30 MHz and measures the duty of PWM at each step (see the README for the bench). Every figure here was made from the tree of commit 50bc098, whose core sets TH while CLKP is high and has eight plates of C_R (see the design review, the threshold's set and a smaller C_R).
 
 At the three corners
 --------------------
 
-From ``signoff sim signoff/controller.toml sweep --samples 0``, on the netlists that signoff extracted:
+From ``signoff run signoff/controller.toml``, on the netlists that signoff extracted:
 
 .. list-table::
    :header-rows: 1
@@ -17,22 +17,22 @@ From ``signoff sim signoff/controller.toml sweep --samples 0``, on the netlists 
      - duty_drop_max
      - supply_ua
    * - tt, 1.50 V, 27 C
-     - 0.146
+     - 0.181
      - 1
      - 0
-     - 288.2
+     - 285.5
    * - ss, 1.35 V, 125 C
-     - 0.224
+     - 0.240
      - 1
      - 0
-     - 225.3
+     - 221.6
    * - ff, 1.65 V, -40 C
-     - 0.099
+     - 0.140
      - 1
      - 0
-     - 357.4
+     - 353.9
 
-duty_low, duty_high, duty_monotonic and supply_current hold at all three corners, and so do the two crossing rows: duty_min is 0.224 at ss, -40 C and 1.35 V, and duty_max is 1 at ff, 125 C and 1.65 V. Their 30-sample rows at tt hold in every sample in ``signoff run signoff/controller.toml`` on a clean clone of the same commit (duty_min from 0.139 to 0.152, supply from 273.6 uA to 310.4 uA). The duty model (``louver/rrg.py``) still holds the tables fitted to the core of 4b58ba9 and misses the mended core by 32.1% at tt, so model_agreement is pending again.
+duty_low, duty_high, duty_monotonic and supply_current hold at all three corners, and so do the two crossing rows: duty_min is 0.242 at ss, -40 C and 1.35 V, and duty_max is 1 at ff, 125 C and 1.65 V. Their 30-sample rows at tt hold in every sample in the same run (duty_min from 0.174 to 0.188, supply from 270.4 uA to 305.3 uA). The duty model is in the design review.
 
 At the crossings
 ----------------
@@ -41,10 +41,11 @@ Each crossing runs the same bench on the netlist that signoff extracted for tt, 
 
 .. code-block:: sh
 
-   signoff sim signoff/controller.toml sweep --samples 0 --out build/signoff/sweep_new
-   python3 tools/crossings.py build/signoff/sweep_new/spec/sweep/tt/cells.spice --workers 3
+   signoff run signoff/controller.toml
+   cp build/signoff/controller/spec/sweep/tt/cells.spice build/crossings/cells_tt.spice
+   python3 tools/crossings.py build/crossings/cells_tt.spice --workers 2 --work build/crossings/runs
 
-and took 8.9 minutes on three workers. duty_max was 1 at every point.
+and took 14.1 minutes on two workers, on a machine busy with other runs. They ran on the working tree that became 50bc098 before the sweep bench's stop moved a quarter period past its last cycle, a change that leaves the figures at the three corners the same to six digits in ``signoff run signoff/controller.toml`` at 50bc098. duty_max was 1 at every point.
 
 .. list-table::
    :header-rows: 1
@@ -54,198 +55,198 @@ and took 8.9 minutes on three workers. duty_max was 1 at every point.
      - duty_drop_max
      - supply_ua
    * - ss, -40 C, 1.35 V
-     - 0.224
+     - 0.242
      - 0
-     - 278.8
+     - 274.5
    * - ss, -40 C, 1.65 V
-     - 0.170
+     - 0.199
      - 0
-     - 299.4
+     - 295.8
    * - ff, 125 C, 1.65 V
-     - 0.107
+     - 0.150
      - 0
-     - 291.5
+     - 288.0
    * - ff, 125 C, 1.35 V
-     - 0.137
+     - 0.175
      - 0
-     - 265.5
+     - 263.3
    * - sf, -40 C, 1.35 V
-     - 0.194
+     - 0.222
      - 0
-     - 267.1
+     - 264.7
    * - sf, -40 C, 1.65 V
-     - 0.146
+     - 0.182
      - 0
-     - 290.2
+     - 287.6
    * - sf, 125 C, 1.35 V
-     - 0.193
+     - 0.223
      - 0
-     - 205.0
+     - 202.6
    * - sf, 125 C, 1.65 V
-     - 0.151
+     - 0.188
      - 0
-     - 226.3
+     - 222.9
    * - fs, -40 C, 1.35 V
-     - 0.154
-     - 0
-     - 332.9
-   * - fs, -40 C, 1.65 V
-     - 0.118
-     - 0
-     - 356.1
-   * - fs, 125 C, 1.35 V
-     - 0.173
-     - 0
-     - 286.6
-   * - fs, 125 C, 1.65 V
-     - 0.128
-     - 0
-     - 312.3
-   * - tt, -40 C, 1.35 V, R and C high
-     - 0.203
-     - 0
-     - 274.6
-   * - tt, -40 C, 1.35 V, R and C low
-     - 0.139
-     - 0
-     - 336.6
-   * - tt, 125 C, 1.35 V, R and C high
-     - 0.209
-     - 0
-     - 219.7
-   * - tt, 125 C, 1.35 V, R and C low
-     - 0.146
-     - 0
-     - 267.2
-   * - tt, -40 C, 1.65 V, R and C high
-     - 0.155
-     - 0
-     - 296.3
-   * - tt, -40 C, 1.65 V, R and C low
-     - 0.105
-     - 0
-     - 361.0
-   * - tt, 125 C, 1.65 V, R and C high
-     - 0.164
-     - 0
-     - 241.8
-   * - tt, 125 C, 1.65 V, R and C low
-     - 0.113
-     - 0
-     - 290.3
-   * - ss, -40 C, 1.35 V, R and C low
-     - 0.154
-     - 0
-     - 341.3
-   * - ss, 125 C, 1.35 V, R and C high
-     - 0.224
-     - 0
-     - 225.3
-   * - ss, 125 C, 1.35 V, R and C low
-     - 0.158
-     - 0
-     - 275.5
-   * - ss, -40 C, 1.65 V, R and C low
-     - 0.115
-     - 0
-     - 366.1
-   * - ss, 125 C, 1.65 V, R and C high
-     - 0.173
-     - 0
-     - 245.2
-   * - ss, 125 C, 1.65 V, R and C low
-     - 0.121
-     - 0
-     - 297.0
-   * - ff, -40 C, 1.35 V, R and C high
      - 0.184
      - 0
-     - 270.7
-   * - ff, -40 C, 1.35 V, R and C low
-     - 0.126
+     - 329.4
+   * - fs, -40 C, 1.65 V
+     - 0.155
      - 0
-     - 331.2
-   * - ff, 125 C, 1.35 V, R and C high
-     - 0.197
+     - 352.3
+   * - fs, 125 C, 1.35 V
+     - 0.200
      - 0
-     - 221.0
-   * - ff, -40 C, 1.65 V, R and C high
-     - 0.146
+     - 283.9
+   * - fs, 125 C, 1.65 V
+     - 0.165
      - 0
-     - 295.0
-   * - ff, -40 C, 1.65 V, R and C low
-     - 0.099
+     - 309.5
+   * - tt, -40 C, 1.35 V, R and C high
+     - 0.227
      - 0
-     - 357.4
-   * - ff, 125 C, 1.65 V, R and C high
-     - 0.154
+     - 270.6
+   * - tt, -40 C, 1.35 V, R and C low
+     - 0.173
      - 0
-     - 246.1
-   * - sf, -40 C, 1.35 V, R and C high
-     - 0.235
+     - 334.6
+   * - tt, 125 C, 1.35 V, R and C high
+     - 0.232
      - 0
-     - 245.1
-   * - sf, -40 C, 1.35 V, R and C low
-     - 0.159
+     - 215.8
+   * - tt, 125 C, 1.35 V, R and C low
+     - 0.181
      - 0
-     - 299.2
-   * - sf, 125 C, 1.35 V, R and C high
-     - 0.234
+     - 265.1
+   * - tt, -40 C, 1.65 V, R and C high
+     - 0.188
      - 0
-     - 188.7
-   * - sf, 125 C, 1.35 V, R and C low
-     - 0.160
+     - 292.2
+   * - tt, -40 C, 1.65 V, R and C low
+     - 0.147
      - 0
-     - 229.6
-   * - sf, -40 C, 1.65 V, R and C high
-     - 0.177
+     - 359.3
+   * - tt, 125 C, 1.65 V, R and C high
+     - 0.195
      - 0
-     - 266.6
-   * - sf, -40 C, 1.65 V, R and C low
-     - 0.119
+     - 236.9
+   * - tt, 125 C, 1.65 V, R and C low
+     - 0.155
      - 0
-     - 324.6
-   * - sf, 125 C, 1.65 V, R and C high
+     - 287.5
+   * - ss, -40 C, 1.35 V, R and C low
      - 0.183
      - 0
-     - 209.5
-   * - sf, 125 C, 1.65 V, R and C low
-     - 0.125
+     - 339.4
+   * - ss, 125 C, 1.35 V, R and C high
+     - 0.240
      - 0
-     - 251.6
-   * - fs, -40 C, 1.35 V, R and C high
+     - 221.6
+   * - ss, 125 C, 1.35 V, R and C low
      - 0.186
      - 0
-     - 304.8
+     - 273.9
+   * - ss, -40 C, 1.65 V, R and C low
+     - 0.153
+     - 0
+     - 364.8
+   * - ss, 125 C, 1.65 V, R and C high
+     - 0.202
+     - 0
+     - 241.1
+   * - ss, 125 C, 1.65 V, R and C low
+     - 0.159
+     - 0
+     - 295.1
+   * - ff, -40 C, 1.35 V, R and C high
+     - 0.213
+     - 0
+     - 266.7
+   * - ff, -40 C, 1.35 V, R and C low
+     - 0.165
+     - 0
+     - 329.3
+   * - ff, 125 C, 1.35 V, R and C high
+     - 0.224
+     - 0
+     - 216.9
+   * - ff, -40 C, 1.65 V, R and C high
+     - 0.178
+     - 0
+     - 289.3
+   * - ff, -40 C, 1.65 V, R and C low
+     - 0.140
+     - 0
+     - 353.9
+   * - ff, 125 C, 1.65 V, R and C high
+     - 0.189
+     - 0
+     - 240.7
+   * - sf, -40 C, 1.35 V, R and C high
+     - 0.257
+     - 0
+     - 241.7
+   * - sf, -40 C, 1.35 V, R and C low
+     - 0.193
+     - 0
+     - 298.0
+   * - sf, 125 C, 1.35 V, R and C high
+     - 0.255
+     - 0
+     - 185.2
+   * - sf, 125 C, 1.35 V, R and C low
+     - 0.195
+     - 0
+     - 228.2
+   * - sf, -40 C, 1.65 V, R and C high
+     - 0.208
+     - 0
+     - 262.9
+   * - sf, -40 C, 1.65 V, R and C low
+     - 0.160
+     - 0
+     - 323.2
+   * - sf, 125 C, 1.65 V, R and C high
+     - 0.213
+     - 0
+     - 205.0
+   * - sf, 125 C, 1.65 V, R and C low
+     - 0.167
+     - 0
+     - 249.1
+   * - fs, -40 C, 1.35 V, R and C high
+     - 0.209
+     - 0
+     - 300.2
    * - fs, -40 C, 1.35 V, R and C low
-     - 0.128
+     - 0.162
      - 0
-     - 373.5
+     - 371.2
    * - fs, 125 C, 1.35 V, R and C high
-     - 0.205
+     - 0.226
      - 0
-     - 264.5
+     - 261.2
    * - fs, 125 C, 1.35 V, R and C low
-     - 0.145
+     - 0.178
      - 0
-     - 318.6
+     - 316.9
    * - fs, -40 C, 1.65 V, R and C high
-     - 0.143
+     - 0.175
      - 0
-     - 327.2
+     - 322.1
    * - fs, -40 C, 1.65 V, R and C low
-     - 0.097
+     - 0.138
      - 0
-     - 398.2
+     - 395.6
    * - fs, 125 C, 1.65 V, R and C high
-     - 0.154
+     - 0.185
      - 0
-     - 289.9
+     - 286.2
    * - fs, 125 C, 1.65 V, R and C low
-     - 0.107
+     - 0.148
      - 0
-     - 345.1
+     - 343.4
 
-Every row holds at every point. The weakest point for duty_low is sf, -40 C, 1.35 V with high R and C (0.235), and the highest supply is at fs, -40 C, 1.65 V with low R and C (398.2 uA), 1.8 uA under the 400 uA row. The two points that missed duty_monotonic through the charging path's memory (fs, 125 C, 1.65 V with nominal passives, and sf, 125 C, 1.65 V with low R and C) now hold, with duty_drop_max under 1e-14.
+Every row holds at every point. The weakest point for duty_low is sf, -40 C, 1.35 V with high R and C (0.257), and the highest supply is at fs, -40 C, 1.65 V with low R and C (395.6 uA), 4.4 uA under the 400 uA row. duty_drop_max stays under 1e-14 everywhere.
 
 These points stay outside CI. A signoff corner of their own would judge every row there, which the locked pending list does not allow while a row misses, and signoff takes the transistor process only from the locked corners, so the sf and fs points cannot be rows. The power_on bench, which the plan also runs at every crossing, waits for the supply monitor.

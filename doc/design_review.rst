@@ -24,7 +24,7 @@ First review
      - With a mirror of k = 4 the jitter and the supply current cannot both be met.
      - serious
      - k = 1, C_R of about 1.5 pF, and the M1 branch limited to about 1.3 times what ss needs.
-     - Partly. ``rrg_core`` has k = 1 and a switch that PWM opens between the fold and the charging mirror once the ramp has crossed, and its sweep rows hold at the three corners (see the transconductor as drawn, below). C_R is 1.08 pF, not 1.5 pF, to hold duty_low at ss and the supply at ff together. The jitter bench and the noise budget of the sizing code will cover the rest.
+     - Partly. ``rrg_core`` has k = 1 and a switch that PWM opens between the fold and the charging mirror once the ramp has crossed, and its sweep rows hold at the three corners (see the transconductor as drawn, below). C_R was drawn at 1.08 pF, not 1.5 pF, to hold duty_low at ss and the supply at ff together, and is 0.86 pF of plates since TH is set during the reset (see the threshold's set and a smaller C_R, below). The jitter bench and the noise budget of the sizing code will cover the rest.
    * - O3
      - The break-before-make swallows a switch pulse shorter than its delay, so the dead time is lost near a duty of 0.85.
      - serious
@@ -69,7 +69,7 @@ First review
      - The jitter budget does not close with C_R = 1 pF.
      - serious
      - As O2.
-     - Partly. C_R is drawn at 1.08 pF in ``rrg_core``, which raises the ramp's noise by about 18% at a fixed slope (see the transconductor as drawn). The jitter row and the budget test of the sizing code will cover the rest.
+     - Partly. C_R is drawn at 0.86 pF of plates in ``rrg_core`` (1.08 pF before TH was set during the reset), which raises the ramp's noise by about 32% at a fixed slope against the 1.51 pF of the budget (see the transconductor as drawn, and the threshold's set and a smaller C_R). The jitter row and the budget test of the sizing code will cover the rest.
    * - B2
      - At ff the ramp core draws over 400 uA at V_EA = 0.30 V, and a mean over the staircase would hide it.
      - serious
@@ -216,7 +216,7 @@ The review of the first cells and the review of the transconductor change raised
    * - V4
      - With five 16/0.5 um units a side the common source sits so high at sf, -40 C and 1.35 V that the tail keeps 8 mV.
      - Eight 16/0.35 um units a side, with the n-well at the rail.
-     - ``tests/test_review_runs.py`` gives 0.305 V across the tail at V_EA = 0.30 V and 0.149 V at a duty of 0.85 (tree of 9b56570), which stays a listed miss (``louver:miss:tail_room_85``). The sweep at that crossing meets duty_low and duty_high.
+     - ``tests/test_review_runs.py`` gives 0.305 V across the tail at V_EA = 0.30 V and 0.149 V at a duty of 0.85 (tree of 9b56570), and 0.128 V at a duty of 0.85 with eight plates of C_R, which put that duty at a higher V_EA (tree of 50bc098). It stays a listed miss (``louver:miss:tail_room_85``). The sweep at that crossing meets duty_low and duty_high.
 
 
 The transconductor's candidates
@@ -340,8 +340,8 @@ A third review worked cases through the core as drawn at commit 9f6e46f, on its 
      - Covered by
    * - T1
      - A step of VEA into a duty near 1 creeps for 10 cycles, because the gate between the fold and the charging mirror leaves the ramp a burst of current that depends on PWM's previous low time.
-     - The switch opens when PWM falls and closes once PWM has risen and CLKP has fallen. While it is open the fold's output draws its current from the pair's V_R side, which has a diode of its own, and the charging mirror's gate is held at VDD, so every ramp starts from the same state. V_R and the tail's gate line carry about 16 pF each.
-     - The step bench, in ``signoff run signoff/controller.toml`` on a clean clone of ffc02f9: 1 cycle at tt and at ff, and 1 to 2 cycles in the 30 samples, so ``settle_mc`` is met. At ss the duty near the top of the range alternates from cycle to cycle, through a second mechanism in the threshold inverter, the step into it never reaches a final duty, and ``settle`` stays pending (see the charging path after the review, below). The two crossings that missed duty_monotonic through the memory now hold (``doc/crossings.rst``).
+     - The switch opens when PWM falls and closes once PWM has risen and CLKP has fallen. While it is open the fold's output draws its current from the pair's V_R side, which has a diode of its own, and the charging mirror's gate is held at VDD, so every ramp starts from the same state. V_R and the tail's gate line carry about 16 pF each. TH is set while CLKP is high, so PWM rises at the same time in every cycle.
+     - The step bench, in ``signoff run signoff/controller.toml``: on a clean clone of ffc02f9, 1 cycle at tt and at ff and 1 to 2 cycles in the 30 samples, while at ss the duty near the top of the range alternated from cycle to cycle through a second mechanism in the threshold inverter. With TH set during the reset and C_R cut to eight plates (see the threshold's set, below), 1 cycle at tt, ss and ff and in every sample, so ``settle`` and ``settle_mc`` are met. The two crossings that missed duty_monotonic through the memory hold (``doc/crossings.rst``).
    * - T2
      - At fs, 125 C and 1.35 V the fold diode takes the pair's V_EA side out of saturation, and duty_low misses at 0.307 with high R and C.
      - The fold is sixteen 16/1 um fingers a side. The sizing code checks the pair's source-drain voltage at vea_lo at every point with the passives apart, against 0.10 V.
@@ -375,4 +375,28 @@ Finding T1 traced the memory to the switch between the fold and the charging mir
 
 On the core as drawn (commit ffc02f9) the step bench gives 1 cycle at tt and at ff, and 1 to 2 in the 30 samples. duty_min is 0.146 at tt, 0.224 at ss and 0.099 at ff, and the supply at ff is 357.4 uA, against 0.135, 0.207, 0.089 and 345.6 uA before. At vea_lo, where the V_R side carries almost nothing, FOLDOUT falls to near 0 V while the switch is open, and the charge it then takes from MIRROR speeds the start of the ramp. The start is the same in every cycle, so it shows as a shorter duty at the bottom of the range, not as memory.
 
-At ss no V_EA above the 0.85 point holds a steady duty. Near the top of the range the ramp crosses the threshold just before the reset, TH falls only part of the way before RAMP is pulled down, and rrg_inv's weak pfet then lifts it again from a level that depends on the previous cycle. PWM's rise alternates between 3.3 ns and 3.8 ns after CLKP, and the duty between 0.87 and 0.91 at V_EA = 0.634 V. A faster rise of TH would remove this, but PWM would then rise within the reset and every duty would grow by about 0.05 to 0.09, which duty_low at ss cannot take unless the ramp is made faster too. The row stays pending with this finding.
+At ss the drawn core of ffc02f9 held no V_EA above the 0.85 point at a steady duty. Near the top of the range the ramp crosses the threshold just before the reset, TH falls only part of the way before RAMP is pulled down, and rrg_inv's weak pfet then lifts it again from a level that depends on the previous cycle. PWM's rise, and with it the switch's closing and the ramp's start, alternated between about 3.3 ns and 3.8 ns after CLKP, and the duty between 0.87 and 0.91 at V_EA = 0.634 V. At ss, -40 C and 1.35 V the rise alternated between 2.8 ns and 6.1 ns, and the duty between 0.816 and 0.884 at V_EA = 0.60 V.
+
+The threshold's set and a smaller C_R
+-------------------------------------
+
+The loop runs from TH's level at the reset, through PWM's rise and the switch, to the next ramp's start and its crossing. Three arrangements that break it were tried on copies of the extracted netlist of ffc02f9, with devices added or gates tied off by hand, by short transients of the deck of ``tools/fits.py`` (6 to 12 periods, the duty of each period and the supply over the last one). None of them was committed.
+
+1. A pfet (two 1/0.35 um fingers) that sets TH to VDD while CLKP is high, driven by an inverter like GATEINV. PWM then rises 0.84 ns after CLKP in every cycle, and at ss, -40 C and 1.35 V the duty at V_EA = 0.60 V holds 0.905 in every cycle. But the high time now starts within the reset, and duty_min at vea_lo rose from 0.147 to 0.204 at tt, 0.225 to 0.277 at ss and 0.100 to 0.155 at ff, and from 0.236 to 0.292 at sf, -40 C and 1.35 V with high R and C, 0.008 under duty_low. The switch also closes as CLKP falls rather than at PWM's late rise, and the supply at fs, -40 C and 1.65 V with low R and C rose from 398.1 uA to 402.0 uA, over the 400 uA row.
+2. The switch closed on CLKP alone (the NOR's PWMB inputs tied off), so that the ramp starts as CLKP falls whatever PWM does. No duty alternated, and duty_min fell to 0.124 at tt and 0.081 at sf, -40 C and 1.35 V with high R and C, because PWM still rises late. But the switch then stays closed through PWM's low time, and the supply at fs, -40 C and 1.65 V with low R and C was 661.7 uA.
+3. The set of the first, with the switch closed on PWM alone (the NOR's CLKP inputs tied off), so that the charging mirror settles within the reset. The supply at that point was 429.2 uA, from the charging current into the reset switch, and duty_min at tt was still 0.192.
+
+The core takes the first, with C_R cut from ten plates to eight (0.86 pF of plates at nominal), which speeds every ramp by a fifth, pays back the duty that the early rise adds, and shortens the time in which the switch is closed. On the copy with eight plates, duty_min at sf, -40 C and 1.35 V with high R and C was 0.257 and the supply at fs, -40 C and 1.65 V with low R and C 393.7 uA, and the duty at vea_hi at ff, 125 C and 1.65 V was still 1.
+
+On the core as drawn at 50bc098, ``signoff run signoff/controller.toml`` gives settle_cycles of 1 at tt, ss and ff and in each of the 30 samples, so ``settle`` and ``settle_mc`` are met. The top point that the step bench holds is a duty of 0.976 at ss, 0.960 at tt and 0.954 at ff, and 0.951 to 0.970 in the samples. duty_min is 0.181 at tt, 0.240 at ss and 0.140 at ff (0.174 to 0.188 in the samples), and the supply 285.5 uA at tt, 221.6 uA at ss and 353.9 uA at ff (270.4 uA to 305.3 uA in the samples). The crossings are in ``doc/crossings.rst``.
+
+The duty model on the core with TH set
+--------------------------------------
+
+With every ramp starting from the same state, the burst of finding T1 is gone from the duty model of ``louver/rrg.py``. What the high time holds beyond the clock pulse and the ramp time is now the switch's closing a gate delay after CLKP falls and the charging mirror's turn-on, as the fold's current pulls MIRROR down from VDD, less PWM's rise within the reset. The turn-on takes about a fixed charge over the fold's current, so the model holds the lag piecewise straight in 1/I through the fast, slow and top transient points of ``tools/fits.py``. The tables were refitted on the extracted netlist of the tree of commit 50bc098 (a copy of ``build/signoff/controller/netlists/rrg_core.spice`` from ``signoff run signoff/controller.toml``) by ``python3 tools/fits.py --netlist build/fits/rrg_core_extracted.spice --workers 8 --keep build/fits/keep``. The refit on the core of ffc02f9 had stopped at ss, -40 C and 1.35 V, where the duty alternated; the top point must now hold its duty from one period to the next, and the top duties go down to a DC duty of 0.4. At tt, -40 C and 1.35 V no top duty holds above the slow point, and that corner keeps two points. The check of the tables against the points between them starts at 5 uA, under which the ramp takes more than two periods and the duty is 1: at fs, 125 C the log-linear table missed by 1.4% at 1.1 uA (1.35 V) and 1.1% at 2.0 uA (1.65 V).
+
+The specification asks the model to agree within 15% at tt. The schematic was the case that missed, and three attempts were made:
+
+1. The tables of the extracted core alone: 50.7% on the schematic (4b58ba9).
+2. The capacitance on RAMP of the netlist under test in place of the tables' own (``cap`` of ``rrg.duty``, from the AC runs of the sweep bench): 38.7% on the mended schematic of ffc02f9, with the tables of 4b58ba9.
+3. The lag modelled as the switch's closing and the charging mirror's turn-on, refitted on the core with TH set, with the capacitance of the netlist under test: 8.8% on the schematic (``signoff sim signoff/controller.toml sweep --schematic --samples 0``) and 12.3% on the extracted core (``signoff run signoff/controller.toml``), both at tt on the tree of 50bc098, so ``model_agreement`` is met and ``louver:run:prelayout`` is dropped. The extracted core's largest miss is at V_EA = 0.60 V (0.352 against 0.308), between the fast and slow points, where the turn-on bends away from the straight line in 1/I.
