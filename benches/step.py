@@ -107,9 +107,10 @@ def read(path: Path) -> waveform.Raw:
 
 
 def deck_values(cell: str, raw: Path) -> dict[str, str]:
-    return {"header": sweep.setting("HEADER"), "netlist": sweep.setting("NETLIST"),
+    merged = sweep.netlist(raw.parent)
+    return {"header": sweep.setting("HEADER"), "netlist": str(merged),
             "vdd": f"{sweep.number('VDD')}", "cell": cell,
-            "ports": sweep.port_nodes(Path(sweep.setting("NETLIST")), cell), "raw": str(raw)}
+            "ports": sweep.port_nodes(merged, cell), "raw": str(raw)}
 
 
 # points from DC and Eq. 4

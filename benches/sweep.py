@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from louver import LouverError  # noqa: E402
+from louver import netlist as netlists  # noqa: E402
 from louver import waveform  # noqa: E402
 
 # V_EA step, settling periods and measured periods of each step
@@ -39,6 +40,9 @@ RELTOL = 2e-4
 # stop on the edge itself ended the step bench's check on the schematic at tt with "Timestep
 # too small".
 TAIL = 0.25
+
+# merged netlists written by this process, and their sources
+MERGED: dict[Path, Path] = {}
 
 CAP_RUN = """\
 alter Vramp dc={bias}
@@ -73,6 +77,25 @@ def number(name: str) -> float:
 # the node each port of the cell meets in the deck; EN is held high
 NODES = {"VEA": "vea", "CLKP": "clkp", "EN": "vdd", "PWM": "pwm", "RAMP": "ramp", "VDD": "vdd",
          "VSS": "0"}
+
+
+def netlist(folder: Path) -> Path:
+    """The netlist under test with its parallel fingers merged, written into the run folder."""
+    source = Path(setting("NETLIST"))
+    merged = folder / "merged.spice"
+    if MERGED.get(merged) == source:
+        return merged
+    try:
+        text = source.read_text()
+    except OSError as error:
+        fail(f"cannot read the netlist {source} ({error})")
+    result = netlists.merge_fingers(text)
+    merged.write_text(f"* {source} with its parallel fingers merged by benches/sweep.py\n"
+                      + result.text)
+    print(f"netlist: {result.fingers} transistors as {result.instances} instances, "
+          f"{result.shorted} with all four nodes on one net left out")
+    MERGED[merged] = source
+    return merged
 
 
 def port_nodes(netlist: Path, cell: str) -> str:
@@ -147,10 +170,10 @@ def run_deck(veas: list[float], tag: str, cell: str, settle: int, measure: int, 
         corners += [f"{k * length:.6e} {veas[k - 1]}", f"{k * length + 1e-9:.6e} {vea}"]
     raw = folder / f"sweep_{tag}.raw"
     values = {
-        "header": setting("HEADER"), "netlist": setting("NETLIST"), "vdd": f"{vdd}",
+        "header": setting("HEADER"), "netlist": str(netlist(folder)), "vdd": f"{vdd}",
         "edge": f"{EDGE:.3e}", "width": f"{number('TCLKP') - EDGE:.4e}", "period": f"{period:.6e}",
         "staircase": " ".join(corners), "cell": cell, "cload": setting("CLOAD"),
-        "ports": port_nodes(Path(setting("NETLIST")), cell),
+        "ports": port_nodes(netlist(folder), cell),
         "tmax": f"{max_step:.4e}", "reltol": f"{reltol:g}",
         "tstop": f"{len(veas) * length + TAIL * period:.6e}", "raw": str(raw),
     }
@@ -199,8 +222,8 @@ def ramp_capacitance(cell: str, folder: Path, vth: float) -> float:
     from louver import rrg
     runs = "".join(CAP_RUN.format(bias=bias, frequency=f"{rrg.CAP_FREQUENCY:g}")
                    for bias in rrg.CAP_BIASES)
-    values = {"header": setting("HEADER"), "netlist": setting("NETLIST"),
-              "vdd": f"{number('VDD')}", "ports": port_nodes(Path(setting("NETLIST")), cell),
+    values = {"header": setting("HEADER"), "netlist": str(netlist(folder)),
+              "vdd": f"{number('VDD')}", "ports": port_nodes(netlist(folder), cell),
               "cell": cell, "runs": runs}
     text = (ROOT / "benches/ramp_cap.sp").read_text()
     for key, value in values.items():

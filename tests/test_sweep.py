@@ -4,6 +4,8 @@ import sys
 
 import pytest
 
+from louver import LouverError
+
 from tests.shared import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -95,6 +97,36 @@ def test_ports_refused(tmp_path, text, says):
 def test_ports_of_a_missing_netlist(tmp_path):
     with pytest.raises(SystemExit, match="cannot read the netlist"):
         sweep.port_nodes(tmp_path / "none.spice", "rrg_core")
+
+
+# the merged copy the decks include
+
+FINGERS = "".join(f"XM{n} d g s b sky130_fd_pr__pfet_01v8_lvt w=8 l=1\n" for n in range(3))
+
+
+def test_decks_include_a_merged_copy(monkeypatch, tmp_path, capsys):
+    source = write_netlist(tmp_path, ".subckt rrg_core VEA CLKP EN PWM RAMP VDD VSS\n"
+                           + FINGERS + ".ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(source))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    merged = sweep.netlist(folder)
+    assert merged.parent == folder and merged != source
+    text = merged.read_text()
+    assert "XM0 d g s b sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=3 mult=3" in text
+    assert "XM1" not in text
+    assert "3 transistors as 1 instances" in capsys.readouterr().out
+    assert sweep.port_nodes(merged, "rrg_core") == "vea clkp vdd pwm ramp vdd 0"
+
+
+def test_a_missing_or_garbled_netlist_stops_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    with pytest.raises(SystemExit, match="cannot read the netlist"):
+        sweep.netlist(tmp_path)
+    garbled = write_netlist(tmp_path, ".subckt rrg_core A B\nXM0 d g s sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(garbled))
+    with pytest.raises(LouverError, match="netlist line 2"):
+        sweep.netlist(tmp_path)
 
 
 # the capacitance on RAMP for the duty model

@@ -29,7 +29,7 @@ signoff run signoff/controller.toml
 
 ## Benches
 
-`signoff` runs each bench once for every corner and mismatch sample, on the extracted netlist. The `sweep` bench steps VEA into `rrg_core` from `vea_lo` to `vea_hi` in 75 mV steps (50 mV with `-D form=full`). Each step is held for two clock periods to settle and three to measure (three and five in the full form). A second run then fills in 10 mV steps inside every interval whose duty reaches between 0.80 and 1. `benches/sweep.py` takes the cell's port order from the netlist's `.subckt` line and holds EN high, and it reads the raw files with `louver/waveform.py`, so no figure comes from a `.meas`.
+`signoff` runs each bench once for every corner and mismatch sample, on the extracted netlist. The `sweep` bench steps VEA into `rrg_core` from `vea_lo` to `vea_hi` in 75 mV steps (50 mV with `-D form=full`). Each step is held for two clock periods to settle and three to measure (three and five in the full form). A second run then fills in 10 mV steps inside every interval whose duty reaches between 0.80 and 1. `benches/sweep.py` takes the cell's port order from the netlist's `.subckt` line and holds EN high, and it reads the raw files with `louver/waveform.py`, so no figure comes from a `.meas`. Both benches simulate a copy of the netlist in their run folder in which `louver/netlist.py` has merged the transistors of one subcircuit that share all four nodes, the model and every parameter into one instance with `m` and `mult` set to their number. The kit's models scale mismatch by 1/sqrt(mult), so a merged group draws as its fingers do together, and a transistor whose four nodes are one net is left out. The extracted core's 320 transistors become 93 instances, and a cycle costs about a third as much (`doc/budget.rst`).
 
 | Figure | Meaning |
 |---|---|
@@ -59,6 +59,7 @@ The `step` bench finds its points at its own corner and sample. A DC run gives t
 | `louver/ports.py` | the check that LEF pins follow the subcircuit's ports |
 | `designs/` | the cells of this release: primitives in `primitives.py`, the ramp core in `rrg.py`, and rows at the edges of what the generator accepts in `edges.py` |
 | `louver/waveform.py` | our reader of ngspice raw files, and the duty and supply figures computed from the samples |
+| `louver/netlist.py` | the merge of parallel fingers that the benches simulate |
 | `louver/rrg.py` | the duty model (Eq. 2 to 4 of the paper with the reset time, and the lag of the switch's closing and the charging mirror's turn-on, straight in 1/I between transient points), on device tables in `louver/rrg_fits.py` that `tools/fits.py` writes, and the sizing code, which checks the transconductor candidates and the core as drawn (`python3 -m louver.rrg candidates` or `drawn`) at every point with the passives apart |
 | `benches/` | the signoff benches: `sweep.py` fills `sweep.sp` with a staircase of V_EA and computes the figures, and `step.py` finds its points with `step_dc.sp` and steps V_EA in `step.sp` |
 | `benches/study/` | short decks run by `tools/study.py`, among them `rrg_core_op.sp`, the ramp core's operating point, and `bias_startup.sp` and `bias_enable.sp`, the tail reference's start-up and enable at one point |
