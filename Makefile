@@ -22,7 +22,7 @@ build/louver.gds: $(VIEWS)
 
 # the tests run on every core, each in its own folder
 test: all
-	$(PYTHON) -m pytest -q -n auto
+	$(PYTHON) -m pytest -q -n $(shell nproc)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
