@@ -75,8 +75,8 @@ def number(name: str) -> float:
 
 
 # the node each port of the cell meets in the deck; EN is held high
-NODES = {"VEA": "vea", "CLKP": "clkp", "EN": "vdd", "PWM": "pwm", "RAMP": "ramp", "VDD": "vdd",
-         "VSS": "0"}
+NODES = {"VEA": "vea", "CLKP": "clkp", "EN": "vdd", "PWM": "pwm", "RAMP": "ramp", "READY": "ready",
+         "VDD": "vdd", "VSS": "0"}
 
 
 def netlist(folder: Path) -> Path:

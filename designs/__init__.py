@@ -1,7 +1,7 @@
 """The cells of this release."""
 
-from designs import edges, primitives, rrg
+from designs import deadtime, edges, primitives, rrg
 
-CELLS = {**primitives.CELLS, **rrg.CELLS, **edges.CELLS}
+CELLS = {**primitives.CELLS, **rrg.CELLS, **deadtime.CELLS, **edges.CELLS}
 
 __all__ = ["CELLS"]

@@ -1,6 +1,7 @@
-"""MOS rows, differential pairs, tap rings, a MIM array, poly resistors and the ramp generator's
-charging mirror."""
+"""MOS rows, differential pairs, tap rings, a MIM array, poly resistors, a delay cell and the
+ramp generator's charging mirror."""
 
+from louver.primitives.delay import DelayCell
 from louver.primitives.mimcap import MimArray
 from louver.primitives.mirror import Mirror
 from louver.primitives.mos import Mos
@@ -27,6 +28,9 @@ _cells = [
     MimArray("mim_2x2_w5", rows=2, columns=2, w=5.0, l=5.0),
     Resistor("res_w035_l0705_s5", width=0.35, length=0.705, segments=5),
     Resistor("res_w141_l10_s1", width=1.41, length=10.0, segments=1),
+    DelayCell("delay_rise_s2", stages=2, delays="rise", slow_w=0.42, slow_l=2.0,
+              nfast_w=1.0, nfast_l=0.15, pfast_w=2.0, pfast_l=0.35,
+              load_w=2.0, load_l=2.0, load_fingers=2),
 ]
 
 CELLS = {cell.name: cell for cell in _cells}

@@ -49,7 +49,12 @@ class RampCore:
     the pair, whose own diode takes the rest, and the charging mirror's gate is held at VDD.
     The fold's diode then carries the same current whether the switch is open or not, so
     every ramp starts from the same state of the charging path whatever the previous low
-    time of PWM was."""
+    time of PWM was.
+
+    READY rises after EN once the tail's gate line has settled, and until then the dead-time
+    controller holds both switches off. A copy of P charges a MOS capacitor on RC from EN's
+    rise, which has the form of the gate line's own slew and so follows it over the corners,
+    and two inverters turn RC's crossing into READY."""
 
     name: str = "rrg_core"
 
@@ -108,6 +113,14 @@ class RampCore:
     park: Mos = Mos("rrg_core_en_park", PFET, w=0.42, l=4.0)
     hold: Mos = Mos("rrg_core_en_hold", NFET, w=1.0, l=0.15, fingers=2)
 
+    # ready timer. The reset takes a dummy each side because a lone 0.42/0.15 um finger
+    # leaves no room for its two drops. Twelve fingers of cap let READY rise 0.9 us before
+    # the duty had settled at ss, -40 C and 1.35 V, where the reference is slowest against
+    # the timer.
+    timer_copy: Mos = Mos("rrg_core_timer_copy", PFET, w=1.0, l=1.0)
+    timer_reset: Mos = Mos("rrg_core_timer_reset", NFET, w=0.42, l=0.15, dummies=1)
+    timer_cap: Mos = Mos("rrg_core_timer_cap", NFET, w=8.0, l=4.0, fingers=20)
+
     # ramp, threshold and buffers
     reset: Mos = Mos("rrg_core_reset", NFET, w=2.5, l=0.15, fingers=4)
     threshold: ThresholdInverter = THRESHOLD
@@ -128,7 +141,8 @@ class RampCore:
                              ("loop", NFET),
                              ("pulldown", NFET), ("kick", PFET),
                              ("pass_n", NFET), ("pass_p", PFET), ("park", PFET),
-                             ("hold", NFET), ("reset", NFET)):
+                             ("hold", NFET), ("reset", NFET), ("timer_copy", PFET),
+                             ("timer_reset", NFET), ("timer_cap", NFET)):
             if getattr(self, field).model != model:
                 raise LouverError(f"{field}: {getattr(self, field).model} is not {model}")
         if (self.tail.w, self.tail.l) != (self.diode.w, self.diode.l):
@@ -142,7 +156,7 @@ class RampCore:
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return ("VEA", "CLKP", "EN", "PWM", "RAMP", "VDD", "VSS")
+        return ("VEA", "CLKP", "EN", "PWM", "RAMP", "READY", "VDD", "VSS")
 
     @property
     def tail_names(self) -> tuple[str, ...]:
@@ -157,7 +171,10 @@ class RampCore:
             "EN": ("ENINV.IN", "PASSN.G", "PARK.G"),
             "PWM": ("BUF2.OUT",),
             "RAMP": ("CHARGE.OUT", "RESET.D", "HOLD.D", "INV.IN", "CAP.TOP"),
-            "ENB": ("ENINV.OUT", "PASSP.G", "HOLD.G"),
+            "ENB": ("ENINV.OUT", "PASSP.G", "HOLD.G", "TIMERRESET.G"),
+            "RC": ("TIMERCOPY.D", "TIMERRESET.D", "TIMERCAP.G", "TIMERINV1.IN"),
+            "RDYB": ("TIMERINV1.OUT", "TIMERINV2.IN"),
+            "READY": ("TIMERINV2.OUT",),
             "PWMB": ("BUF1.OUT", "BUF2.IN", "NORN2.G", "NORP2.G"),
             "NX": ("NORP1.D", "NORP2.S"),
             "GON": ("NORN1.D", "NORN2.D", "NORP2.D", "GATEINV.IN", "GATE.G", "CLAMP.G"),
@@ -168,7 +185,7 @@ class RampCore:
             "TG": tuple(f"{name}.G" for name in tails) + ("PASSN.D", "PASSP.D", "PARK.D",
                                                           "TAILFILTER.G"),
             "BIAS": ("P.D", "P.G", "Q.G", "N2.D", "PASSN.S", "PASSP.S", "SENSE.G", "PULL1.G",
-                     "PULL2.G", "PULL3.G"),
+                     "PULL2.G", "PULL3.G", "TIMERCOPY.G"),
             "Y": ("Q.D", "N1.D", "N2.G", "KICK.D"),
             "X": ("N1.G", "N2.S", "R.A"),
             "START": ("SENSE.D", "PULL1.D", "KICK.G"),
@@ -183,13 +200,15 @@ class RampCore:
                       "TAILFILTER.S", "TAILFILTER.B", "P.S", "P.B", "Q.S", "Q.B", "SENSE.S", "SENSE.B", "KICK.S", "KICK.B", "PASSP.B", "PARK.S",
                       "PARK.B", "CHARGE.S", "CHARGE.B", "ENINV.VDD", "INV.VDD", "BUF1.VDD",
                       "BUF2.VDD", "NORP1.S", "NORP1.B", "NORP2.B", "CLAMP.S", "CLAMP.B",
-                      "GATEINV.VDD", "CLKINV.VDD", "THSET.S", "THSET.B", "TUB.N"),
+                      "GATEINV.VDD", "CLKINV.VDD", "THSET.S", "THSET.B", "TIMERCOPY.S",
+                      "TIMERCOPY.B", "TIMERINV1.VDD", "TIMERINV2.VDD", "TUB.N"),
             "VSS": ("DUMP.S", "DUMP.B", "LOWER.A", "LOWER.B", "UPPER.B", "R.Z", "R.B", "N1.S",
                     "N1.B", "N2.B", "PULL1.B", "PULL2.B", "PULL3.S", "PULL3.B", "PASSN.B", "FOLD.S",
                     "FOLD.B", "GATE.B", "RESET.S", "RESET.B", "HOLD.S", "HOLD.B", "ENINV.VSS",
                     "INV.VSS", "BUF1.VSS", "BUF2.VSS", "NORN1.S", "NORN1.B", "NORN2.S",
-                    "NORN2.B", "STEER.B", "GATEINV.VSS", "CLKINV.VSS", "TUB.B", "CAP.BOT",
-                    "GUARD.B"),
+                    "NORN2.B", "STEER.B", "GATEINV.VSS", "CLKINV.VSS", "TIMERRESET.S",
+                    "TIMERRESET.B", "TIMERCAP.D", "TIMERCAP.S", "TIMERCAP.B", "TIMERINV1.VSS",
+                    "TIMERINV2.VSS", "TUB.B", "CAP.BOT", "GUARD.B"),
         }
 
     def assembly(self) -> Assembly:
@@ -197,7 +216,10 @@ class RampCore:
         half = (len(tails) + 1) // 2
         row = [("FILTER", self.filter), ("TAILFILTER", self.tail_filter), ("UPPER", self.upper),
                ("LOWER", self.lower), ("ENINV", self.logic), ("PARK", self.park),
-               ("PASSP", self.pass_p), ("PASSN", self.pass_n), ("KICK", self.kick),
+               ("PASSP", self.pass_p), ("PASSN", self.pass_n),
+               ("TIMERRESET", self.timer_reset), ("TIMERCOPY", self.timer_copy),
+               ("TIMERCAP", self.timer_cap), ("TIMERINV1", self.logic),
+               ("TIMERINV2", self.logic), ("KICK", self.kick),
                ("PULL1", self.pulldown),
                ("PULL2", self.pulldown), ("PULL3", self.pulldown), ("SENSE", self.diode),
                ("R", self.resistor), ("N1", self.loop), ("N2", self.loop), ("Q", self.diode),
@@ -226,8 +248,8 @@ class RampCore:
         upper = outer.y1 + CHANNEL_GAP
         lower = outer.y0 - CHANNEL_GAP
         order = ("PWMB", "TH", "X", "Y", "K1", "K2", "START", "BIAS", "TG", "CS", "DUMP", "FOLD",
-                 "FOLDOUT", "MIRROR", "GON", "GOFF", "CLKB", "NX", "VR", "ENB", "VEA",
-                 "CLKP", "EN", "PWM", "RAMP", "VDD", "VSS")
+                 "FOLDOUT", "MIRROR", "GON", "GOFF", "CLKB", "NX", "VR", "ENB", "RC", "RDYB",
+                 "VEA", "CLKP", "EN", "PWM", "RAMP", "READY", "VDD", "VSS")
         nets = self.nets()
         fixed = {"TUB.B": inside.x0 + 400, "TUB.N": inside.x0 + 400 + SLOT}
         taps = [Tap(net, *member.split("."), x=fixed.get(member))
@@ -250,7 +272,7 @@ class RampCore:
 
         # guard ring round everything, and the port stubs beyond it
         right = outer.x1 + 1000
-        stubs = right + 5 * SLOT
+        stubs = right + 6 * SLOT
         guard_inside = Box(outer.x0 - GUARD_GAP - 2 * SLOT, cap_y - GUARD_GAP,
                            stubs + GUARD_GAP, counted.top + 2 * TRACK_PITCH)
         guard = Ring(f"{self.name}_guard", "ptap", guard_inside.width / 1000,
@@ -292,6 +314,7 @@ class RampCore:
         pins = channels.route(gaps, {
             "VEA": (right, top), "CLKP": (right + SLOT, top), "EN": (right + 2 * SLOT, top),
             "PWM": (right + 3 * SLOT, top), "RAMP": (right + 4 * SLOT, top),
+            "READY": (right + 5 * SLOT, top),
             "VDD": (right, bottom), "VSS": (right + SLOT, bottom),
         })
         return Assembly(self.name, self.ports, tuple(instances), nets,

@@ -386,3 +386,117 @@ def settle_cycles(duties: list[float], within: float = 0.01, final: int = 4) -> 
 def settle_worst(figures: list[int]) -> int:
     check_steps(figures, "settle_worst")
     return max(figures)
+
+
+# dead time and overlap of the switch commands SW_T and SW_B
+
+def dead_times(time: list[float], first: list[float], second: list[float], vdd: float,
+               start: float, stop: float) -> list[float]:
+    """Each dead time from `first` falling through vdd / 2 to `second` rising through it, one
+    for every rise of `second` in [start, stop) that hands over from `first`. Where `first` is
+    still high at the rise, the dead time is negative, minus the time until `first` falls. A
+    rise with no fall of `first` since `second` last fell (a pulse of `first` that never came)
+    gives no dead time, rather than one measured to a fall cycles earlier."""
+    check_samples(time, first, vdd, start, stop, what="dead_times")
+    check_samples(time, second, what="dead_times")
+    if vdd <= 0:
+        raise WaveformError(f"dead_times: vdd {vdd:g} V is not a supply")
+    if start >= stop:
+        raise WaveformError(f"dead_times: window {start:g} to {stop:g} s is empty")
+    if start < time[0] - SLACK or stop > time[-1] + SLACK:
+        raise WaveformError(f"dead_times: window {start:g} to {stop:g} s is outside the samples "
+                            f"({time[0]:g} to {time[-1]:g} s)")
+
+    level = vdd / 2
+    spans = high_spans(time, first, level)
+    ends = [span[1] for span in spans]
+    falls = crossings(time, second, level, rising=False)
+    rises = [edge for edge in crossings(time, second, level, rising=True)
+             if start <= edge < stop]
+    dead = []
+    for rise in rises:
+        index = bisect.bisect_right(ends, rise)
+        if index < len(spans) and spans[index][0] <= rise:
+            if math.isinf(ends[index]):
+                raise WaveformError(f"dead_times: the first command is still high at the end of "
+                                    f"the samples, so the overlap from {rise:g} s has no end")
+            dead.append(rise - ends[index])
+            continue
+        before = bisect.bisect_left(falls, rise)
+        since = falls[before - 1] if before else -math.inf
+        if index and ends[index - 1] > since:
+            dead.append(rise - ends[index - 1])
+    if not dead:
+        raise WaveformError(f"dead_times: the second command never rises after the first "
+                            f"falls between {start:g} and {stop:g} s")
+    return dead
+
+
+def overlap_times(time: list[float], first: list[float], second: list[float], level: float,
+                  start: float, period: float, count: int) -> list[float]:
+    """The time in each cycle with both `first` and `second` at or above `level`."""
+    check_samples(time, first, level, start, period, what="overlap_times")
+    check_samples(time, second, what="overlap_times")
+    stop = start + count * period
+    if count < 1 or period <= 0 or start < time[0] - SLACK or stop > time[-1] + SLACK:
+        raise WaveformError(f"overlap_times: fewer whole cycles than asked ({count} of "
+                            f"{period:g} s from {start:g} s, with samples from {time[0]:g} "
+                            f"to {time[-1]:g} s)")
+
+    window = slice(max(bisect.bisect_right(time, start) - 1, 0), bisect.bisect_left(time, stop) + 1)
+    spans = common_spans(high_spans(time[window], first[window], level),
+                         high_spans(time[window], second[window], level))
+    ends = [span[1] for span in spans]
+    overlaps = []
+    for cycle in range(count):
+        begin, end = start + cycle * period, start + (cycle + 1) * period
+        both = 0.0
+        index = bisect.bisect_right(ends, begin)
+        while index < len(spans) and spans[index][0] < end:
+            both += min(spans[index][1], end) - max(spans[index][0], begin)
+            index += 1
+        overlaps.append(both)
+    return overlaps
+
+
+def common_spans(these: list[tuple[float, float]],
+                 those: list[tuple[float, float]]) -> list[tuple[float, float]]:
+    common = []
+    i = j = 0
+    while i < len(these) and j < len(those):
+        begin = max(these[i][0], those[j][0])
+        end = min(these[i][1], those[j][1])
+        if begin < end:
+            common.append((begin, end))
+        if these[i][1] < those[j][1]:
+            i += 1
+        else:
+            j += 1
+    return common
+
+
+def check_found(values: list[float], what: str, noun: str) -> None:
+    if not values:
+        raise WaveformError(f"{what}: no {noun}")
+    check_finite(values, what)
+
+
+def dead_worst(values: list[float], centre: float = 2e-9) -> float:
+    """The dead time furthest from `centre` by ratio. A dead time of zero or below is further
+    than every positive one, and the most negative of them is furthest."""
+    check_found(values, "dead_worst", "dead times")
+    if not (math.isfinite(centre) and centre > 0):
+        raise WaveformError(f"dead_worst: centre {centre!r} is not a positive time")
+
+    # on an exact tie the smaller dead time wins, so the figure does not depend on the order
+    def distance(value: float) -> tuple[int, float, float]:
+        if value <= 0:
+            return 1, -value, -value
+        return 0, max(value / centre, centre / value), -value
+
+    return max(values, key=distance)
+
+
+def overlap_worst(values: list[float]) -> float:
+    check_found(values, "overlap_worst", "overlaps")
+    return max(values)

@@ -75,18 +75,18 @@ def write_netlist(tmp_path, text):
 
 def test_ports_follow_the_subcircuit_and_hold_en_high(tmp_path):
     netlist = write_netlist(tmp_path, ".subckt other A B\n.ends\n"
-                            ".subckt rrg_core VEA CLKP EN PWM\n+ RAMP VDD VSS\n.ends\n")
-    assert sweep.port_nodes(netlist, "rrg_core") == "vea clkp vdd pwm ramp vdd 0"
+                            ".subckt rrg_core VEA CLKP EN PWM\n+ RAMP READY VDD VSS\n.ends\n")
+    assert sweep.port_nodes(netlist, "rrg_core") == "vea clkp vdd pwm ramp ready vdd 0"
 
 
 def test_ports_in_another_order_and_without_en(tmp_path):
-    netlist = write_netlist(tmp_path, ".SUBCKT rrg_core vss vdd ramp pwm clkp vea\n.ENDS\n")
-    assert sweep.port_nodes(netlist, "rrg_core") == "0 vdd ramp pwm clkp vea"
+    netlist = write_netlist(tmp_path, ".SUBCKT rrg_core vss vdd ready ramp pwm clkp vea\n.ENDS\n")
+    assert sweep.port_nodes(netlist, "rrg_core") == "0 vdd ready ramp pwm clkp vea"
 
 
 @pytest.mark.parametrize("text, says", [
     (".subckt rrg_core VEA CLKP PWM RAMP VDD VSS SW_T\n.ends\n", "does not drive: SW_T"),
-    (".subckt rrg_core VEA CLKP PWM VDD VSS\n.ends\n", "lacks the ports RAMP"),
+    (".subckt rrg_core VEA CLKP PWM READY VDD VSS\n.ends\n", "lacks the ports RAMP"),
     (".subckt rrg_core_cap TOP BOT\n.ends\n", "no .subckt rrg_core"),
 ])
 def test_ports_refused(tmp_path, text, says):
@@ -105,7 +105,7 @@ FINGERS = "".join(f"XM{n} d g s b sky130_fd_pr__pfet_01v8_lvt w=8 l=1\n" for n i
 
 
 def test_decks_include_a_merged_copy(monkeypatch, tmp_path, capsys):
-    source = write_netlist(tmp_path, ".subckt rrg_core VEA CLKP EN PWM RAMP VDD VSS\n"
+    source = write_netlist(tmp_path, ".subckt rrg_core VEA CLKP EN PWM RAMP READY VDD VSS\n"
                            + FINGERS + ".ends\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(source))
     folder = tmp_path / "run"
@@ -116,7 +116,7 @@ def test_decks_include_a_merged_copy(monkeypatch, tmp_path, capsys):
     assert "XM0 d g s b sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=3 mult=3" in text
     assert "XM1" not in text
     assert "3 transistors as 1 instances" in capsys.readouterr().out
-    assert sweep.port_nodes(merged, "rrg_core") == "vea clkp vdd pwm ramp vdd 0"
+    assert sweep.port_nodes(merged, "rrg_core") == "vea clkp vdd pwm ramp ready vdd 0"
 
 
 def test_a_missing_or_garbled_netlist_stops_the_bench(monkeypatch, tmp_path):

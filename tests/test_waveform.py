@@ -340,3 +340,168 @@ def test_edge_rms_just_past_a_bound():
 def test_edge_rms_refusals(offsets, says):
     with pytest.raises(WaveformError, match=says):
         waveform.edge_rms(offsets, 100)
+
+
+# dead time and overlap of SW_T and SW_B
+
+NS = 1e-9
+
+# SW_T high from 5 to 15 ns of each cycle
+TOP = [toggle for cycle in range(4) for toggle in (cycle * P + 5 * NS, cycle * P + 15 * NS)]
+STOP = 3 * P + 20 * NS
+
+
+def bridge(low: tuple[float, ...]) -> tuple[list, list, list]:
+    """SW_T and SW_B on one time axis, SW_B toggling at `low` in ns."""
+    top = square(TOP, STOP)
+    bottom = square([toggle * NS for toggle in low], STOP)
+    time = sorted(set(top[0] + bottom[0]))
+    return (time, [waveform.value_at(*top, instant) for instant in time],
+            [waveform.value_at(*bottom, instant) for instant in time])
+
+
+# dead after SW_T falls 1.5, 1.2 and 3.9 ns, before it rises 2.5, 3.0 and 2.0 ns
+BOTTOM = (16.5, P / NS + 2.5, P / NS + 16.2, 2 * P / NS + 2.0, 2 * P / NS + 18.9, 3 * P / NS + 3.0)
+
+
+def test_dead_times_of_drawn_commands():
+    time, top, low = bridge(BOTTOM)
+    falling = waveform.dead_times(time, top, low, 1.0, 0.0, 3 * P)
+    rising = waveform.dead_times(time, low, top, 1.0, 10 * NS, STOP)
+    assert falling == pytest.approx([1.5 * NS, 1.2 * NS, 3.9 * NS], abs=1e-15)
+    assert rising == pytest.approx([2.5 * NS, 3.0 * NS, 2.0 * NS], abs=1e-15)
+
+
+def test_a_cycle_without_a_rise_gives_no_dead_time():
+    time, top, low = bridge((*BOTTOM[:2], *BOTTOM[4:]))
+    found = waveform.dead_times(time, top, low, 1.0, 0.0, 3 * P)
+    assert found == pytest.approx([1.5 * NS, 3.9 * NS], abs=1e-15)
+    assert 0.0 not in found
+
+
+def test_a_rise_with_no_handover_gives_no_dead_time():
+    # SW_T's first rise has no SW_B pulse before it, and without SW_B's second pulse its
+    # third rise would read 35.8 ns from a fall a cycle earlier
+    time, top, low = bridge(BOTTOM)
+    assert waveform.dead_times(time, low, top, 1.0, 0.0, STOP) == pytest.approx(
+        [2.5 * NS, 3.0 * NS, 2.0 * NS], abs=1e-15)
+    time, top, low = bridge((*BOTTOM[:2], *BOTTOM[4:]))
+    assert waveform.dead_times(time, low, top, 1.0, 0.0, STOP) == pytest.approx(
+        [2.5 * NS, 2.0 * NS], abs=1e-15)
+
+
+def test_overlap_gives_a_negative_dead_time():
+    # SW_B rises 0.5 ns before SW_T falls in the second cycle
+    time, top, low = bridge((BOTTOM[0], BOTTOM[1], P / NS + 14.5, *BOTTOM[3:]))
+    found = waveform.dead_times(time, top, low, 1.0, 0.0, 3 * P)
+    assert found == pytest.approx([1.5 * NS, -0.5 * NS, 3.9 * NS], abs=1e-15)
+    assert waveform.dead_worst(found) == found[1]
+
+
+def test_overlap_times_of_drawn_commands():
+    # at 0.1 V the 10 ps edges add 4 ps at each end of the 0.5 ns overlap
+    time, top, low = bridge((BOTTOM[0], BOTTOM[1], P / NS + 14.5, *BOTTOM[3:]))
+    found = waveform.overlap_times(time, top, low, 0.1, 0.0, P, 3)
+    assert found == pytest.approx([0.0, 0.508 * NS, 0.0], abs=1e-15)
+    assert waveform.overlap_worst(found) == found[1]
+    assert waveform.overlap_worst(found[::-1]) == found[1]
+
+    time, top, low = bridge(BOTTOM)
+    assert waveform.overlap_times(time, top, low, 0.1, 0.0, P, 3) == [0.0, 0.0, 0.0]
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.999 * NS], 0.999 * NS),
+    ([4.001 * NS], 4.001 * NS),
+    ([2.0 * NS, 0.999 * NS, 3.0 * NS], 0.999 * NS),
+    ([2.0 * NS, 4.001 * NS, 1.5 * NS], 4.001 * NS),
+    ([1.001 * NS], 1.001 * NS),
+    ([3.999 * NS], 3.999 * NS),
+    # ln(2 / 1.2) = 0.511 is further than ln(3.1 / 2) = 0.438
+    ([1.2 * NS, 3.1 * NS], 1.2 * NS),
+    ([3.1 * NS, 1.2 * NS], 1.2 * NS),
+    ([1.5 * NS, 3.9 * NS], 3.9 * NS),
+    ([3.9 * NS, 1.5 * NS], 3.9 * NS),
+    ([-0.1 * NS, 3.9 * NS], -0.1 * NS),
+    ([3.9 * NS, -0.1 * NS], -0.1 * NS),
+    ([0.001 * NS, 0.0], 0.0),
+    ([-0.1 * NS, 0.0, -0.3 * NS], -0.3 * NS),
+    ([1.0 * NS, 4.0 * NS], 1.0 * NS),
+    ([4.0 * NS, 1.0 * NS], 1.0 * NS),
+])
+def test_dead_worst(values, expected):
+    assert waveform.dead_worst(values) == expected
+
+
+def test_dead_worst_just_past_the_limits():
+    assert waveform.dead_worst([2 * NS, 0.999 * NS]) < 1 * NS
+    assert waveform.dead_worst([2 * NS, 4.001 * NS]) > 4 * NS
+    assert 1 * NS < waveform.dead_worst([2 * NS, 1.001 * NS]) < 4 * NS
+    assert 1 * NS < waveform.dead_worst([2 * NS, 3.999 * NS]) < 4 * NS
+
+
+@pytest.mark.parametrize("figure, args, says", [
+    ("dead_times", ([0, 1, 2], [0, 1, 0], [0, 1], 1.0, 0, 2), "3 times but 2 samples"),
+    ("dead_times", ([0, 1, 2], [0, 1, 0], [0, 1, math.nan], 1.0, 0, 2), "is nan"),
+    ("dead_times", ([0, 2, 1], [0, 1, 0], [0, 1, 0], 1.0, 0, 1), "time runs backwards"),
+    ("dead_times", ([0, 1, 2], [0, 1, 0], [1, 0, 1], 1.0, 1, 1), "is empty"),
+    ("dead_times", ([0, 1, 2], [0, 1, 0], [1, 0, 1], 1.0, 0, 2.5), "outside the samples"),
+    ("overlap_times", ([0, 1, 2], [0, 1, 0], [0, 1], 0.1, 0, 1, 2), "3 times but 2 samples"),
+    ("overlap_times", ([0, 1, 2], [0, math.inf, 0], [0, 1, 0], 0.1, 0, 1, 2), "is inf"),
+    ("overlap_times", ([0, 1, 2], [0, 1, 0], [0, 1, 0], 0.1, 0, 1, 3),
+     "fewer whole cycles than asked"),
+    ("dead_worst", ([],), "no dead times"),
+    ("dead_worst", ([2e-9, math.nan],), "is nan"),
+    ("dead_worst", ([2e-9], 0.0), "not a positive time"),
+    ("overlap_worst", ([],), "no overlaps"),
+    ("overlap_worst", ([0.0, math.inf],), "is inf"),
+])
+def test_dead_time_refusals(figure, args, says):
+    with pytest.raises(WaveformError) as caught:
+        getattr(waveform, figure)(*args)
+    assert str(caught.value).startswith(f"{figure}: ") and says in str(caught.value)
+
+
+@pytest.mark.parametrize("low, start, stop, says", [
+    (BOTTOM, 20 * NS, 30 * NS, "never rises after the first falls"),
+    ((), 0.0, STOP, "never rises after the first falls"),
+    (BOTTOM[:-1], 10 * NS, STOP, "has no end"),
+])
+def test_dead_times_without_a_figure(low, start, stop, says):
+    # dead before SW_T rises, so SW_B is the first command
+    time, top, low = bridge(low)
+    with pytest.raises(WaveformError, match=says):
+        waveform.dead_times(time, low, top, 1.0, start, stop)
+
+
+# dead time against ngspice
+
+@pytest.fixture(scope="module")
+def commands(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("deadtime")
+    simulate("deadtime_pulses.sp", folder)
+    raw = waveform.read_raw(folder / "deadtime.raw")
+    return (raw.vector("time"), raw.vector("v(sw_t)"), raw.vector("v(sw_b)"),
+            raw.vector("v(sw_b_rc)"))
+
+
+def test_dead_times_of_known_pulses(commands):
+    # SW_T crosses 0.75 V at 5.05 and 15.15 ns, SW_B at 16.65 and 16.6 + 0.1 + 19.133 + 0.05
+    # = 35.883 ns, and SW_T rises again at 38.383 ns. That is 1.5 ns after SW_T falls and
+    # 2.5 ns before it rises.
+    time, top, low, _ = commands
+    rise = waveform.dead_times(time, low, top, 1.5, 10 * NS, 120 * NS)
+    fall = waveform.dead_times(time, top, low, 1.5, 10 * NS, 120 * NS)
+    assert len(rise) == 3 and len(fall) == 4
+    assert rise == pytest.approx([2.5 * NS] * 3, abs=10 * PS)
+    assert fall == pytest.approx([1.5 * NS] * 4, abs=10 * PS)
+
+
+def test_dead_times_through_an_rc(commands):
+    # 1 kohm and 1 pF delay both edges of SW_B by RC ln 2, and the 0.1 ns ramp adds 0.4 ps
+    time, top, _, loaded = commands
+    delay = 1e3 * 1e-12 * math.log(2)
+    rise = waveform.dead_times(time, loaded, top, 1.5, 10 * NS, 120 * NS)
+    fall = waveform.dead_times(time, top, loaded, 1.5, 10 * NS, 120 * NS)
+    assert rise == pytest.approx([2.5 * NS - delay] * 3, rel=0.01)
+    assert fall == pytest.approx([1.5 * NS + delay] * 4, rel=0.01)

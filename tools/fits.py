@@ -25,6 +25,9 @@ from louver.rrg import (CAP_BIASES, CAP_CLEAR, CAP_FREQUENCY, CORNERS, RAMP_STEP
                         ramp_time, slope)
 from study import ERROR, FIGURE  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from sweep import port_nodes  # noqa: E402
+
 CORE = ROOT / "build" / "spice" / "rrg_core.spice"
 OUT = ROOT / "louver" / "rrg_fits.py"
 LIMIT = 3600
@@ -106,7 +109,7 @@ Vclkp clkp 0 0
 Vramp ramp 0 0 ac 1
 Vswitch pwm 0 {vdd}
 Vpwmb xdut.pwmb 0 0
-Xdut vea clkp vdd pwm ramp vdd 0 rrg_core
+Xdut {ports} rrg_core
 
 .control
 set num_threads=1
@@ -144,7 +147,7 @@ TRAN_DECK = """\
 Vdd vdd 0 {vdd}
 Vclkp clkp 0 PULSE(0 {vdd} 0 {edge} {edge} {width} {period})
 Vea vea 0 {vea}
-Xdut vea clkp vdd pwm ramp vdd 0 rrg_core
+Xdut {ports} rrg_core
 Cload pwm 0 {cload}
 
 .control
@@ -281,7 +284,8 @@ def dc_runs(name: str, netlist: Path, keep: Path | None) -> tuple[str, dict[str,
         return found["stdout"], found["files"]
     cap_runs = "".join(CAP_RUN.format(bias=bias, frequency=f"{CAP_FREQUENCY:g}")
                        for bias in CAP_BIASES)
-    text = DC_DECK.format(models=models(name), netlist=netlist, temp=f"{corner.temp:g}",
+    text = DC_DECK.format(models=models(name), netlist=netlist, ports=port_nodes(netlist, "rrg_core"),
+                          temp=f"{corner.temp:g}",
                           vdd=f"{corner.vdd:g}", vea_bottom=VEA_BOTTOM,
                           vea_top=f"{vea[-1] + VEA_STEP / 4:g}", vea_step=VEA_STEP / 2,
                           ramp_top=f"{RAMP_TOP + RAMP_STEP / 4:g}", ramp_step=RAMP_STEP / 2,
@@ -390,7 +394,8 @@ def transient(name: str, netlist: Path, fits: dict, vea: float,
     """
     corner = CORNERS[name]
     period = 1 / FCLK
-    text = TRAN_DECK.format(models=models(name), netlist=netlist, temp=f"{corner.temp:g}",
+    text = TRAN_DECK.format(models=models(name), netlist=netlist,
+                            ports=port_nodes(netlist, "rrg_core"), temp=f"{corner.temp:g}",
                             vdd=f"{corner.vdd:g}", edge=f"{EDGE:g}",
                             width=f"{TCLKP - EDGE:g}", period=f"{period:.9g}",
                             vea=f"{vea:.6g}", cload=f"{CLOAD:g}",

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vea vea 0 0.3
 Vclkp clkp 0 0
 Vramp ramp 0 0
-Xcore vea clkp vdd pwm ramp vdd 0 rrg_core
+Xcore vea clkp vdd pwm ramp ready vdd 0 rrg_core
 .control
 set num_threads=1
 

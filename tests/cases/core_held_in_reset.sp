@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Vea vea 0 0.6
 Vclkp clkp 0 {vdd}
-Xcore vea clkp vdd pwm ramp vdd 0 rrg_core
+Xcore vea clkp vdd pwm ramp ready vdd 0 rrg_core
 .control
 set num_threads=1
 op

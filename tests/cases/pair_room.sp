@@ -7,7 +7,7 @@ Vea vea 0 0.3
 Vclkp clkp 0 0
 Vpwm pwm 0 {vdd}
 Vramp ramp 0 0.1
-Xcore vea clkp vdd pwm ramp vdd 0 rrg_core
+Xcore vea clkp vdd pwm ramp ready vdd 0 rrg_core
 .control
 set num_threads=1
 op

@@ -6,7 +6,7 @@
 Vdd vdd 0 {vdd}
 Vclkp clkp 0 pulse(0 {vdd} 0 50p 50p 1.95n 33.333n)
 Vea vea 0 {vea}
-Xcore vea clkp vdd pwm ramp vdd 0 rrg_core
+Xcore vea clkp vdd pwm ramp ready vdd 0 rrg_core
 Cload pwm 0 100f
 .control
 set num_threads=1

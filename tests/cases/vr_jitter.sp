@@ -17,7 +17,7 @@ Vclkp clkp 0 0
 Vpwm pwm 0 {vdd}
 Vramp ramp 0 0.1
 Hsense sense 0 Vramp 1
-Xcore vea clkp vdd pwm ramp vdd 0 rrg_core
+Xcore vea clkp vdd pwm ramp ready vdd 0 rrg_core
 
 * copy of the V_R divider
 Vcopy top 0 dc {vdd} ac 1
