@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes on two cores, and we keep it under 54. The benches' cost is counted in simulated clock cycles of 33.3 ns. At the settings below a cycle of the extracted ``rrg_core`` cost 0.18 to 0.23 core-seconds on the core of 4b58ba9, and 0.32 to 0.49 on the mended core on a busy machine. Every issue that adds a bench updates both tables here from a clean clone on two cores.
+CI must end within 60 minutes on two cores, and we keep it under 54. The benches' cost is counted in simulated clock cycles of 33.3 ns. At the settings below, with the parallel fingers merged, a cycle of the extracted ``rrg_core`` costs 0.12 core-seconds in the sweep bench and 0.14 in the step bench on the two cores of CI. Every issue that adds a bench updates both tables here from a clean clone on two cores.
 
 Simulator settings
 ------------------
@@ -156,12 +156,21 @@ The chosen setting was checked again on the core that sets TH during the reset a
 
 The same command with ``--edge`` also held a noiseless edge at the step of the highest duty up to 0.85 for 100 cycles after 30 of warm-up. On that core no setting held it under 1 ps at all three corners: at 1 ns and 2e-4 the rms was 1.8 ps at tt, 9.0 ps at ss and 30.9 ps at ff, and 0.5 ns with 1e-4 gave 1.2 ps, 6.7 ps and 0.6 ps. The core of 4b58ba9 carried the charging path's memory (finding T1 of the review), which moves the edge from cycle to cycle by itself, so these figures do not separate the simulator's noise from the circuit's. The edge criterion has to be run again on the mended core before the jitter bench takes its settings.
 
-The target of 0.17 core-seconds a cycle is not reached: the chosen settings cost 0.18 to 0.23 on the core of 4b58ba9, against 0.68 with the forced 50 ps step.
+Merged fingers
+--------------
+
+Most of a cycle's cost was the evaluation of the transistors, and most transistors are fingers of one device: the extracted core of b219def holds 320 of them, among them two MOS filters of 30 fingers each, with 1635 equations. From commit 16a5d30 both benches simulate a copy of the netlist in which ``louver/netlist.py`` has merged the transistors of one subcircuit that share all four nodes, the model and every parameter into one instance with ``m`` and ``mult`` set to their number, and left out the eleven whose four nodes are one net. That leaves 93 instances. The check transient of the step bench at tt took 15.5 core-seconds before and 4.8 after, and no cycle's duty moved by more than 0.0003. The kit's models scale mismatch by 1/sqrt(mult), so a merged group draws as its fingers do together; ``tests/test_netlist.py`` holds 60 copies of a 16-finger array to that, merged and apart. ngspice's KLU solver saved a further 6% to 10% on the unmerged netlist and was left out.
+
+The chosen setting was checked once more on the merged netlist, with ``python3 tools/convergence.py NETLIST 2n:2e-4 1.5n:2e-4 1n:3e-4 1n:2e-4 --workers 5``, where NETLIST is the netlist that ``signoff sim signoff/controller.toml step`` extracted from the core of b219def, with the tree of 16a5d30. 1 ns with 2e-4 still holds at all three corners: the duty moved by 0.0006 at tt, 0.0011 at ss and 0.0008 at ff, and the supply by 0.1 uA, 0.2 uA and 0.2 uA, at 0.11 to 0.14 core-seconds a cycle on a machine running five such runs. 1.5 ns with 2e-4 and 1 ns with 3e-4 also hold, at 5% to 10% less cost, and were not taken.
+
+The noiseless edge was held again on this core, which no longer carries the charging path's memory, with ``--edge`` and the settings 1n:2e-4, 0.5n:1e-4 and 0.25n:5e-5. No setting holds it under 1 ps at all three corners: the rms was 3.5 ps, 2.7 ps and 2.6 ps at tt, ss and ff at 1 ns and 2e-4, 1.7 ps, 1.9 ps and 3.1 ps at 0.5 ns and 1e-4, and 1.10 ps, 1.04 ps and 1.07 ps at 0.25 ns and 5e-5. The jitter bench must therefore choose its own settings, or a criterion for the edge that the 30 ps row allows, when it is built.
+
+The target of 0.17 core-seconds a cycle is met in CI on two cores: 0.121 core-seconds a cycle in the sweep bench (0.098 to 0.187 over its runs) and 0.137 in the step bench (0.111 to 0.201), against 0.68 with the forced 50 ps step.
 
 Benches
 -------
 
-The cost a cycle is each bench's own ``cost:`` lines on the extracted core of commit ffc02f9, from ``signoff sim signoff/controller.toml sweep --samples 0`` and ``signoff sim signoff/controller.toml step --corner tt --samples 30 -j 1``, on a machine that ran eight to ten such processes on eight cores at the time, which inflates the figures. The step bench's chain costs more a cycle than the sweep, because every step of VEA is an edge of 0.2 ns that the simulator must follow.
+The cost a cycle is each bench's own ``cost:`` lines in the signoff run of the clean clone of 6d0e003 below, on two cores. The step bench's chain costs more a cycle than the sweep, because every step of VEA is an edge of 0.2 ns that the simulator must follow.
 
 .. list-table::
    :header-rows: 1
@@ -169,20 +178,23 @@ The cost a cycle is each bench's own ``cost:`` lines on the extracted core of co
    * - Bench
      - Cycles a run
      - Runs in CI
+     - Cycles in CI
      - Core-s a cycle
    * - ``sweep``
      - 55 coarse, and 30 to 65 fine
      - 35 (3 corners, 2 crossing rows, 30 samples), 3 on the schematics and 6 under the faults
-     - 0.32 to 0.49
+     - 3500 in the spec stage
+     - 0.121
    * - ``step``
      - 42 in the check and 147 in the chain
      - 33 (3 corners, 30 samples) and 3 on the schematics
-     - 0.32 to 0.40
+     - 6237 in the spec stage
+     - 0.137
 
 Stages of .ci/run
 -----------------
 
-Measured on a clean clone of ffc02f9 beside ``../shared`` with ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, which took 45.2 minutes. The wall minutes of the first four stages come from the time stamps of the run's output, and the signoff checks are the seconds that signoff reports for each. signoff runs some checks side by side, so its checks add up to more than the 34.7 wall minutes that it took.
+Measured on a clean clone of 6d0e003 beside ``../shared`` with ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, which took 25.2 minutes (1511 s) and ended ``SIGNOFF OPEN``, while other runs used the machine's other six cores. The wall minutes of the first stages come from the time stamps of the run's files and pytest's own count, and the signoff checks are the seconds that signoff reports for each. signoff runs some checks side by side, so its checks add up to a little more than the 18.1 wall minutes that it took.
 
 .. list-table::
    :header-rows: 1
@@ -190,24 +202,20 @@ Measured on a clean clone of ffc02f9 beside ``../shared`` with ``HOME=$(mktemp -
    * - Stage
      - Minutes
    * - pip, and ``make -j2`` of every cell
-     - 1.0
-   * - ``make test`` (pytest on both cores)
-     - 5.5
-   * - ``make ringcheck``
-     - 0.1
-   * - ``make prelayout`` (sweep and step on the schematics at tt, ss and ff)
-     - 4.0
+     - 0.9
+   * - ``make test`` (pytest, one worker on each of the two cores)
+     - 5.1
+   * - ``make ringcheck`` and ``make prelayout`` (sweep and step on the schematics at tt, ss and ff)
+     - 1.1
    * - signoff: DRC
-     - 1.5
+     - 1.7
    * - signoff: extraction
-     - 2.1
+     - 2.0
    * - signoff: LVS
-     - 2.1
+     - 2.0
    * - signoff: spec (sweep 35 runs, step 33 runs)
-     - 32.2
+     - 13.9
    * - signoff: faults (two sweeps at three corners, and the ring rule)
-     - 4.8
+     - 4.2
 
-The clean clone of 99c9481, with the step bench's levels moved off CLKP's edge, took 49.6 minutes with the same command: spec 2061 s, faults 312 s, DRC 80 s, extraction and LVS 110 s each, and pytest 323 s. The core of this tree, with TH set during the reset and eight plates of C_R, runs the same benches with the same cycles; on a machine shared with other runs its spec took 746 s on eight cores (``signoff run signoff/controller.toml``, tree of 50bc098), and 1052 s in an earlier run of the same core beside the refit of the duty model.
-
-The step bench takes about 18 of the spec's 32 minutes. The jitter, noise and power_on benches and the whole modulator do not fit in the 9 minutes left under 54 at these costs, so the next benches need a cheaper cycle or fewer cycles, and the sweep's 35 runs and the step's 33 are the first place to look.
+The clean clone of b219def, before the fingers were merged, took 52.0 minutes with the same command, 36.0 of them in the spec stage; the one of ffc02f9 took 45.2. The 29 minutes left under 54 are what the modulator and the jitter, noise and power_on benches have to fit in.

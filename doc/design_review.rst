@@ -29,7 +29,7 @@ First review
      - The break-before-make swallows a switch pulse shorter than its delay, so the dead time is lost near a duty of 0.85.
      - serious
      - An asymmetric delay cell that passes the turn-off edge at once, and a sweep refined between duties of 0.80 and 0.95.
-     - Not yet covered. The dead_rise, dead_fall and overlap rows on the refined sweep will cover it.
+     - Partly. ``rrg_deadtime`` waits for the other command through ``rrg_delay``, a ``DelayCell`` that passes the turn-off edge at once and delays the turn-on edge, and also through the other gate's output directly. On its schematic with an ideal PWM, pulses down to 1.5 ns high and low give dead times of 1.24 ns to 3.20 ns over the corners and crossings and no overlap (``doc/deadtime.rst``). The dead_rise, dead_fall and overlap rows on the refined sweep of ``rrg_modulator`` will cover the rest.
    * - O4
      - The doubled-ratio fault can only break duty_high at ff, because tt and ss sit at a duty of 1 at the top of the range.
      - minor
@@ -117,7 +117,7 @@ Each case was first run in the shortest form that could show it, on the kit's mo
    * - S3
      - One dead time is held between 1 ns and 4 ns, but the sweep gives a dead time for every cycle and step, and no rule says which one is reported.
      - Nothing to simulate until the dead-time controller exists. The case holds for the plan, which defines one dead time but no reduction.
-     - Not built yet. The waveform code is to report, over every cycle and step, the dead time furthest from 2 ns by ratio (the greatest of the absolute value of ln(t / 2 ns)), with tests in both orders. Listed under the dead_rise, dead_fall and waveform reader rows.
+     - Partly. ``louver/waveform.py`` reduces every dead time of a run to the one furthest from 2 ns by ratio (``dead_worst``), a dead time of zero or below counting as furthest, with tests in both orders and at 0.999 ns and 4.001 ns (``tests/test_waveform.py``). A cycle in which a command does not turn on gives no dead time rather than a zero. The dead_rise and dead_fall rows take it once the sweep bench drives ``rrg_modulator``.
    * - S4
      - The noise_sizing row checks trnoise sources, but the jitter bench injects trrandom sources, which take other parameters, so an error in their sizing would not show.
      - Nothing to simulate until the noise and jitter benches exist. The case holds for the plan.
@@ -307,7 +307,7 @@ The wider folds answer the limit that the first study found. With sixteen 4/1 um
      - 0.40 VDD, 70 uA
      - 0.140 V across the tail at sf, -40 C, 1.35 V; supply 738 uA at ss, -40 C, 1.65 V; V_R's jitter
 
-The study switches the tail at its gate once a cycle. We do not. The reference of about 3 uA has a transconductance near 0.1 mS, so a tail gate of several picofarads would take about 50 ns to settle after every switching, longer than the whole period. The worst supply also lies at a duty near 1, where the tail runs all the time whichever way it is gated. The tail therefore runs while EN is high, and PWM opens the switch between the fold and the charging mirror once the ramp has crossed. ``louver/rrg.py`` takes this as ``gating="fold"`` in its supply sum. ``benches/study/bias_enable.sp`` shows the price, paid once at power-on: after EN rises the tail takes 0.34 us to 0.75 us to come within 1% of its value over the 15 points, because the tail's gate has to be pulled down from VDD by the reference itself.
+The study switches the tail at its gate once a cycle. We do not. The reference of about 3 uA has a transconductance near 0.1 mS, so a tail gate of several picofarads would take about 50 ns to settle after every switching, longer than the whole period. The worst supply also lies at a duty near 1, where the tail runs all the time whichever way it is gated. The tail therefore runs while EN is high, and PWM opens the switch between the fold and the charging mirror once the ramp has crossed. ``louver/rrg.py`` takes this as ``gating="fold"`` in its supply sum. ``benches/study/bias_enable.sp`` shows the price, paid once at power-on: after EN rises the tail takes 0.34 us to 0.75 us to come within 1% of its value over the 15 points, because the tail's gate has to be pulled down from VDD by the reference itself. On the core as drawn, whose tail gate line carries about 16 pF of filter, the duty takes up to 4.0 us after EN to settle, and the core's bias-ready timer holds the switches off until then (``doc/deadtime.rst``).
 
 The start-up (``benches/study/bias_startup.sp``) is a copy of the reference diode into a node that a stack of three 0.42/16 um nfets pulls down, with their gates on the reference's gate line so that they weaken once the loop runs, and a 0.42/1 um pfet that lifts the loop's inner node while that node is low. From the zero-current state and on supply ramps of 1 us and 10 us the loop starts at all 15 points, and running it moves the reference by under 0.07%. The pfet that parks the tail's gate is 0.42/4 um, because a pair of 1/0.5 um pfets there leaked enough through the pass gate to take 17% off the reference at fs and 125 C.
 
