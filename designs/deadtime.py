@@ -16,9 +16,12 @@ from louver.tech import RULES, check_name
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 
-DELAY = DelayCell("rrg_delay", stages=2, delays="fall", slow_w=0.42, slow_l=1.1,
+# Once extracted, each stage output carries about 25 fF of wiring and gate, more than twice
+# what the schematic gives it, so the cell has no capacitor of its own and its slow devices
+# are short enough to centre the dead times near 2 ns on the layout.
+DELAY = DelayCell("rrg_delay", stages=2, delays="fall", slow_w=0.42, slow_l=0.65,
                   nfast_w=1.0, nfast_l=0.15, pfast_w=2.0, pfast_l=0.35,
-                  load_w=1.0, load_l=1.0, load_fingers=1)
+                  load_w=1.0, load_l=1.0, load_fingers=0)
 
 # Floorplan, in nm. Pfet rows stand side by side, so every gap keeps nwell.2a.
 CELL_GAP = 1300

@@ -83,7 +83,7 @@ The `step` bench finds its points at its own corner and sample. A DC run gives t
 | `ring_dnw` | the deep n-well ring on its own: a p-tap loop for the isolated p-well inside an n-tap loop on an n-well ring over the deep n-well's edge |
 | `rrg_core` | the ramp core: the pfet pair against V_R (a res_xhigh_po divider at 0.40 VDD with about 16 pF of gate), its tail and V_GS/R reference with start-up and enable, the fold mirror, the switch that PWM opens, the charging mirror, the reset switches, C_R (0.86 pF of plates), the threshold inverter with the pfet that sets its output while CLKP is high, two buffer stages, and the bias-ready timer that gives READY, its NMOS in a deep n-well |
 | `delay_rise_s2` | a `DelayCell` on its own: two stages that pass a falling input at once and delay a rising one by about 10 ns at tt |
-| `rrg_delay` | the dead-time controller's delay: two stages of 0.42/1.1 um slow devices, each output loaded by a 1/1 um MOS capacitor, that pass a rising input at once and delay a falling one |
+| `rrg_delay` | the dead-time controller's delay: two stages of 0.42/0.65 um slow devices that pass a rising input at once and delay a falling one, loaded by the wiring and the next gates alone |
 | `rrg_deadtime` | the dead-time controller: a NOR3 for each switch command, fed by a NAND3 of PWM (or its inverse) with EN and READY, by the other command's gate output and by that output through `rrg_delay`, and two buffer stages for 100 fF on each of SW_T and SW_B, in a p-tap guard ring |
 | `edge_*` | rows at the edges of what the generator accepts: dummies at the least length of each model, the tallest rows of 20.2 um fingers that the ring alone keeps within the latch-up reach, and a 1000.005 um wide finger |
 
@@ -105,5 +105,5 @@ Every source and drain column of a row carries metal1 over its contacts, joined 
 |---|---|
 | `PWM` | the core's PWM; SW_T follows it and SW_B its inverse |
 | `EN`, `READY` | both high let the outputs switch; either low holds SW_T and SW_B low |
-| `SW_T`, `SW_B` | high-side and low-side switch commands, each rising about 2 ns after the other has fallen (1.2 ns to 3.2 ns over the corners, `doc/deadtime.rst`) |
+| `SW_T`, `SW_B` | high-side and low-side switch commands, each rising about 2 ns after the other has fallen (1.3 ns to 3.5 ns on the extracted cell over the corners and crossings, `doc/deadtime.rst`) |
 | `VDD`, `VSS` | 1.5 V rail and ground; VSS also taps the substrate |
