@@ -218,4 +218,4 @@ Measured on a clean clone of 6d0e003 beside ``../shared`` with ``HOME=$(mktemp -
    * - signoff: faults (two sweeps at three corners, and the ring rule)
      - 4.2
 
-The clean clone of b219def, before the fingers were merged, took 52.0 minutes with the same command, 36.0 of them in the spec stage; the one of ffc02f9 took 45.2. The 29 minutes left under 54 are what the modulator and the jitter, noise and power_on benches have to fit in.
+The clean clone of b219def, before the fingers were merged, took 52.0 minutes with the same command, 36.0 of them in the spec stage; the one of ffc02f9 took 45.2. The clean clone of 179dac7, which adds ``rrg_delay``, ``rrg_deadtime`` and ``delay_rise_s2`` and the core's READY timer, took 28.6 minutes with the same command (pytest 346 s, DRC 119 s, extraction and LVS 153 s each, spec 929 s, faults 290 s), while other runs used the machine's other cores. The 29 minutes left under 54 are what the modulator and the jitter, noise and power_on benches have to fit in.

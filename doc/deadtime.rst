@@ -19,7 +19,7 @@ Dead-time controller
      - NOR3, nfets 0.84/0.15, pfets 3.0/0.35 in series
      - TRAW = NOR(PWMBH, BRAW, DB) and BRAW = NOR(PWMH, TRAW, DT)
    * - ``DELAYT``, ``DELAYB``
-     - ``rrg_delay``: two stages of 0.42/1.1 slow devices, 1.0/0.15 and 2.0/0.35 fast devices, a 1/1 MOS capacitor on each stage
+     - ``rrg_delay``: two stages of 0.42/0.65 slow devices and 1.0/0.15 and 2.0/0.35 fast devices, with no capacitor of its own
      - DT and DB, TRAW and BRAW with their falls delayed
    * - ``BUFT1``, ``BUFB1``
      - nfet 1.0/0.15, pfet 2.0/0.35
@@ -30,19 +30,19 @@ Dead-time controller
 
 EN low or READY low drives both NAND3 outputs high, so both commands are held low whatever PWM does.
 
-The direct input
-----------------
+Sized on the layout
+-------------------
 
-The first version fed each NOR3 only through the other command's delay, taken after the buffers. It held at tt, ss and ff, but at four crossings a PWM pulse just longer than the dead time made the two commands overlap. At ss, -40 C and 1.35 V with PWM high for 3 ns, SW_T's gate had already started to rise when PWM fell, SW_T rose 0.1 ns after PWM's fall for 0.27 ns, and SW_B, whose gate saw PWM low and the delayed SW_T still low, rose 0.15 ns after SW_T fell and overlapped it by 0.11 ns above 10% of VDD. The fast edge of the delay was 0.3 ns behind the gate that it had to stop. Each NOR3 now also takes the other gate's output directly, and each delay takes that output instead of the buffered command, so a turn-on that is under way blocks the other side before any delay. With the direct input no point of the study overlaps.
+The delay was first sized on the schematic, with 0.42/1.1 um slow devices and a 1/1 um MOS capacitor on each stage output, which put the dead times between 1.24 ns (ff) and 3.20 ns (ss) there. The netlist that signoff extracted from that cell (the clean-clone CI run of 179dac7) gave 4.27 ns at tt, 6.99 ns at ss and 2.63 ns at ff with the same study. Once extracted, each stage output carries about 25 fF of wiring, diffusion and gate (the wiring alone is about 10 fF inside the delay and 14 fF on DT and DB), more than twice the load that the schematic gives it. The delay is therefore sized on the extracted cell: the capacitors are gone and the slow devices are 0.65 um long. On the schematic the same cell now gives dead times of only 0.47 ns (ff) to 1.25 ns (ss), 0.75 ns at tt, because about two thirds of each dead time on the layout comes from wiring that the schematic does not hold. The schematic is still held to a break before the make with equal sides (``tests/test_deadtime.py``), and the rows to the extracted cell.
 
 Study
 -----
 
 ``tools/deadtime.py`` runs ``benches/study/deadtime.sp`` with an ideal PWM of 15 cycles at 30 MHz, high for 10, 1.5, 2, 2.5, 3, 4, 6, 16.7, 27.3, 29.3, 30.3, 30.8, 31.3, 31.8 and 10 ns with 0.1 ns edges, EN and READY high, and 100 fF on each output. It reads the dead times and overlaps with ``louver/waveform.py`` from the second period on and reduces each to the dead time furthest from 2 ns by ratio (finding S3). A cycle in which one command does not turn on at all, because the PWM pulse was shorter than the dead time, gives no dead time for that edge. The figures below are from
 
-``python3 tools/deadtime.py build/spice/rrg_deadtime.spice --samples 30 --workers 6``
+``python3 tools/deadtime.py NETLIST --samples 30 --workers 4``
 
-on the schematic of commit 96eb992, at the three corners, the plan's twelve crossings and 30 mismatch samples at tt.
+where NETLIST is the netlist that ``signoff run signoff/controller.toml --only pex`` extracted from ``rrg_deadtime`` in the tree of commit e7765f9, at the three corners, the plan's twelve crossings and 30 mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -52,80 +52,85 @@ on the schematic of commit 96eb992, at the three corners, the plan's twelve cros
      - dead_fall (ns)
      - overlap (ns)
    * - tt
-     - 1.983
-     - 1.984
+     - 2.163
+     - 2.155
      - 0
    * - ss (125 C, 1.35 V)
-     - 3.192
-     - 3.204
+     - 3.497
+     - 3.541
      - 0
    * - ff (-40 C, 1.65 V)
-     - 1.242
-     - 1.242
+     - 1.277
+     - 1.289
      - 0
    * - ss, -40 C, 1.35 V
-     - 2.827
-     - 2.828
+     - 3.280
+     - 3.291
      - 0
    * - ss, -40 C, 1.65 V
-     - 1.928
-     - 1.927
+     - 2.104
+     - 2.116
      - 0
    * - ff, 125 C, 1.65 V
-     - 1.814
-     - 1.815
+     - 1.731
+     - 1.745
      - 0
    * - ff, 125 C, 1.35 V
-     - 2.383
-     - 2.390
+     - 2.348
+     - 2.351
      - 0
    * - sf, -40 C, 1.35 V
-     - 2.704
-     - 2.705
+     - 2.933
+     - 3.005
      - 0
    * - sf, -40 C, 1.65 V
-     - 1.791
-     - 1.790
+     - 1.847
+     - 1.831
      - 0
    * - sf, 125 C, 1.35 V
-     - 2.906
-     - 2.907
+     - 3.027
+     - 3.214
      - 0
    * - sf, 125 C, 1.65 V
-     - 2.258
-     - 2.264
+     - 2.188
+     - 2.318
      - 0
    * - fs, -40 C, 1.35 V
-     - 1.971
-     - 1.971
+     - 2.226
+     - 2.249
      - 0
    * - fs, -40 C, 1.65 V
-     - 1.376
-     - 1.376
+     - 1.479
+     - 1.457
      - 0
    * - fs, 125 C, 1.35 V
-     - 2.701
-     - 2.701
+     - 2.860
+     - 3.120
      - 0
    * - fs, 125 C, 1.65 V
-     - 2.034
-     - 2.052
+     - 2.142
+     - 2.152
      - 0
    * - 30 samples at tt
-     - 1.939 to 2.059
-     - 1.923 to 2.053
+     - 2.003 to 2.269
+     - 2.002 to 2.230
      - 0
 
-Every dead time lies between 1.24 ns (ff) and 3.20 ns (ss), about equally far from 2 ns by ratio at both ends, and no cycle has both commands above 10% of VDD. Within one point the dead times of the 15 cycles differ by at most 0.06 ns. The slow devices were lengthened from 1.0 um to 1.1 um to centre the spread, which had been 1.14 ns to 2.90 ns.
+Every dead time lies between 1.28 ns (ff) and 3.54 ns (ss), and no cycle has both commands above 10% of VDD. The ss corner comes within 0.46 ns of the 4 ns limit and ff within 0.28 ns of the 1 ns limit, and by ratio ss is the further from 2 ns. The same command on the schematic (``build/spice/rrg_deadtime.spice``) gives 0.471 ns at ff, 0.748 ns at tt and 1.245 ns at ss, with no overlap anywhere.
 
-This is the controller alone on its schematic with an ideal PWM. The rows ``dead_rise``, ``dead_fall`` and ``overlap`` are judged by signoff once the sweep bench drives ``rrg_modulator``, with the core's own PWM and the extracted wiring.
+This is the controller alone with an ideal PWM. The rows ``dead_rise``, ``dead_fall`` and ``overlap`` are judged by signoff once the sweep bench drives ``rrg_modulator``, with the core's own PWM and the wiring between the two blocks.
+
+The direct input
+----------------
+
+The first version fed each NOR3 only through the other command's delay, taken after the buffers. On the schematic it held at tt, ss and ff, but at four crossings a PWM pulse just longer than the dead time made the two commands overlap. At ss, -40 C and 1.35 V with PWM high for 3 ns, SW_T's gate had already started to rise when PWM fell, SW_T rose 0.1 ns after PWM's fall for 0.27 ns, and SW_B, whose gate saw PWM low and the delayed SW_T still low, rose 0.15 ns after SW_T fell and overlapped it by 0.11 ns above 10% of VDD. The fast edge of the delay was 0.3 ns behind the gate that it had to stop. Each NOR3 now also takes the other gate's output directly, and each delay takes that output instead of the buffered command, so a turn-on that is under way blocks the other side before any delay. With the direct input no point of the study overlaps.
 
 Start-up after EN
 -----------------
 
 After EN rises the core's tail gate line, about 16 pF of gate, is pulled down from VDD by the V_GS/R reference itself. Until it settles, the charging current is too small for the ramp to reach the threshold, so PWM stays high for whole cycles, and SW_T would be held on. ``tools/startup.py`` shows how long this lasts on the extracted core: over the three corners and the twelve crossings, at V_EA of 0.30 V and 0.60 V, PWM stays high for up to 75 whole cycles (ss, -40 C, 1.35 V, V_EA 0.60 V), and the duty comes within 0.01 of its final value and stays there 1.0 us to 4.0 us after EN rises. Nearer the top of the range the count of whole cycles grows without limit, since the final duty itself reaches 1 there (above V_EA of about 0.7 V at ss and several crossings).
 
-The controller therefore holds both commands low until READY rises. READY comes from a bias-ready timer in the core: a 1/1 um copy of the reference's 8/1 um diode, with its gate on the reference's gate line, charges twelve 8/4 um nfet capacitors (about 3.3 pF) from EN's rise, an nfet on ENB holds them at ground while EN is low, and two inverters square the crossing. The timer's current has the same origin as the current that slews the tail's gate line, so the two times move together over the corners, and READY follows the slowest points without a margin sized for the fastest.
+The controller therefore holds both commands low until READY rises. READY comes from a bias-ready timer in the core: a 1/1 um copy of the reference's 8/1 um diode, with its gate on the reference's gate line, charges twenty 8/4 um nfet capacitors (about 5.4 pF) from EN's rise, an nfet on ENB holds them at ground while EN is low, and two inverters square the crossing. The timer's current has the same origin as the current that slews the tail's gate line, so the two times move together over most of the corners, though not closely enough to spare a margin at the slowest crossing (below).
 
 A count of CLKP cycles was the other way. It needs about 120 cycles at the slowest point, so seven flip-flops and their reset, and its latches come out of a DC operating point in either state. Every bench that holds EN high from the start (the sweep and step benches among them) would then either start from an unknown state or wait the whole count before the first measured cycle, which the budget of ``doc/budget.rst`` does not allow. The timer's node settles at VDD in any operating point with EN high, so READY is high there and the benches see no hold.
 

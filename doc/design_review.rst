@@ -29,7 +29,7 @@ First review
      - The break-before-make swallows a switch pulse shorter than its delay, so the dead time is lost near a duty of 0.85.
      - serious
      - An asymmetric delay cell that passes the turn-off edge at once, and a sweep refined between duties of 0.80 and 0.95.
-     - Partly. ``rrg_deadtime`` waits for the other command through ``rrg_delay``, a ``DelayCell`` that passes the turn-off edge at once and delays the turn-on edge, and also through the other gate's output directly. On its schematic with an ideal PWM, pulses down to 1.5 ns high and low give dead times of 1.24 ns to 3.20 ns over the corners and crossings and no overlap (``doc/deadtime.rst``). The dead_rise, dead_fall and overlap rows on the refined sweep of ``rrg_modulator`` will cover the rest.
+     - Partly. ``rrg_deadtime`` waits for the other command through ``rrg_delay``, a ``DelayCell`` that passes the turn-off edge at once and delays the turn-on edge, and also through the other gate's output directly. On its extracted netlist with an ideal PWM, pulses down to 1.5 ns high and low give dead times of 1.28 ns to 3.54 ns over the corners and crossings and no overlap (``doc/deadtime.rst``). The dead_rise, dead_fall and overlap rows on the refined sweep of ``rrg_modulator`` will cover the rest.
    * - O4
      - The doubled-ratio fault can only break duty_high at ff, because tt and ss sit at a duty of 1 at the top of the range.
      - minor
