@@ -129,6 +129,16 @@ def logic(built: Path, ready: float) -> dict[str, float]:
     return study.run(deck, "tt", 27, VDD)
 
 
+@pytest.mark.xfail(strict=True, reason="louver:miss:deadtime_schematic_rows: the delay is sized on "
+                   "the extracted cell, and the schematic gives 0.75 ns at tt")
+def test_dead_times_meet_the_rows_on_the_schematic(built):
+    figures = logic(built, VDD)
+    dead = f"dead times {figures['dead_bt'] * 1e9:.3f} ns (SW_B to SW_T), " \
+           f"{figures['dead_tb'] * 1e9:.3f} ns (SW_T to SW_B)"
+    assert 1e-9 < figures["dead_bt"] < 4e-9, dead
+    assert 1e-9 < figures["dead_tb"] < 4e-9, dead
+
+
 def test_dead_times(built):
     # The schematic has none of the wiring that sets about two thirds of each delay on the
     # layout, so it is held to a break before the make and to equal sides, not to the rows.
