@@ -29,7 +29,7 @@ signoff run signoff/controller.toml
 
 ## Benches
 
-`signoff` runs each bench once for every corner and mismatch sample, on the extracted netlist. The `sweep` bench steps VEA into `rrg_core` from `vea_lo` to `vea_hi` in 75 mV steps (50 mV with `-D form=full`). Each step is held for two clock periods to settle and three to measure (three and five in the full form). A second run then fills in 10 mV steps inside every interval whose duty reaches between 0.80 and 1. `benches/sweep.py` takes the cell's port order from the netlist's `.subckt` line and holds EN high, and it reads the raw files with `louver/waveform.py`, so no figure comes from a `.meas`. Both benches simulate a copy of the netlist in their run folder in which `louver/netlist.py` has merged the transistors of one subcircuit that share all four nodes, the model and every parameter into one instance with `m` and `mult` set to their number. The kit's models scale mismatch by 1/sqrt(mult), so a merged group draws as its fingers do together, and a transistor whose four nodes are one net is left out. The extracted core's 320 transistors become 93 instances, and a cycle costs about a third as much (`doc/budget.rst`).
+`signoff` runs each bench once for every corner and mismatch sample, on the extracted netlist. The `sweep` bench steps VEA into `rrg_core` from `vea_lo` to `vea_hi` in 75 mV steps (50 mV with `-D form=full`). Each step is held for two clock periods to settle and three to measure (three and five in the full form). A second run then fills in 10 mV steps inside every interval whose duty reaches between 0.80 and 1. `benches/sweep.py` takes the cell's port order from the netlist's `.subckt` line and holds EN high, and it reads the raw files with `louver/waveform.py`, so no figure comes from a `.meas`. Both benches simulate a copy of the netlist in their run folder in which `louver/netlist.py` has merged the transistors of one subcircuit that share all four nodes, the model and every parameter into one instance with `m` and `mult` set to their number. The kit's models scale mismatch by 1/sqrt(mult), so a merged group draws as its fingers do together, and a transistor whose four nodes are one net is left out. The extracted core's 351 transistors become 106 instances, and a cycle costs about a third as much (`doc/budget.rst`).
 
 | Figure | Meaning |
 |---|---|
