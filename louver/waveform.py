@@ -178,27 +178,37 @@ def crossings(time: list[float], signal: list[float], level: float, rising: bool
 def cycle_duties(time: list[float], signal: list[float], level: float, start: float,
                  period: float, count: int) -> list[float]:
     check_samples(time, signal, level, start, period, what="cycle_duties")
+    window = cycle_window(time, start, period, count, "cycle_duties")
+    spans = high_spans(time[window], signal[window], level)
+    return [above / period for above in time_per_cycle(spans, start, period, count)]
+
+
+def cycle_window(time: list[float], start: float, period: float, count: int,
+                 what: str) -> slice:
+    """The samples around `count` whole cycles from `start`, which must lie inside the record.
+    Only these are read, because the sweep bench asks once per V_EA step."""
     stop = start + count * period
     if count < 1 or period <= 0 or start < time[0] - SLACK or stop > time[-1] + SLACK:
-        raise WaveformError(f"cycle_duties: fewer whole cycles than asked ({count} of "
+        raise WaveformError(f"{what}: fewer whole cycles than asked ({count} of "
                             f"{period:g} s from {start:g} s, with samples from {time[0]:g} "
                             f"to {time[-1]:g} s)")
+    return slice(max(bisect.bisect_right(time, start) - 1, 0), bisect.bisect_left(time, stop) + 1)
 
-    # only the samples around the cycles, because the bench asks once per V_EA step
-    first = max(bisect.bisect_right(time, start) - 1, 0)
-    last = bisect.bisect_left(time, stop) + 1
-    spans = high_spans(time[first:last], signal[first:last], level)
+
+def time_per_cycle(spans: list[tuple[float, float]], start: float, period: float,
+                   count: int) -> list[float]:
+    """The time that the sorted `spans` cover in each of `count` cycles from `start`."""
     ends = [span[1] for span in spans]
-    duties = []
+    covered = []
     for cycle in range(count):
         begin, end = start + cycle * period, start + (cycle + 1) * period
-        above = 0.0
+        inside = 0.0
         index = bisect.bisect_right(ends, begin)
         while index < len(spans) and spans[index][0] < end:
-            above += min(spans[index][1], end) - max(spans[index][0], begin)
+            inside += min(spans[index][1], end) - max(spans[index][0], begin)
             index += 1
-        duties.append(above / period)
-    return duties
+        covered.append(inside)
+    return covered
 
 
 def fall_offsets(time: list[float], signal: list[float], level: float, start: float,
@@ -206,11 +216,8 @@ def fall_offsets(time: list[float], signal: list[float], level: float, start: fl
     """The time from each cycle's start to the first fall of `signal` through `level` in it.
     A cycle with no fall gives no offset, so it fails here rather than read as an edge."""
     check_samples(time, signal, level, start, period, what="fall_offsets")
+    cycle_window(time, start, period, count, "fall_offsets")
     stop = start + count * period
-    if count < 1 or period <= 0 or start < time[0] - SLACK or stop > time[-1] + SLACK:
-        raise WaveformError(f"fall_offsets: fewer whole cycles than asked ({count} of "
-                            f"{period:g} s from {start:g} s, with samples from {time[0]:g} "
-                            f"to {time[-1]:g} s)")
     falls = [edge for edge in crossings(time, signal, level, rising=False)
              if start <= edge < stop]
     offsets = []
@@ -437,26 +444,10 @@ def overlap_times(time: list[float], first: list[float], second: list[float], le
     """The time in each cycle with both `first` and `second` at or above `level`."""
     check_samples(time, first, level, start, period, what="overlap_times")
     check_samples(time, second, what="overlap_times")
-    stop = start + count * period
-    if count < 1 or period <= 0 or start < time[0] - SLACK or stop > time[-1] + SLACK:
-        raise WaveformError(f"overlap_times: fewer whole cycles than asked ({count} of "
-                            f"{period:g} s from {start:g} s, with samples from {time[0]:g} "
-                            f"to {time[-1]:g} s)")
-
-    window = slice(max(bisect.bisect_right(time, start) - 1, 0), bisect.bisect_left(time, stop) + 1)
+    window = cycle_window(time, start, period, count, "overlap_times")
     spans = common_spans(high_spans(time[window], first[window], level),
                          high_spans(time[window], second[window], level))
-    ends = [span[1] for span in spans]
-    overlaps = []
-    for cycle in range(count):
-        begin, end = start + cycle * period, start + (cycle + 1) * period
-        both = 0.0
-        index = bisect.bisect_right(ends, begin)
-        while index < len(spans) and spans[index][0] < end:
-            both += min(spans[index][1], end) - max(spans[index][0], begin)
-            index += 1
-        overlaps.append(both)
-    return overlaps
+    return time_per_cycle(spans, start, period, count)
 
 
 def common_spans(these: list[tuple[float, float]],
