@@ -129,22 +129,26 @@ def logic(built: Path, ready: float) -> dict[str, float]:
     return study.run(deck, "tt", 27, VDD)
 
 
-@pytest.mark.xfail(strict=True, reason="louver:miss:deadtime_schematic_rows: the delay is sized on "
-                   "the extracted cell, and the schematic gives 0.75 ns at tt")
-def test_dead_times_meet_the_rows_on_the_schematic(built):
+@pytest.fixture(scope="module")
+def switching(built):
     figures = logic(built, VDD)
     dead = f"dead times {figures['dead_bt'] * 1e9:.3f} ns (SW_B to SW_T), " \
            f"{figures['dead_tb'] * 1e9:.3f} ns (SW_T to SW_B)"
+    return figures, dead
+
+
+@pytest.mark.xfail(strict=True, reason="louver:miss:deadtime_schematic_rows: the delay is sized on "
+                   "the extracted cell, and the schematic gives 0.75 ns at tt")
+def test_dead_times_meet_the_rows_on_the_schematic(switching):
+    figures, dead = switching
     assert 1e-9 < figures["dead_bt"] < 4e-9, dead
     assert 1e-9 < figures["dead_tb"] < 4e-9, dead
 
 
-def test_dead_times(built):
+def test_dead_times(switching):
     # The schematic has none of the wiring that sets about two thirds of each delay on the
     # layout, so it is held to a break before the make and to equal sides, not to the rows.
-    figures = logic(built, VDD)
-    dead = f"dead times {figures['dead_bt'] * 1e9:.3f} ns (SW_B to SW_T), " \
-           f"{figures['dead_tb'] * 1e9:.3f} ns (SW_T to SW_B)"
+    figures, dead = switching
     assert 0.5e-9 < figures["dead_bt"] < 4e-9, dead
     assert 0.5e-9 < figures["dead_tb"] < 4e-9, dead
     assert figures["dead_bt"] == pytest.approx(figures["dead_tb"], rel=0.05), dead
