@@ -104,24 +104,19 @@ def port_nodes(netlist: Path, cell: str) -> str:
         text = netlist.read_text()
     except OSError as error:
         fail(f"cannot read the netlist {netlist} ({error})")
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            ports = [port for port in ports if "=" not in port]
-            unknown = [port for port in ports if port.upper() not in NODES]
-            if unknown:
-                fail(f"{cell} has ports that the bench does not drive: {' '.join(unknown)}")
-            missing = sorted(set(NODES) - {"EN"} - {port.upper() for port in ports})
-            if missing:
-                fail(f"{cell} lacks the ports {' '.join(missing)}")
-            return " ".join(NODES[port.upper()] for port in ports)
-    fail(f"no .subckt {cell} in {netlist}")
+    try:
+        ports = netlists.subckt_ports(text, cell)
+    except LouverError as error:
+        fail(f"{netlist}: {error}")
+    if ports is None:
+        fail(f"no .subckt {cell} in {netlist}")
+    unknown = [port for port in ports if port.upper() not in NODES]
+    if unknown:
+        fail(f"{cell} has ports that the bench does not drive: {' '.join(unknown)}")
+    missing = sorted(set(NODES) - {"EN"} - {port.upper() for port in ports})
+    if missing:
+        fail(f"{cell} lacks the ports {' '.join(missing)}")
+    return " ".join(NODES[port.upper()] for port in ports)
 
 
 def staircase(lo: float, hi: float, step: float) -> list[float]:

@@ -69,6 +69,16 @@ def merge_fingers(text: str) -> Merged:
     return Merged("\n".join(out) + "\n", fingers, instances, shorted)
 
 
+def subckt_ports(text: str, cell: str) -> list[str] | None:
+    """The ports on the .subckt line of `cell`, continuations joined and parameters left
+    out, or None where the text does not define `cell`."""
+    for _, line in joined(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    return None
+
+
 def joined(text: str) -> list[tuple[int, str]]:
     """(first line number, line) with every '+' continuation joined on."""
     lines: list[tuple[int, str]] = []

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from louver import LouverError
-from louver.netlist import merge_fingers
+from louver.netlist import merge_fingers, subckt_ports
 
 FINGER = "XM{n} d g s b sky130_fd_pr__pfet_01v8_lvt ad=1.16 pd=8.29 as=1.16 ps=8.29 w=8 l=1"
 
@@ -143,3 +143,12 @@ def test_merged_fingers_spread_as_the_fingers_do(tmp_path):
               for currents in (apart, merged)]
     assert spread[0] > 1e-4, spread
     assert 0.6 <= spread[1] / spread[0] <= 1.6, spread
+
+
+# a subcircuit's ports
+
+def test_ports_of_a_continued_subckt_line_without_parameters():
+    text = ".subckt other A B\n.ends\n.subckt cell D G\n+ S B w=1\n.ends\n"
+    assert subckt_ports(text, "cell") == ["D", "G", "S", "B"]
+    assert subckt_ports(text, "other") == ["A", "B"]
+    assert subckt_ports(text, "none") is None

@@ -51,14 +51,12 @@ def pwm_corners(vdd: float, highs: tuple[float, ...] = HIGHS) -> str:
 
 
 def ports(text: str) -> str:
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == CELL:
-            unknown = [port for port in words[2:] if port.upper() not in NODES]
-            if unknown or len(words) - 2 != len(NODES):
-                raise SystemExit(f"deadtime: {CELL} has the ports {' '.join(words[2:])}")
-            return " ".join(NODES[port.upper()] for port in words[2:])
-    raise SystemExit(f"deadtime: no .subckt {CELL} in the netlist")
+    found = netlists.subckt_ports(text, CELL)
+    if found is None:
+        raise SystemExit(f"deadtime: no .subckt {CELL} in the netlist")
+    if [port for port in found if port.upper() not in NODES] or len(found) != len(NODES):
+        raise SystemExit(f"deadtime: {CELL} has the ports {' '.join(found)}")
+    return " ".join(NODES[port.upper()] for port in found)
 
 
 def header(point: tuple, kit: Path, sample: int | None) -> str:

@@ -117,19 +117,16 @@ def worst(rows: list[tuple], figure: str) -> tuple:
 
 def port_nodes(text: str, cell: str) -> str:
     """The deck's nodes in the order of the cell's .subckt line."""
-    for _, line in netlists.joined(text):
-        words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
-            continue
-        ports = [word for word in words[2:] if "=" not in word]
-        unknown = [port for port in ports if port.upper() not in NODES]
-        if unknown:
-            fail(f"{cell} has ports that the deck does not drive: {' '.join(unknown)}")
-        missing = sorted(set(NODES) - {port.upper() for port in ports})
-        if missing:
-            fail(f"{cell} lacks the ports {' '.join(missing)}")
-        return " ".join(NODES[port.upper()] for port in ports)
-    fail(f"no .subckt {cell} in the netlist")
+    ports = netlists.subckt_ports(text, cell)
+    if ports is None:
+        fail(f"no .subckt {cell} in the netlist")
+    unknown = [port for port in ports if port.upper() not in NODES]
+    if unknown:
+        fail(f"{cell} has ports that the deck does not drive: {' '.join(unknown)}")
+    missing = sorted(set(NODES) - {port.upper() for port in ports})
+    if missing:
+        fail(f"{cell} lacks the ports {' '.join(missing)}")
+    return " ".join(NODES[port.upper()] for port in ports)
 
 
 def fill(values: dict[str, str]) -> str:
