@@ -5,13 +5,12 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from louver import LouverError
-from louver.assembly import SLOT, TRACK_PITCH, Assembly, Channels, Instance, Tap
+from louver.assembly import SLOT, TRACK_PITCH, Assembly, Channels, Instance, Tap, guard_ring
 from louver.geometry import Box
 from louver.primitives.delay import DelayCell, row
 from louver.primitives.inverter import ThresholdInverter
 from louver.primitives.mos import Mos
-from louver.primitives.rings import Ring
-from louver.tech import RULES, check_name
+from louver.tech import check_name
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -167,12 +166,10 @@ class DeadTime:
         stubs = right + 4 * SLOT
         guard_inside = Box(-GUARD_GAP - 2 * SLOT, counted.bottom - GUARD_GAP,
                            stubs + GUARD_GAP, counted.top + 2 * TRACK_PITCH)
-        guard = Ring(f"{self.name}_guard", "ptap", guard_inside.width / 1000,
-                     guard_inside.height / 1000)
-        instances.append(Instance(guard, "GUARD", (guard_inside.x0 - RULES.tap_width) / 1000,
-                                  (guard_inside.y0 - RULES.tap_width) / 1000))
-        top = guard_inside.y1 + RULES.tap_width + EDGE + 500
-        bottom = guard_inside.y0 - RULES.tap_width - EDGE - 500
+        guard, ring_top, ring_bottom = guard_ring(self.name, guard_inside)
+        instances.append(guard)
+        top = ring_top + EDGE + 500
+        bottom = ring_bottom - EDGE - 500
 
         probe = Assembly(self.name, (), tuple(instances), nets)
         placements = {p.name: p for p in probe.draw().placements}

@@ -5,7 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from louver import LouverError
-from louver.assembly import SLOT, TRACK, TRACK_PITCH, Assembly, Channels, Instance, Tap, Via, Wire
+from louver.assembly import (SLOT, TRACK, TRACK_PITCH, Assembly, Channels, Instance, Tap, Via, Wire,
+                             guard_ring)
 from louver.geometry import Box
 from louver.primitives.inverter import ThresholdInverter
 from louver.primitives.mimcap import MimArray
@@ -275,12 +276,10 @@ class RampCore:
         stubs = right + 6 * SLOT
         guard_inside = Box(outer.x0 - GUARD_GAP - 2 * SLOT, cap_y - GUARD_GAP,
                            stubs + GUARD_GAP, counted.top + 2 * TRACK_PITCH)
-        guard = Ring(f"{self.name}_guard", "ptap", guard_inside.width / 1000,
-                     guard_inside.height / 1000)
-        instances.append(Instance(guard, "GUARD", (guard_inside.x0 - RULES.tap_width) / 1000,
-                                  (guard_inside.y0 - RULES.tap_width) / 1000))
-        top = guard_inside.y1 + RULES.tap_width + EDGE + 500
-        bottom = guard_inside.y0 - RULES.tap_width - EDGE - 500
+        guard, ring_top, ring_bottom = guard_ring(self.name, guard_inside)
+        instances.append(guard)
+        top = ring_top + EDGE + 500
+        bottom = ring_bottom - EDGE - 500
 
         probe = Assembly(self.name, (), tuple(instances), nets)
         placements = {p.name: p for p in probe.draw().placements}

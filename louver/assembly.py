@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 
 from louver import LouverError
 from louver.geometry import ORIENTATIONS, Box, Drawing, Element, Placement, cut_array, snap_down
+from louver.primitives.rings import Ring
 from louver.tech import RULES, check_name, to_nm
 
 # cut layer between each metal and the one above: size, space, and the enclosure that
@@ -386,3 +387,12 @@ class Channels:
         box = (x - half, y - TRACK // 2, x + half, y + TRACK // 2)
         bottom, top = sorted((layer, "met2"), key=STACK.index)
         self.vias.append(Via(net, bottom, top, tuple(v / 1000 for v in box)))
+
+
+def guard_ring(name: str, inside: Box) -> tuple[Instance, int, int]:
+    """A p-tap ring named GUARD whose inner edge is `inside` (nm), with the y of its outer
+    top and bottom edges."""
+    ring = Ring(f"{name}_guard", "ptap", inside.width / 1000, inside.height / 1000)
+    instance = Instance(ring, "GUARD", (inside.x0 - RULES.tap_width) / 1000,
+                        (inside.y0 - RULES.tap_width) / 1000)
+    return instance, inside.y1 + RULES.tap_width, inside.y0 - RULES.tap_width
