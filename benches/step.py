@@ -34,6 +34,19 @@ LADDER = (0.28, 0.34, 0.40, 0.50, 0.57, 0.60, 0.63, 0.66, 0.69, 0.72, 0.75, 0.78
 CHECK = 3
 CHECK_MEASURED = 2
 
+# The knee is the least V_EA whose duty reaches KNEE. Between duties of 0.99 and 1, less than
+# 0.5 mV of V_EA on the extracted core, PWM falls just before the reset and rises just after
+# it, the duty is most sensitive to the charging path's state, and the first cycle that no
+# longer falls still reads the low time carried over from the last that did. KNEE lies in the
+# middle of that band. Each search run holds its lower bound and KNEE_CANDIDATES levels between
+# the bounds for KNEE_CYCLES cycles each, and the runs stop once the bounds lie KNEE_RESOLUTION
+# apart.
+KNEE = 0.995
+KNEE_CANDIDATES = 5
+KNEE_CYCLES = 4
+KNEE_RESOLUTION = 50e-6
+KNEE_RUNS = 6
+
 # cycles at vea_lo before the first step, and whole cycles after each step's own cycle
 WARM = 30
 HOLD = 8
@@ -45,8 +58,11 @@ AFTER_FALL = 0.5e-9
 WITHIN = 0.01
 FINAL = 4
 
-# Phase A steps just after CLKP falls and phase B in the middle of the ramp. The move from
-# lo to p40 is a step too and is judged with the rest.
+# Phase A steps just after CLKP falls and phase B in the middle of the ramp. Phases C and D
+# land the step at fixed times after CLKP rises, early in the ramp and late in the cycle,
+# where a step into the knee left the charging path the furthest from its final state. The
+# move from lo to p40 is a step too and is judged with the rest.
+LANDING = {"C": 10e-9, "D": 28e-9}
 CHAIN = [
     ("lo", "hi", "A"),
     ("hi", "lo", "A"),
@@ -61,6 +77,13 @@ CHAIN = [
     ("p85", "top", "B"),
     ("top", "p85", "B"),
     ("p85", "p40", "B"),
+    ("p40", "knee", "C"),
+    ("knee", "p85", "A"),
+    ("p85", "knee", "D"),
+    ("knee", "p40", "A"),
+    ("p40", "knee", "D"),
+    ("knee", "p85", "A"),
+    ("p85", "knee", "C"),
 ]
 
 
@@ -191,24 +214,30 @@ def transient(tag: str, cell: str, folder: Path, corners: list[tuple[float, floa
     return read(raw)
 
 
-def check(cell: str, folder: Path, estimates: list[tuple[str, float, float]]) -> list[Level]:
-    """Hold each (name, duty, V_EA) estimate for CHECK cycles and keep its cycle duties. The
-    estimates must rise in V_EA, so that each level is a small step from the last."""
+def held(tag: str, cell: str, folder: Path, veas: list[float], cycles: int) -> list[list[float]]:
+    """Hold each of `veas` in turn for `cycles` cycles and return every level's cycle duties.
+    The levels must rise, so that each is a small step from the last."""
     vdd, period = sweep.number("VDD"), 1 / sweep.number("FCLK")
-    length = CHECK * period
+    length = cycles * period
 
     # each level starts just after CLKP falls, because a corner of V_EA on CLKP's own edge
     # leaves ngspice a time step too small on the schematic
     shift = sweep.number("TCLKP") + AFTER_FALL
-    corners = [(0.0, estimates[0][2])]
-    for k in range(1, len(estimates)):
+    corners = [(0.0, veas[0])]
+    for k in range(1, len(veas)):
         start = k * length + shift
-        corners += [(start, estimates[k - 1][2]), (start + VEA_EDGE, estimates[k][2])]
-    data = transient("check", cell, folder, corners, CHECK * len(estimates))
+        corners += [(start, veas[k - 1]), (start + VEA_EDGE, veas[k])]
+    data = transient(tag, cell, folder, corners, cycles * len(veas))
     time, pwm = data.vector("time"), data.vector("v(pwm)")
-    return [Level(name, target, vea,
-                  waveform.cycle_duties(time, pwm, vdd / 2, k * length, period, CHECK))
-            for k, (name, target, vea) in enumerate(estimates)]
+    return [waveform.cycle_duties(time, pwm, vdd / 2, k * length, period, cycles)
+            for k in range(len(veas))]
+
+
+def check(cell: str, folder: Path, estimates: list[tuple[str, float, float]]) -> list[Level]:
+    """Hold each (name, duty, V_EA) estimate for CHECK cycles and keep its cycle duties."""
+    cycles = held("check", cell, folder, [vea for _, _, vea in estimates], CHECK)
+    return [Level(name, target, vea, duties)
+            for (name, target, vea), duties in zip(estimates, cycles)]
 
 
 def pick(checked: list[Level]) -> dict[str, Level]:
@@ -232,10 +261,47 @@ def pick(checked: list[Level]) -> dict[str, Level]:
     return chosen
 
 
+# the knee
+
+def knee_bounds(levels: dict[float, float], vea_hi: float) -> tuple[float, float]:
+    """The V_EA bounds of the knee from the duty measured at each V_EA: the least V_EA whose
+    duty reaches KNEE, or vea_hi where none does, and the greatest V_EA below it whose duty
+    does not."""
+    reached = [vea for vea, duty in levels.items() if duty >= KNEE]
+    upper = min(reached, default=vea_hi)
+    under = [vea for vea, duty in levels.items() if duty < KNEE and vea < upper]
+    if not under:
+        fail(f"no level below V_EA = {upper:.5f} V measures a duty under {KNEE:g}, so the "
+             "knee has no lower bound")
+    return max(under), upper
+
+
+def knee(cell: str, folder: Path, checked: list[Level], vea_hi: float) -> tuple[float, float]:
+    """(V_EA, duty) of the knee, narrowed between the check's levels by search runs. A run
+    measures its lower bound again, because the check's three cycles can leave a level near
+    the knee short of its duty, and the latest reading of a level stands."""
+    found = {level.vea: level.duty for level in checked}
+    lower, upper = knee_bounds(found, vea_hi)
+    for run in range(KNEE_RUNS):
+        if upper - lower <= KNEE_RESOLUTION:
+            break
+        veas = [lower] + [round(lower + (upper - lower) * k / (KNEE_CANDIDATES + 1), 7)
+                          for k in range(1, KNEE_CANDIDATES + 1)]
+        cycles = held(f"knee{run + 1}", cell, folder, veas, KNEE_CYCLES)
+        measured = [sum(duties[-CHECK_MEASURED:]) / CHECK_MEASURED for duties in cycles]
+        print(f"knee: search {run + 1} from {lower:.5f} V to {upper:.5f} V, duties "
+              + " ".join(f"{duty:.4f}" for duty in measured))
+        found.update(zip(veas, measured))
+        lower, upper = knee_bounds(found, vea_hi)
+    return upper, found.get(upper, 1.0)
+
+
 # the step transient
 
 def offset(phase: str, duty: float, tclkp: float, period: float) -> float:
     """Time of the step after its cycle's start."""
+    if phase in LANDING:
+        return LANDING[phase]
     if phase == "A":
         return tclkp + AFTER_FALL
     # the ramp runs from a little after CLKP falls to PWM's fall, so its middle lies near
@@ -244,7 +310,7 @@ def offset(phase: str, duty: float, tclkp: float, period: float) -> float:
         if duty >= sweep.ONE:
             return period / 2
         return tclkp + duty * period / 2
-    fail(f"phase {phase!r} is not A or B")
+    fail(f"phase {phase!r} is not one of A, B, {', '.join(LANDING)}")
 
 
 def hold_start(step: int, period: float) -> float:
@@ -297,6 +363,8 @@ def main(argv: list[str] | None = None) -> int:
         levels = {name: (level.vea, level.duty) for name, level in chosen.items()}
         levels["lo"] = (lo, checked[0].duty)
         levels["hi"] = (hi, 1.0)
+        levels["knee"] = knee(args.cell, folder, checked, hi)
+        print(f"point: knee, V_EA {levels['knee'][0]:.5f} V, duty {levels['knee'][1]:.4f}")
 
         # step transient
         data = transient("chain", args.cell, folder, schedule(levels, tclkp, period),
@@ -314,7 +382,7 @@ def main(argv: list[str] | None = None) -> int:
             except WaveformError as error:
                 failures.append(f"{name} has no final duty (cycles {listed}; {error})")
                 outcome = "never settles"
-            print(f"step: {name}: V_EA {levels[source][0]:.3f} V -> {levels[target][0]:.3f} V, "
+            print(f"step: {name}: V_EA {levels[source][0]:.4f} V -> {levels[target][0]:.4f} V, "
                   f"cycles {listed}, {outcome}")
         if failures:
             fail("; ".join(failures))

@@ -232,6 +232,80 @@ def test_check_without_a_ladder_fails():
         step.pick([level("lo", 0.13, 0.3)])
 
 
+# the knee
+
+def test_knee_bounds_are_the_least_level_that_reaches_it_and_the_greatest_under_it():
+    levels = {0.70: 0.95, 0.71: 0.99, 0.72: 0.996, 0.73: 1.0}
+    assert step.knee_bounds(levels, 1.05) == (0.71, 0.72)
+
+
+@pytest.mark.parametrize("levels", [
+    {0.70: 0.95, 0.71: 0.997, 0.72: 0.99, 0.73: 1.0},
+    {0.73: 1.0, 0.72: 0.99, 0.71: 0.997, 0.70: 0.95},
+])
+def test_knee_bounds_in_both_orders(levels):
+    # a level that dips back under the knee above the least that reaches it is not a bound
+    assert step.knee_bounds(levels, 1.05) == (0.70, 0.71)
+
+
+@pytest.mark.parametrize("duty, bounds", [(0.9949, (0.71, 0.72)), (0.995, (0.70, 0.71))])
+def test_knee_bounds_just_past_the_knee(duty, bounds):
+    assert step.knee_bounds({0.70: 0.95, 0.71: duty, 0.72: 1.0}, 1.05) == bounds
+
+
+def test_knee_bounds_without_a_level_that_reaches_it_end_at_vea_hi():
+    assert step.knee_bounds({0.70: 0.95, 0.71: 0.97}, 1.05) == (0.71, 1.05)
+
+
+@pytest.mark.parametrize("levels", [{0.70: 0.996, 0.71: 1.0}, {}])
+def test_knee_without_a_lower_bound_fails(levels):
+    with pytest.raises(SystemExit, match="no lower bound"):
+        step.knee_bounds(levels, 1.05)
+
+
+def made_up_knee(at, runs=None):
+    """A search run on a made-up core whose duty reaches the knee at `at` and falls away
+    under it at 10 per volt."""
+    def held(tag, cell, folder, veas, cycles):
+        assert veas == sorted(veas) and cycles == step.KNEE_CYCLES
+        if runs is not None:
+            runs.append(tag)
+        return [[min(1.0, step.KNEE + 10 * (vea - at))] * cycles for vea in veas]
+    return held
+
+
+def test_knee_search_narrows_to_the_least_level_that_reaches_it(monkeypatch):
+    monkeypatch.setattr(step, "held", made_up_knee(0.73))
+    checked = [level("lo", 0.13, 0.3), level("top", 0.95, 0.726), level("up", 1.0, 0.7354)]
+    vea, duty = step.knee("cell", None, checked, 1.05)
+    assert 0.73 <= vea <= 0.73 + step.KNEE_RESOLUTION
+    assert duty == pytest.approx(step.KNEE + 10 * (vea - 0.73))
+
+
+def test_knee_search_measures_its_lower_bound_again(monkeypatch):
+    # the check read the level at 0.731 V short of its duty, which lies past the knee
+    runs = []
+    monkeypatch.setattr(step, "held", made_up_knee(0.73, runs))
+    checked = [level("lo", 0.13, 0.3), level("top", 0.95, 0.726), level("near", 0.98, 0.731),
+               level("up", 1.0, 0.735)]
+    vea, _ = step.knee("cell", None, checked, 1.05)
+    assert 0.73 <= vea <= 0.73 + step.KNEE_RESOLUTION
+    assert len(runs) > 1
+
+
+def test_knee_search_stops_after_its_runs(monkeypatch):
+    runs = []
+
+    def held(tag, cell, folder, veas, cycles):
+        runs.append(tag)
+        return [[0.9 if vea < 0.9 else 1.0] * cycles for vea in veas]
+
+    monkeypatch.setattr(step, "held", held)
+    vea, duty = step.knee("cell", None, [level("lo", 0.13, 0.3)], 1.05)
+    assert len(runs) == step.KNEE_RUNS and runs[0] == "knee1"
+    assert 0.9 <= vea < 0.9 + 0.75 / 6 ** (step.KNEE_RUNS - 1) and duty == 1.0
+
+
 # the chain
 
 def test_every_asked_step_at_both_phases():
@@ -248,10 +322,19 @@ def test_chain_is_continuous_from_the_warm_up():
         assert target == source
 
 
+def test_every_knee_step_at_both_landings():
+    taken = {(source, target, phase) for source, target, phase in step.CHAIN}
+    for source in ("p40", "p85"):
+        for phase in step.LANDING:
+            assert (source, "knee", phase) in taken
+
+
 def test_budget():
     levels = 1 + len(step.LADDER)
     cycles = step.WARM + len(step.CHAIN) * (step.HOLD + 1) + levels * step.CHECK
-    assert cycles == 189
+    assert cycles == 252
+    search = (1 + step.KNEE_CANDIDATES) * step.KNEE_CYCLES
+    assert search == 24 and step.KNEE_RUNS * search == 144
 
 
 def test_step_instants():
@@ -259,16 +342,21 @@ def test_step_instants():
     assert step.offset("A", 0.2, tclkp, period) == pytest.approx(2.5e-9)
     assert step.offset("B", 0.5, tclkp, period) == pytest.approx(tclkp + period / 4)
     assert step.offset("B", 1.0, tclkp, period) == pytest.approx(period / 2)
-    with pytest.raises(SystemExit, match="phase 'C'"):
-        step.offset("C", 0.5, tclkp, period)
+    assert step.offset("C", 0.99, tclkp, period) == pytest.approx(10e-9)
+    assert step.offset("D", 0.40, tclkp, period) == pytest.approx(28e-9)
+    with pytest.raises(SystemExit, match="phase 'E'"):
+        step.offset("E", 0.5, tclkp, period)
 
     levels = {"lo": (0.3, 0.13), "hi": (1.05, 1.0), "p40": (0.63, 0.4), "p85": (0.70, 0.85),
-              "top": (0.71, 0.95)}
+              "top": (0.71, 0.95), "knee": (0.72, 0.995)}
     corners = step.schedule(levels, tclkp, period)
     assert len(corners) == 1 + 2 * len(step.CHAIN)
     assert corners[0] == (0.0, 0.3)
     assert corners[1] == pytest.approx((30 * period + 2.5e-9, 0.3))
     assert corners[2] == pytest.approx((30 * period + 2.7e-9, 1.05))
-    assert corners[-2] == pytest.approx(((30 + 12 * 9) * period + tclkp + 0.85 * period / 2,
+    assert corners[25] == pytest.approx(((30 + 12 * 9) * period + tclkp + 0.85 * period / 2,
                                          0.70))
+    assert corners[27] == pytest.approx(((30 + 13 * 9) * period + 10e-9, 0.63))
+    assert corners[28] == pytest.approx(((30 + 13 * 9) * period + 10.2e-9, 0.72))
+    assert corners[-2] == pytest.approx(((30 + 19 * 9) * period + 10e-9, 0.70))
     assert all(later[0] > earlier[0] for earlier, later in zip(corners, corners[1:]))
