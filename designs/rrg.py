@@ -48,12 +48,12 @@ class RampCore:
     The switch opens when PWM falls and closes once PWM has risen again and CLKP has fallen.
     While it is open the fold's output draws its current from the V_R side of
     the pair, whose own diode takes the rest, and the charging mirror's gate is held at VDD.
-    The fold's diode then carries the same current whether the switch is open or not, so
-    every ramp starts from the same state of the charging path whatever the previous low
-    time of PWM was.
+    The fold's diode then carries the same current whether the switch is open or not, and a
+    cascode keeps FOLDOUT's swing off the fold's output, so every ramp starts from the same
+    state of the charging path whatever the previous low time of PWM was.
 
-    READY rises after EN once the tail's gate line has settled, and until then the dead-time
-    controller holds both switches off. A copy of P charges a MOS capacitor on RC from EN's
+    READY rises a few microseconds after EN, timed to follow the tail's gate line, and until
+    then the dead-time controller holds both switches off. A copy of P charges a MOS capacitor on RC from EN's
     rise, which has the form of the gate line's own slew and so follows it over the corners,
     and two inverters turn RC's crossing into READY."""
 
@@ -61,10 +61,22 @@ class RampCore:
 
     # transconductor
     pair: DiffPair = DiffPair("rrg_core_pair", PFET, w=8.0, l=0.35, units=8, dummies=1)
-    tail: Mos = Mos("rrg_core_tail", PFET, w=8.0, l=1.0, fingers=29, dummies=1)
+    tail: Mos = Mos("rrg_core_tail", PFET, w=8.0, l=1.0, fingers=28, dummies=1)
     tails: int = 2
     fold: Mirror = Mirror("rrg_core_fold", NFET, w=16.0, l=1.0, units=8, ratio=1, dummies=1)
-    dump: Mos = Mos("rrg_core_dump", NFET, w=16.0, l=1.0, fingers=16, dummies=1)
+
+    # FOLDOUT swings by 0.2 V to 0.5 V each time the switch opens or closes. On the fold's
+    # output itself that swing kicked FOLD, and near a duty of 1, where the switch opens just
+    # before the reset, FOLD had not recovered when the next ramp began. VCAS is a copy of P
+    # into a long diode, with about 4 pF of nfet gate.
+    cascode: Mos = Mos("rrg_core_cascode", NFET, w=16.0, l=0.5, fingers=8)
+    cas_diode: Mos = Mos("rrg_core_cas_diode", NFET, w=0.42, l=2.0, dummies=1)
+    cas_filter: Mos = Mos("rrg_core_cas_filter", NFET, w=8.0, l=4.0, fingers=16)
+
+    # The dump diode takes the fold's current while the switch is open. It keeps the fold's
+    # W/L on a quarter of its gate, so that it settles within the reset, and the next ramp
+    # no longer starts sooner after a longer time with the switch open.
+    dump: Mos = Mos("rrg_core_dump", NFET, w=16.0, l=0.5, fingers=8, dummies=1)
     gate: Mos = Mos("rrg_core_gate", NFET, w=4.0, l=0.15, fingers=2)
     charge: Mirror = Mirror("rrg_core_charge", PFET, w=4.0, l=1.0, units=4, ratio=1, dummies=1)
 
@@ -138,6 +150,7 @@ class RampCore:
         for field, model in (("pair", PFET), ("tail", PFET), ("fold", NFET), ("gate", NFET),
                              ("charge", PFET), ("dump", NFET), ("nor_n", NFET), ("nor_p", PFET),
                              ("steer", NFET), ("clamp", PFET), ("th_set", PFET),
+                             ("cascode", NFET), ("cas_diode", NFET), ("cas_filter", NFET),
                              ("filter", PFET), ("tail_filter", PFET), ("diode", PFET),
                              ("loop", NFET),
                              ("pulldown", NFET), ("kick", PFET),
@@ -186,7 +199,7 @@ class RampCore:
             "TG": tuple(f"{name}.G" for name in tails) + ("PASSN.D", "PASSP.D", "PARK.D",
                                                           "TAILFILTER.G"),
             "BIAS": ("P.D", "P.G", "Q.G", "N2.D", "PASSN.S", "PASSP.S", "SENSE.G", "PULL1.G",
-                     "PULL2.G", "PULL3.G", "TIMERCOPY.G"),
+                     "PULL2.G", "PULL3.G", "TIMERCOPY.G", "CASCOPY.G"),
             "Y": ("Q.D", "N1.D", "N2.G", "KICK.D"),
             "X": ("N1.G", "N2.S", "R.A"),
             "START": ("SENSE.D", "PULL1.D", "KICK.G"),
@@ -194,7 +207,9 @@ class RampCore:
             "K2": ("PULL2.S", "PULL3.D"),
             "FOLD": ("PAIR.DA", "FOLD.IN"),
             "DUMP": ("PAIR.DB", "DUMP.D", "DUMP.G", "STEER.S"),
-            "FOLDOUT": ("FOLD.OUT", "GATE.S", "STEER.D"),
+            "FCAS": ("FOLD.OUT", "CASCODE.S"),
+            "VCAS": ("CASCODE.G", "CASCOPY.D", "CASDIODE.D", "CASDIODE.G", "CASFILTER.G"),
+            "FOLDOUT": ("CASCODE.D", "GATE.S", "STEER.D"),
             "MIRROR": ("GATE.D", "CHARGE.IN", "CLAMP.D"),
             "VDD": ("PAIR.B",) + tuple(f"{name}.{port}" for name in tails for port in "SB")
                    + ("UPPER.Z", "FILTER.D", "FILTER.S", "FILTER.B", "TAILFILTER.D",
@@ -202,14 +217,16 @@ class RampCore:
                       "PARK.B", "CHARGE.S", "CHARGE.B", "ENINV.VDD", "INV.VDD", "BUF1.VDD",
                       "BUF2.VDD", "NORP1.S", "NORP1.B", "NORP2.B", "CLAMP.S", "CLAMP.B",
                       "GATEINV.VDD", "CLKINV.VDD", "THSET.S", "THSET.B", "TIMERCOPY.S",
-                      "TIMERCOPY.B", "TIMERINV1.VDD", "TIMERINV2.VDD", "TUB.N"),
+                      "TIMERCOPY.B", "TIMERINV1.VDD", "TIMERINV2.VDD", "CASCOPY.S", "CASCOPY.B",
+                      "TUB.N"),
             "VSS": ("DUMP.S", "DUMP.B", "LOWER.A", "LOWER.B", "UPPER.B", "R.Z", "R.B", "N1.S",
                     "N1.B", "N2.B", "PULL1.B", "PULL2.B", "PULL3.S", "PULL3.B", "PASSN.B", "FOLD.S",
                     "FOLD.B", "GATE.B", "RESET.S", "RESET.B", "HOLD.S", "HOLD.B", "ENINV.VSS",
                     "INV.VSS", "BUF1.VSS", "BUF2.VSS", "NORN1.S", "NORN1.B", "NORN2.S",
                     "NORN2.B", "STEER.B", "GATEINV.VSS", "CLKINV.VSS", "TIMERRESET.S",
                     "TIMERRESET.B", "TIMERCAP.D", "TIMERCAP.S", "TIMERCAP.B", "TIMERINV1.VSS",
-                    "TIMERINV2.VSS", "TUB.B", "CAP.BOT", "GUARD.B"),
+                    "TIMERINV2.VSS", "CASCODE.B", "CASDIODE.S", "CASDIODE.B", "CASFILTER.D",
+                    "CASFILTER.S", "CASFILTER.B", "TUB.B", "CAP.BOT", "GUARD.B"),
         }
 
     def assembly(self) -> Assembly:
@@ -225,7 +242,9 @@ class RampCore:
                ("PULL2", self.pulldown), ("PULL3", self.pulldown), ("SENSE", self.diode),
                ("R", self.resistor), ("N1", self.loop), ("N2", self.loop), ("Q", self.diode),
                ("P", self.diode), *tails[:half], ("PAIR", self.pair), *tails[half:],
-               ("DUMP", self.dump), ("FOLD", self.fold), ("STEER", self.steer), ("GATE", self.gate),
+               ("DUMP", self.dump), ("FOLD", self.fold), ("CASCODE", self.cascode),
+               ("CASFILTER", self.cas_filter), ("CASDIODE", self.cas_diode),
+               ("CASCOPY", self.diode), ("STEER", self.steer), ("GATE", self.gate),
                ("CLAMP", self.clamp), ("NORN1", self.nor_n), ("NORN2", self.nor_n),
                ("NORP1", self.nor_p), ("NORP2", self.nor_p), ("GATEINV", self.gate_inv),
                ("CHARGE", self.charge), ("HOLD", self.hold), ("RESET", self.reset),
@@ -249,8 +268,8 @@ class RampCore:
         upper = outer.y1 + CHANNEL_GAP
         lower = outer.y0 - CHANNEL_GAP
         order = ("PWMB", "TH", "X", "Y", "K1", "K2", "START", "BIAS", "TG", "CS", "DUMP", "FOLD",
-                 "FOLDOUT", "MIRROR", "GON", "GOFF", "CLKB", "NX", "VR", "ENB", "RC", "RDYB",
-                 "VEA", "CLKP", "EN", "PWM", "RAMP", "READY", "VDD", "VSS")
+                 "FCAS", "VCAS", "FOLDOUT", "MIRROR", "GON", "GOFF", "CLKB", "NX", "VR", "ENB",
+                 "RC", "RDYB", "VEA", "CLKP", "EN", "PWM", "RAMP", "READY", "VDD", "VSS")
         nets = self.nets()
         fixed = {"TUB.B": inside.x0 + 400, "TUB.N": inside.x0 + 400 + SLOT}
         taps = [Tap(net, *member.split("."), x=fixed.get(member))

@@ -217,6 +217,10 @@ The review of the first cells and the review of the transconductor change raised
      - With five 16/0.5 um units a side the common source sits so high at sf, -40 C and 1.35 V that the tail keeps 8 mV.
      - Eight 16/0.35 um units a side, with the n-well at the rail.
      - ``tests/test_review_runs.py`` gives 0.305 V across the tail at V_EA = 0.30 V and 0.149 V at a duty of 0.85 (tree of 9b56570), and 0.128 V at a duty of 0.85 with eight plates of C_R, which put that duty at a higher V_EA (tree of 50bc098). It stays a listed miss (``louver:miss:tail_room_85``). The sweep at that crossing meets duty_low and duty_high.
+   * - K1
+     - A step of V_EA into the knee (duty 0.99 to 1) took 3 cycles on the extracted core.
+     - A cascode on the fold's output, and a dump diode with a quarter of the gate.
+     - The step bench's steps into the knee.
 
 
 The transconductor's candidates
@@ -360,7 +364,7 @@ The core after the review
 
 The fold was the first thing to change. Its diode sets the pair's drain on the V_EA side, and at fs, 125 C and 1.35 V (a slow lvt nfet against a fast lvt pfet) the drawn fold of eight 4/1 um fingers a side left that side 0.042 V. Eight 16/1 um fingers a side, the review's lever, bring the diode to 0.531 V there and the pair's drop to 0.087 V with nominal passives (0.083 V with high R and C), under the 0.55 V of the plan but short of the 0.10 V that keeps the pfet in saturation, and the charging current still grows by 6% when the fold is doubled again. The core therefore has sixteen 16/1 um fingers a side: 0.490 V on the diode, 0.112 V across the pair, and at least 0.107 V at every one of the 40 points with the passives apart, from ``tests/cases/pair_room.sp`` on the schematic. The fingers stay at 16 um, because a 32 um finger would put its middle beyond the latch-up reach of the ring.
 
-With the pair in saturation at fs the weakest point for duty_low moved to sf, 125 C, 1.35 V with high R and C. The tail was then trimmed from 64 fingers to what that point needs. Trial copies with the eight-finger fold, whose burst is about half as large, gave 0.255 there with 56 fingers and 0.261 with 54, against supplies of 375.8 uA and 365.8 uA at fs, -40 C, 1.65 V with low R and C, so the tail has 58 fingers (two rows of 29), about 0.249 by interpolation. With the sixteen-finger fold the larger burst lowers every duty, to 0.211 at that point, and the supply there is 386.9 uA, down from 414.1 uA. We sized the tail on the smaller burst so that duty_low stays near the goal once the mended charging path removes the burst.
+With the pair in saturation at fs the weakest point for duty_low moved to sf, 125 C, 1.35 V with high R and C. The tail was then trimmed from 64 fingers to what that point needs. Trial copies with the eight-finger fold, whose burst is about half as large, gave 0.255 there with 56 fingers and 0.261 with 54, against supplies of 375.8 uA and 365.8 uA at fs, -40 C, 1.65 V with low R and C, so the tail had 58 fingers (two rows of 29), about 0.249 by interpolation. With the sixteen-finger fold the larger burst lowers every duty, to 0.211 at that point, and the supply there is 386.9 uA, down from 414.1 uA. We sized the tail on the smaller burst so that duty_low stays near the goal once the mended charging path removes the burst.
 
 The sizing code in ``louver/rrg.py`` now holds the core as drawn (``DRAWN``, held to ``designs/rrg.py`` by a test) and ``python3 -m louver.rrg drawn`` prints it at every point with the passives apart: the predicted duty at both ends, the pair's drop at vea_lo, the tail's headroom and the largest supply over the staircase. Its tables take the resistor's temperature coefficient by hand, where ngspice drops it, and its duty uses the threshold band of 0.50 V to 0.60 V rather than rrg_inv's own 0.415 V to 0.623 V, so it reads duty_low higher than the sweep (0.295 at sf, -40 C, 1.35 V) and asks 73 tail fingers for a duty of 0.25 where the sweep shows that 58 give 0.211. It flags the tail's headroom at sf, -40 C and 1.35 V at a duty of 0.85 (0.149 V, the listed miss ``louver:miss:tail_room_85``) and V_R's share of the jitter at tt, ss and ff (``louver:miss:vr_jitter``), and no other point.
 
@@ -371,7 +375,7 @@ Finding T1 traced the memory to the switch between the fold and the charging mir
 
 1. Closing the switch on CLKP or PWM, with MIRROR clamped to VDD and FOLDOUT to ground while it was open. A step from V_EA = 0.70 V to 0.72 V on the schematic still crept from a duty of 0.806 to 0.852 over four cycles, and FOLD at the start of a cycle moved from 0.424 V to 0.387 V with the duty.
 2. Steering FOLDOUT into FOLD while the switch was open, so that the fold's output stayed in saturation. On the schematic the creep was gone below a duty of 0.87. Closing on CLKP or PWM left the clamp no time near a duty of 0.93, where the duty alternated. Closing a few hundred ps after CLKP rose, by an OAI gate and a delayed CLKP, reopened the switch between the end of the reset and PWM's rise, which comes 3.5 ns after CLKP on the extracted core, and duty_min rose to 0.209 at tt. The extracted core then settled in 3 cycles at tt, because FOLD sat about 25 mV lower while the fold's two halves shared one current, and the duty rang from cycle to cycle.
-3. Steering FOLDOUT into a diode of its own on the pair's V_R side (DUMP, sixteen 16/1 um fingers like the fold's input), with the switch closed by a NOR of PWMB and CLKP. The fold's diode carries the pair's V_EA current whether the switch is open or not, and the switch closes only after PWM's rise, so the ramp cannot start before PWM is high. This is the core as drawn. A 6 mV kick of the tail's gate line through the tail's overlap on the largest steps (0.30 V to 0.64 V) still took 2 cycles to die, so the gate line and V_R now carry about 16 pF of pfet gate each.
+3. Steering FOLDOUT into a diode of its own on the pair's V_R side (DUMP, sixteen 16/1 um fingers like the fold's input), with the switch closed by a NOR of PWMB and CLKP. The fold's diode carries the pair's V_EA current whether the switch is open or not, and the switch closes only after PWM's rise, so the ramp cannot start before PWM is high. This became the core of ffc02f9. A 6 mV kick of the tail's gate line through the tail's overlap on the largest steps (0.30 V to 0.64 V) still took 2 cycles to die, so the gate line and V_R now carry about 16 pF of pfet gate each.
 
 On the core as drawn (commit ffc02f9) the step bench gives 1 cycle at tt and at ff, and 1 to 2 in the 30 samples. duty_min is 0.146 at tt, 0.224 at ss and 0.099 at ff, and the supply at ff is 357.4 uA, against 0.135, 0.207, 0.089 and 345.6 uA before. At vea_lo, where the V_R side carries almost nothing, FOLDOUT falls to near 0 V while the switch is open, and the charge it then takes from MIRROR speeds the start of the ramp. The start is the same in every cycle, so it shows as a shorter duty at the bottom of the range, not as memory.
 

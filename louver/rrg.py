@@ -132,7 +132,9 @@ def lag(fit: dict, vea: float) -> float:
     mirror's gate voltage; PWM's rise within the reset takes some of it back. The turn-on
     takes about a fixed charge over the fold's current, which is the table's current at V_th
     whatever the charging mirror's ratio, so the lag is piecewise straight in 1/I through the
-    transient points, (I, lag) fastest first, and straight beyond the outer ones.
+    transient points, (I, lag) fastest first, and straight beyond the outer ones. Near V_EA =
+    V_R, where the fold's current passes the V_R side's, the charge changes, and two of the
+    points bracket that change.
     """
     points = fit["lags"]
     inverse = [1 / current for current, _ in points]
@@ -321,7 +323,7 @@ REFERENCES = (
 )
 
 # rrg_core as drawn (designs/rrg.py)
-DRAWN = Candidate("16/0.35x8 rail", "vgs/r 8/1", 58,
+DRAWN = Candidate("16/0.35x8 rail", "vgs/r 8/1", 56,
                   Reference("0.40 VDD, 7.8 uA + 15.6 pF", current=7.8e-6, filter=15.6e-12),
                   fold="16x16/1", gating="fold", capacitor=0.8644e-12)
 

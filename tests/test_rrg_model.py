@@ -66,30 +66,30 @@ def test_duty_matches_hand_calculation_at_tt():
     currents = fit["charge"][row]
 
     # slope at the threshold, then the crossing along the square root of it, between the
-    # fast and the slow point
+    # fast point and the balance point below V_R
     column = math.floor(fit["vth"] / rrg.RAMP_STEP)
     speed = (currents[column] + currents[column + 1]) / 2 / fit["cap"]
-    (fast, fast_level), (slow, slow_level), _ = fit["crossing"]
-    assert slow < speed < fast
-    share = (math.sqrt(speed) - math.sqrt(fast)) / (math.sqrt(slow) - math.sqrt(fast))
-    level = fast_level + share * (slow_level - fast_level)
+    (fast, fast_level), (below, below_level) = fit["crossing"][:2]
+    assert below < speed < fast
+    share = (math.sqrt(speed) - math.sqrt(fast)) / (math.sqrt(below) - math.sqrt(fast))
+    level = fast_level + share * (below_level - fast_level)
 
-    # the lag between the fast and the slow point, straight in 1/I, and the ramp at the
-    # current halfway up it
-    (fast_current, fast_lag), (slow_current, slow_lag), _ = fit["lags"]
+    # the lag between the same two points, straight in 1/I, and the ramp at the current
+    # halfway up it
+    (fast_current, fast_lag), (below_current, below_lag) = fit["lags"][:2]
     current = speed * fit["cap"]
-    share = (1 / current - 1 / fast_current) / (1 / slow_current - 1 / fast_current)
-    lag = fast_lag + share * (slow_lag - fast_lag)
+    share = (1 / current - 1 / fast_current) / (1 / below_current - 1 / fast_current)
+    lag = fast_lag + share * (below_lag - fast_lag)
     middle = currents[round(level / 2 / rrg.RAMP_STEP)]
     by_hand = (2e-9 + lag + fit["cap"] * level / middle) / PERIOD
     assert rrg.duty("tt", 0.45) == pytest.approx(by_hand, rel=0.01)
 
 
-# Signoff's sweep of the extracted core at tt, V_EA (V) and duty, from signoff run
-# signoff/controller.toml on the core with TH set during the reset and eight plates of C_R
-EXTRACTED_TT = [(0.300, 0.1812), (0.375, 0.1852), (0.450, 0.1971), (0.525, 0.2286),
-                (0.600, 0.3515), (0.675, 0.5299), (0.685, 0.5675), (0.695, 0.6114),
-                (0.705, 0.6620), (0.715, 0.7207), (0.725, 0.7901), (0.735, 0.8750),
+# Signoff's sweep of the extracted core at tt, V_EA (V) and duty, from signoff sim
+# signoff/controller.toml sweep on the core with the cascode on the fold's output
+EXTRACTED_TT = [(0.300, 0.1735), (0.375, 0.1779), (0.450, 0.1898), (0.525, 0.2238),
+                (0.600, 0.4066), (0.675, 0.6333), (0.685, 0.6821), (0.695, 0.7392),
+                (0.705, 0.8048), (0.715, 0.8804), (0.725, 0.9697), (0.735, 1.0),
                 (0.750, 1.0)]
 
 
@@ -143,7 +143,7 @@ def test_crossing_is_a_gate_delay_past_the_threshold():
 def test_lags_are_the_transients_at_every_corner():
     for name in rrg.CORNERS:
         fit = rrg.table(name)
-        assert len(fit["lags"]) == len(fit["transients"]) in (2, 3), name
+        assert len(fit["lags"]) == len(fit["transients"]) in (2, 3, 4, 5), name
         for (current, lag), (speed, _, measured, low) in zip(fit["lags"], fit["transients"]):
             assert 0 < low < PERIOD, name
             assert current == pytest.approx(speed * fit["cap"], rel=1e-4), name
@@ -224,6 +224,38 @@ def test_fits_refuse_one_point_or_currents_out_of_order():
         fits.lags([points[0], points[2], points[1]], 1e-12, "test")
     with pytest.raises(SystemExit, match="do not fall"):
         fits.lags([points[0], points[1], points[1]], 1e-12, "test")
+
+
+def test_fits_take_up_to_five_points():
+    points = [(float(speed), 0.7, 0.0, 1e-9) for speed in (6e8, 5e8, 4e8, 3e8, 2e8, 1e8)]
+    assert len(fits.lags(points[:5], 1e-12, "test")) == 5
+    with pytest.raises(SystemExit, match="6 transient points, not 2 to 5"):
+        fits.lags(points, 1e-12, "test")
+
+
+def run_points(monkeypatch, lower, upper):
+    """V_EA of the points that transient_points keeps, with a fast point at 150 mV/ns, the
+    slow point at 30 and the top at 20, and the balance points at `lower` and `upper`
+    (None: PWM stays high through the period there)."""
+    slopes = {"fast": 1.5e8, "balance -0.05": lower, "balance +0.025": upper,
+              "slow 0.5": 3e7, "top 0.95": 2e7}
+    monkeypatch.setattr(fits, "slow_vea", lambda name, fit, duty: 0.7)
+    monkeypatch.setattr(fits, "vea_at", lambda name, fit, target: 0.72)
+    monkeypatch.setattr(fits, "transient", lambda name, netlist, fit, vea, label: (
+        None if slopes[label] is None else (slopes[label], 0.7, vea, 1e-9)))
+    return [point[2] for point in fits.transient_points("tt", Path("none"), {})]
+
+
+def test_balance_points_sit_either_side_of_v_r_between_fast_and_slow(monkeypatch):
+    found = run_points(monkeypatch, 1e8, 7e7)
+    assert found == pytest.approx([0.30, 0.55, 0.625, 0.70, 0.72])
+
+
+@pytest.mark.parametrize("lower, upper, kept", [(1.6e8, 7e7, [0.625]), (1e8, 2.9e7, [0.55]),
+                                                (None, 7e7, [0.625]), (1e8, None, [0.55])])
+def test_balance_points_outside_fast_and_slow_are_dropped(monkeypatch, lower, upper, kept):
+    found = run_points(monkeypatch, lower, upper)
+    assert found == pytest.approx([0.30] + kept + [0.70, 0.72])
 
 
 # Refusals

@@ -30,7 +30,10 @@ from sweep import port_nodes  # noqa: E402
 
 CORE = ROOT / "build" / "spice" / "rrg_core.spice"
 OUT = ROOT / "louver" / "rrg_fits.py"
-LIMIT = 3600
+# seconds an ngspice run may take: at ss and sf, -40 C and 1.65 V most points of the
+# charging current's DC sweep on the extracted core need gmin stepping, and the sweep
+# takes about 85 minutes
+LIMIT = 7200
 WORKERS = 3
 
 # Capacitor and resistor files of the kit that go with each capacitor setting
@@ -65,6 +68,17 @@ PERIODS = 10
 # ss, -40 C and 1.35 V the charging mirror's late turn-on at low currents takes a DC duty of
 # 0.6 to a duty of 1, and a DC duty of 0.55 to one that alternates from cycle to cycle.
 TOP_DUTIES = (0.95, 0.9, 0.85, 0.8, 0.75, 0.7, 0.65, 0.6, 0.55, 0.5, 0.45, 0.4)
+
+# The balance points. The lag changes its form where the fold's current passes the current
+# of the pair's V_R side, near V_EA = V_R. Below it the V_R side cannot feed the fold's output
+# while the switch is open, FOLDOUT falls to ground and takes charge from MIRROR as the
+# switch closes, and the ramp starts early; above it FOLDOUT waits at DUMP's diode voltage.
+# At tt on the extracted core the lag goes from -1.1 ns to 2.2 ns between V_EA of 0.55 V
+# and 0.60 V, so two points bracket the change, at these offsets from V_R, which rrg_core's
+# divider sets at VR_FRACTION of VDD. Each is kept where PWM falls within the period and its
+# current lies between the fast point's and the slow point's.
+VR_FRACTION = 0.40
+BALANCE = (-0.05, 0.025)
 
 # A point holds its duty where PWM's high time in the last period is within STEADY of the
 # period's high time before it.
@@ -341,9 +355,9 @@ def corner_fits(name: str, netlist: Path, keep: Path | None = None) -> dict:
         if found is not None:
             found.write_text(json.dumps(points))
     # where no top duty holds above the slow point, the search ends at the slow point's own
-    # current or a little above it (at tt, -40 C and 1.35 V), and the fits keep two points
-    if len(points) == 3 and points[2][0] >= points[1][0]:
-        points = points[:2]
+    # current or a little above it (at tt, -40 C and 1.35 V), and the fits drop the top point
+    if len(points) >= 3 and points[-1][0] >= points[-2][0]:
+        points = points[:-1]
     fits["lags"] = lags(points, cap, name)
     fits["crossing"] = [(speed, level) for speed, level, _, _ in points]
     fits["points"] = points
@@ -449,15 +463,20 @@ def transient(name: str, netlist: Path, fits: dict, vea: float,
 
 
 def transient_points(name: str, netlist: Path, fits: dict) -> list[tuple[float, ...]]:
-    """The fast, slow and top points, fastest first."""
+    """The fast point, the balance points, the slow point and the top point, fastest first."""
     points = []
-    point = transient(name, netlist, fits, FAST_VEA, "fast")
-    if point is None:
+    fast = transient(name, netlist, fits, FAST_VEA, "fast")
+    if fast is None:
         fail(f"{name} fast: PWM stays high through the period at V_EA = {FAST_VEA:g} V")
-    points.append(point)
+    points.append(fast)
+    middle = CORNERS[name].vdd * VR_FRACTION
+    balance = [transient(name, netlist, fits, middle + offset, f"balance {offset:+g}")
+               for offset in BALANCE]
     for duty in SLOW_DUTIES:
         point = transient(name, netlist, fits, slow_vea(name, fits, duty), f"slow {duty:g}")
         if point is not None:
+            points += [found for found in balance
+                       if found is not None and fast[0] > found[0] > point[0]]
             points.append(point)
             break
     else:
@@ -473,10 +492,10 @@ def transient_points(name: str, netlist: Path, fits: dict) -> list[tuple[float, 
 
 
 def lags(points: list[tuple[float, ...]], cap: float, name: str) -> list[tuple[float, float]]:
-    """(charging current at V_th in A, lag in s) at the two or three transient points, fastest
+    """(charging current at V_th in A, lag in s) at the two to five transient points, fastest
     first."""
-    if len(points) not in (2, 3):
-        fail(f"{name}: {len(points)} transient points, not 2 or 3")
+    if not 2 <= len(points) <= 2 + len(BALANCE) + 1:
+        fail(f"{name}: {len(points)} transient points, not 2 to {2 + len(BALANCE) + 1}")
     found = [(speed * cap, lag) for speed, _, lag, _ in points]
     currents = [current for current, _ in found]
     if not all(high > low for high, low in zip(currents, currents[1:])):
@@ -516,8 +535,9 @@ def write(fits: dict[str, dict], netlist: Path) -> str:
         "# Per corner: the charging current into RAMP (A) at V_EA from VEA_BOTTOM to VDD in",
         "# VEA_STEP and at V_RAMP from 0 to RAMP_TOP in RAMP_STEP (held at 1 pA where the pair",
         "# leaves only leakage), rrg_inv's DC threshold (V),",
-        "# the capacitance on RAMP (F), at a fast, a slow and a top ramp the slope (V/s) and",
-        "# the ramp at PWM's fall (V), at the same points the charging current at V_th (A) and",
+        "# the capacitance on RAMP (F), at the fast point, the balance points, the slow point",
+        "# and the top point the slope (V/s) and the ramp at PWM's fall (V), at the same points",
+        "# the charging current at V_th (A) and",
         "# what the high time holds beyond the clock pulse and the ramp time (s), and the",
         "# transient points themselves: slope, crossing, lag (s) and PWM's low time (s).",
         "",

@@ -29,7 +29,7 @@ signoff run signoff/controller.toml
 
 ## Benches
 
-`signoff` runs each bench once for every corner and mismatch sample, on the extracted netlist. The `sweep` bench steps VEA into `rrg_core` from `vea_lo` to `vea_hi` in 75 mV steps (50 mV with `-D form=full`). Each step is held for two clock periods to settle and three to measure (three and five in the full form). A second run then fills in 10 mV steps inside every interval whose duty reaches between 0.80 and 1. `benches/sweep.py` takes the cell's port order from the netlist's `.subckt` line and holds EN high, and it reads the raw files with `louver/waveform.py`, so no figure comes from a `.meas`. Both benches simulate a copy of the netlist in their run folder in which `louver/netlist.py` has merged the transistors of one subcircuit that share all four nodes, the model and every parameter into one instance with `m` and `mult` set to their number. The kit's models scale mismatch by 1/sqrt(mult), so a merged group draws as its fingers do together, and a transistor whose four nodes are one net is left out. The extracted core's 351 transistors become 106 instances, and a cycle costs about a third as much (`doc/budget.rst`).
+`signoff` runs each bench once for every corner and mismatch sample, on the extracted netlist. The `sweep` bench steps VEA into `rrg_core` from `vea_lo` to `vea_hi` in 75 mV steps (50 mV with `-D form=full`). Each step is held for two clock periods to settle and three to measure (three and five in the full form). A second run then fills in 10 mV steps inside every interval whose duty reaches between 0.80 and 1. `benches/sweep.py` takes the cell's port order from the netlist's `.subckt` line and holds EN high, and it reads the raw files with `louver/waveform.py`, so no figure comes from a `.meas`. Both benches simulate a copy of the netlist in their run folder in which `louver/netlist.py` has merged the transistors of one subcircuit that share all four nodes, the model and every parameter into one instance with `m` and `mult` set to their number. The kit's models scale mismatch by 1/sqrt(mult), so a merged group draws as its fingers do together, and a transistor whose four nodes are one net is left out. The extracted core's 371 transistors become 113 instances, and a cycle costs about a third as much (`doc/budget.rst`).
 
 | Figure | Meaning |
 |---|---|
@@ -81,7 +81,7 @@ The `step` bench finds its points at its own corner and sample. A DC run gives t
 | `res_w035_l0705_s5`, `res_w141_l10_s1` | res_xhigh_po strings in a p-tap ring: five 0.35 by 0.705 um segments with four taps (24.9 kOhm at tt, taps at fifths), and one 1.41 by 10 um segment |
 | `rrg_inv` | the ramp core's threshold inverter, 0.527 V at tt, an nfet row beside a pfet row, each in its ring |
 | `ring_dnw` | the deep n-well ring on its own: a p-tap loop for the isolated p-well inside an n-tap loop on an n-well ring over the deep n-well's edge |
-| `rrg_core` | the ramp core: the pfet pair against V_R (a res_xhigh_po divider at 0.40 VDD with about 16 pF of gate), its tail and V_GS/R reference with start-up and enable, the fold mirror, the switch that PWM opens, the charging mirror, the reset switches, C_R (0.86 pF of plates), the threshold inverter with the pfet that sets its output while CLKP is high, two buffer stages, and the bias-ready timer that gives READY, its NMOS in a deep n-well |
+| `rrg_core` | the ramp core: the pfet pair against V_R (a res_xhigh_po divider at 0.40 VDD with about 16 pF of gate), its tail and V_GS/R reference with start-up and enable, the fold mirror with a cascode on its output, the switch that PWM opens and the dump diode that takes the fold's current while it is open, the charging mirror, the reset switches, C_R (0.86 pF of plates), the threshold inverter with the pfet that sets its output while CLKP is high, two buffer stages, and the bias-ready timer that gives READY, its NMOS in a deep n-well |
 | `delay_rise_s2` | a `DelayCell` on its own: two stages that pass a falling input at once and delay a rising one by about 10 ns at tt |
 | `rrg_delay` | the dead-time controller's delay: two stages of 0.42/0.65 um slow devices that pass a rising input at once and delay a falling one, loaded by the wiring and the next gates alone |
 | `rrg_deadtime` | the dead-time controller: a NOR3 for each switch command, fed by a NAND3 of PWM (or its inverse) with EN and READY, by the other command's gate output and by that output through `rrg_delay`, and two buffer stages for 100 fF on each of SW_T and SW_B, in a p-tap guard ring |
