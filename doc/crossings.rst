@@ -1,12 +1,12 @@
 Duty against V_EA, at the corners and their crossings
 ======================================================
 
-The sweep bench steps VEA into the extracted ``rrg_core`` from 0.30 V to 1.05 V at 30 MHz and measures the duty of PWM at each step (see the README for the bench). Every figure here was made from the tree of commit 50bc098, whose core sets TH while CLKP is high and has eight plates of C_R (see the design review, the threshold's set and a smaller C_R).
+The sweep bench steps VEA into the extracted ``rrg_core`` from 0.30 V to 1.05 V at 30 MHz and measures the duty of PWM at each step (see the README for the bench). Every figure here was made from the tree of commit ca13a14, whose core has a cascode on the fold's output and 56 tail fingers (see the design review, finding K1).
 
 At the three corners
 --------------------
 
-From ``signoff run signoff/controller.toml``, on the netlists that signoff extracted:
+From ``signoff sim signoff/controller.toml sweep``, on the netlists that signoff extracted:
 
 .. list-table::
    :header-rows: 1
@@ -17,22 +17,22 @@ From ``signoff run signoff/controller.toml``, on the netlists that signoff extra
      - duty_drop_max
      - supply_ua
    * - tt, 1.50 V, 27 C
-     - 0.181
+     - 0.174
      - 1
      - 0
-     - 285.5
+     - 283.7
    * - ss, 1.35 V, 125 C
-     - 0.240
+     - 0.218
      - 1
      - 0
-     - 221.6
+     - 221.3
    * - ff, 1.65 V, -40 C
-     - 0.140
+     - 0.142
      - 1
      - 0
-     - 353.9
+     - 351.0
 
-duty_low, duty_high, duty_monotonic and supply_current hold at all three corners, and so do the two crossing rows: duty_min is 0.242 at ss, -40 C and 1.35 V, and duty_max is 1 at ff, 125 C and 1.65 V. Their 30-sample rows at tt hold in every sample in the same run (duty_min from 0.174 to 0.188, supply from 270.4 uA to 305.3 uA). The duty model is in the design review.
+duty_low, duty_high, duty_monotonic and supply_current hold at all three corners, and so do the two crossing rows: duty_min is 0.230 at ss, -40 C and 1.35 V, and duty_max is 1 at ff, 125 C and 1.65 V. Their 30-sample rows at tt hold in every sample in the same run (duty_min from 0.164 to 0.183, supply from 262.8 uA to 302.2 uA). The duty model is in the design review.
 
 At the crossings
 ----------------
@@ -41,11 +41,11 @@ Each crossing runs the same bench on the netlist that signoff extracted for tt, 
 
 .. code-block:: sh
 
-   signoff run signoff/controller.toml
-   cp build/signoff/controller/spec/sweep/tt/cells.spice build/crossings/cells_tt.spice
+   signoff sim signoff/controller.toml sweep
+   cp build/signoff/controller.sim.sweep/spec/sweep/tt/cells.spice build/crossings/cells_tt.spice
    python3 tools/crossings.py build/crossings/cells_tt.spice --workers 2 --work build/crossings/runs
 
-and took 14.1 minutes on two workers, on a machine busy with other runs. They ran on the working tree that became 50bc098 before the sweep bench's stop moved a quarter period past its last cycle, a change that leaves the figures at the three corners the same to six digits in ``signoff run signoff/controller.toml`` at 50bc098. duty_max was 1 at every point.
+and took 12.0 minutes on two workers, beside other runs on the machine's other cores. duty_max was 1 at every point.
 
 .. list-table::
    :header-rows: 1
@@ -55,198 +55,198 @@ and took 14.1 minutes on two workers, on a machine busy with other runs. They ra
      - duty_drop_max
      - supply_ua
    * - ss, -40 C, 1.35 V
-     - 0.242
+     - 0.230
      - 0
-     - 274.5
+     - 273.1
    * - ss, -40 C, 1.65 V
-     - 0.199
+     - 0.198
      - 0
-     - 295.8
+     - 293.4
    * - ff, 125 C, 1.65 V
      - 0.150
      - 0
-     - 288.0
+     - 288.2
    * - ff, 125 C, 1.35 V
-     - 0.175
+     - 0.167
      - 0
-     - 263.3
+     - 263.5
    * - sf, -40 C, 1.35 V
-     - 0.222
-     - 0
-     - 264.7
-   * - sf, -40 C, 1.65 V
-     - 0.182
-     - 0
-     - 287.6
-   * - sf, 125 C, 1.35 V
-     - 0.223
-     - 0
-     - 202.6
-   * - sf, 125 C, 1.65 V
-     - 0.188
-     - 0
-     - 222.9
-   * - fs, -40 C, 1.35 V
-     - 0.184
-     - 0
-     - 329.4
-   * - fs, -40 C, 1.65 V
-     - 0.155
-     - 0
-     - 352.3
-   * - fs, 125 C, 1.35 V
-     - 0.200
-     - 0
-     - 283.9
-   * - fs, 125 C, 1.65 V
-     - 0.165
-     - 0
-     - 309.5
-   * - tt, -40 C, 1.35 V, R and C high
-     - 0.227
-     - 0
-     - 270.6
-   * - tt, -40 C, 1.35 V, R and C low
-     - 0.173
-     - 0
-     - 334.6
-   * - tt, 125 C, 1.35 V, R and C high
-     - 0.232
-     - 0
-     - 215.8
-   * - tt, 125 C, 1.35 V, R and C low
-     - 0.181
-     - 0
-     - 265.1
-   * - tt, -40 C, 1.65 V, R and C high
-     - 0.188
-     - 0
-     - 292.2
-   * - tt, -40 C, 1.65 V, R and C low
-     - 0.147
-     - 0
-     - 359.3
-   * - tt, 125 C, 1.65 V, R and C high
-     - 0.195
-     - 0
-     - 236.9
-   * - tt, 125 C, 1.65 V, R and C low
-     - 0.155
-     - 0
-     - 287.5
-   * - ss, -40 C, 1.35 V, R and C low
-     - 0.183
-     - 0
-     - 339.4
-   * - ss, 125 C, 1.35 V, R and C high
-     - 0.240
-     - 0
-     - 221.6
-   * - ss, 125 C, 1.35 V, R and C low
-     - 0.186
-     - 0
-     - 273.9
-   * - ss, -40 C, 1.65 V, R and C low
-     - 0.153
-     - 0
-     - 364.8
-   * - ss, 125 C, 1.65 V, R and C high
-     - 0.202
-     - 0
-     - 241.1
-   * - ss, 125 C, 1.65 V, R and C low
-     - 0.159
-     - 0
-     - 295.1
-   * - ff, -40 C, 1.35 V, R and C high
      - 0.213
      - 0
-     - 266.7
-   * - ff, -40 C, 1.35 V, R and C low
+     - 263.5
+   * - sf, -40 C, 1.65 V
+     - 0.183
+     - 0
+     - 285.4
+   * - sf, 125 C, 1.35 V
+     - 0.209
+     - 0
+     - 202.4
+   * - sf, 125 C, 1.65 V
+     - 0.186
+     - 0
+     - 222.3
+   * - fs, -40 C, 1.35 V
+     - 0.176
+     - 0
+     - 327.0
+   * - fs, -40 C, 1.65 V
+     - 0.156
+     - 0
+     - 349.4
+   * - fs, 125 C, 1.35 V
+     - 0.183
+     - 0
+     - 284.8
+   * - fs, 125 C, 1.65 V
+     - 0.160
+     - 0
+     - 310.1
+   * - tt, -40 C, 1.35 V, R and C high
+     - 0.221
+     - 0
+     - 268.9
+   * - tt, -40 C, 1.35 V, R and C low
      - 0.165
      - 0
-     - 329.3
+     - 333.1
+   * - tt, 125 C, 1.35 V, R and C high
+     - 0.220
+     - 0
+     - 215.2
+   * - tt, 125 C, 1.35 V, R and C low
+     - 0.168
+     - 0
+     - 265.4
+   * - tt, -40 C, 1.65 V, R and C high
+     - 0.195
+     - 0
+     - 289.8
+   * - tt, -40 C, 1.65 V, R and C low
+     - 0.143
+     - 0
+     - 356.3
+   * - tt, 125 C, 1.65 V, R and C high
+     - 0.197
+     - 0
+     - 236.2
+   * - tt, 125 C, 1.65 V, R and C low
+     - 0.148
+     - 0
+     - 287.1
+   * - ss, -40 C, 1.35 V, R and C low
+     - 0.177
+     - 0
+     - 337.6
+   * - ss, 125 C, 1.35 V, R and C high
+     - 0.218
+     - 0
+     - 221.3
+   * - ss, 125 C, 1.35 V, R and C low
+     - 0.172
+     - 0
+     - 274.9
+   * - ss, -40 C, 1.65 V, R and C low
+     - 0.145
+     - 0
+     - 362.3
+   * - ss, 125 C, 1.65 V, R and C high
+     - 0.194
+     - 0
+     - 240.5
+   * - ss, 125 C, 1.65 V, R and C low
+     - 0.147
+     - 0
+     - 295.4
+   * - ff, -40 C, 1.35 V, R and C high
+     - 0.215
+     - 0
+     - 264.6
+   * - ff, -40 C, 1.35 V, R and C low
+     - 0.158
+     - 0
+     - 326.9
    * - ff, 125 C, 1.35 V, R and C high
      - 0.224
      - 0
-     - 216.9
+     - 217.0
    * - ff, -40 C, 1.65 V, R and C high
-     - 0.178
+     - 0.192
      - 0
-     - 289.3
+     - 287.0
    * - ff, -40 C, 1.65 V, R and C low
-     - 0.140
+     - 0.142
      - 0
-     - 353.9
+     - 351.0
    * - ff, 125 C, 1.65 V, R and C high
-     - 0.189
+     - 0.201
      - 0
-     - 240.7
+     - 241.2
    * - sf, -40 C, 1.35 V, R and C high
-     - 0.257
+     - 0.248
      - 0
-     - 241.7
+     - 240.3
    * - sf, -40 C, 1.35 V, R and C low
-     - 0.193
+     - 0.186
      - 0
-     - 298.0
+     - 296.6
    * - sf, 125 C, 1.35 V, R and C high
-     - 0.255
+     - 0.244
      - 0
-     - 185.2
+     - 184.8
    * - sf, 125 C, 1.35 V, R and C low
-     - 0.195
+     - 0.181
      - 0
-     - 228.2
+     - 228.3
    * - sf, -40 C, 1.65 V, R and C high
-     - 0.208
+     - 0.215
      - 0
-     - 262.9
+     - 261.0
    * - sf, -40 C, 1.65 V, R and C low
+     - 0.156
+     - 0
+     - 321.0
+   * - sf, 125 C, 1.65 V, R and C high
+     - 0.217
+     - 0
+     - 204.4
+   * - sf, 125 C, 1.65 V, R and C low
      - 0.160
      - 0
-     - 323.2
-   * - sf, 125 C, 1.65 V, R and C high
-     - 0.213
-     - 0
-     - 205.0
-   * - sf, 125 C, 1.65 V, R and C low
-     - 0.167
-     - 0
-     - 249.1
+     - 248.6
    * - fs, -40 C, 1.35 V, R and C high
-     - 0.209
+     - 0.204
      - 0
-     - 300.2
+     - 297.8
    * - fs, -40 C, 1.35 V, R and C low
+     - 0.153
+     - 0
+     - 368.9
+   * - fs, 125 C, 1.35 V, R and C high
+     - 0.211
+     - 0
+     - 261.8
+   * - fs, 125 C, 1.35 V, R and C low
      - 0.162
      - 0
-     - 371.2
-   * - fs, 125 C, 1.35 V, R and C high
-     - 0.226
-     - 0
-     - 261.2
-   * - fs, 125 C, 1.35 V, R and C low
-     - 0.178
-     - 0
-     - 316.9
+     - 318.5
    * - fs, -40 C, 1.65 V, R and C high
-     - 0.175
+     - 0.182
      - 0
-     - 322.1
+     - 319.3
    * - fs, -40 C, 1.65 V, R and C low
-     - 0.138
+     - 0.135
      - 0
-     - 395.6
+     - 392.3
    * - fs, 125 C, 1.65 V, R and C high
-     - 0.185
+     - 0.184
      - 0
-     - 286.2
+     - 286.8
    * - fs, 125 C, 1.65 V, R and C low
-     - 0.148
+     - 0.140
      - 0
-     - 343.4
+     - 344.5
 
-Every row holds at every point. The weakest point for duty_low is sf, -40 C, 1.35 V with high R and C (0.257), and the highest supply is at fs, -40 C, 1.65 V with low R and C (395.6 uA), 4.4 uA under the 400 uA row. duty_drop_max stays under 1e-14 everywhere.
+The figures are ``rrg_core``'s alone, and each of the core's rows holds at every point. The weakest point for duty_low is sf, -40 C, 1.35 V with high R and C (0.248). The core's highest supply is at fs, -40 C, 1.65 V with low R and C (392.3 uA). The supply row is the modulator's, and with ``rrg_deadtime`` driving 100 fF on each command the modulator exceeds 400 uA at that point. duty_drop_max stays under 1e-14 everywhere.
 
 These points stay outside CI. A signoff corner of their own would judge every row there, which the locked pending list does not allow while a row misses, and signoff takes the transistor process only from the locked corners, so the sf and fs points cannot be rows. The power_on bench, which the plan also runs at every crossing, waits for the supply monitor.

@@ -134,7 +134,7 @@ The controller therefore holds both commands low until READY rises. READY comes 
 
 A count of CLKP cycles was the other way. It needs about 120 cycles at the slowest point, so seven flip-flops and their reset, and its latches come out of a DC operating point in either state. Every bench that holds EN high from the start (the sweep and step benches among them) would then either start from an unknown state or wait the whole count before the first measured cycle, which the budget of ``doc/budget.rst`` does not allow. The timer's node settles at VDD in any operating point with EN high, so READY is high there and the benches see no hold.
 
-The table is from ``python3 tools/startup.py NETLIST --workers 6 --vea 0.3 0.6``, where NETLIST is the netlist that ``signoff sim signoff/controller.toml sweep --corner tt --samples 0`` extracted from the tree of commit 96eb992. Each run holds VEA, raises EN at 100 ns with CLKP running, and counts cycles from the first CLKP edge after EN. "Settled" is the first cycle from which every duty stays within 0.01 of the mean of the last four of 180 cycles, given in microseconds after EN's rise; READY is its rise through VDD/2.
+The table is from ``python3 tools/startup.py NETLIST --workers 2 --vea 0.3 0.6``, where NETLIST is the netlist that ``signoff sim signoff/controller.toml sweep`` extracted for tt from the tree of commit ca13a14. Each run holds VEA, raises EN at 100 ns with CLKP running, and counts cycles from the first CLKP edge after EN. "Settled" is the first cycle from which every duty stays within 0.01 of the mean of the last four of 180 cycles, given in microseconds after EN's rise; READY is its rise through VDD/2.
 
 .. list-table::
    :header-rows: 1
@@ -144,64 +144,64 @@ The table is from ``python3 tools/startup.py NETLIST --workers 6 --vea 0.3 0.6``
      - Settled (us), 0.30 / 0.60 V
      - READY (us)
    * - tt
-     - 18 / 23
-     - 1.57 / 1.97
-     - 4.26
+     - 20 / 26
+     - 1.80 / 2.10
+     - 4.25
    * - ss (125 C, 1.35 V)
-     - 24 / 49
-     - 2.50 / 3.37
+     - 28 / 56
+     - 2.77 / 3.57
      - 6.03
    * - ff (-40 C, 1.65 V)
-     - 14 / 15
-     - 1.03 / 1.10
+     - 15 / 16
+     - 1.27 / 1.37
      - 3.20
    * - ss, -40 C, 1.35 V
-     - 39 / 75
-     - 3.13 / 3.97
-     - 4.26
+     - 40 / 85
+     - 3.07 / 4.03
+     - 4.25
    * - ss, -40 C, 1.65 V
-     - 29 / 31
-     - 1.80 / 1.90
-     - 4.56
+     - 31 / 33
+     - 2.00 / 2.10
+     - 4.55
    * - ff, 125 C, 1.65 V
-     - 2 / 4
-     - 1.17 / 1.33
+     - 4 / 6
+     - 1.57 / 1.83
      - 4.46
    * - ff, 125 C, 1.35 V
-     - 4 / 15
-     - 1.43 / 2.27
-     - 4.22
+     - 6 / 20
+     - 1.80 / 2.50
+     - 4.21
    * - sf, -40 C, 1.35 V
-     - 36 / 46
-     - 1.87 / 2.17
-     - 3.64
+     - 37 / 50
+     - 1.97 / 2.23
+     - 3.63
    * - sf, -40 C, 1.65 V
-     - 30 / 31
-     - 1.63 / 1.70
-     - 3.88
+     - 31 / 34
+     - 1.87 / 1.93
+     - 3.87
    * - sf, 125 C, 1.35 V
-     - 26 / 49
-     - 2.63 / 3.50
-     - 5.50
+     - 29 / 57
+     - 2.97 / 3.73
+     - 5.49
    * - sf, 125 C, 1.65 V
-     - 20 / 23
-     - 2.13 / 2.33
+     - 23 / 26
+     - 2.60 / 2.87
      - 5.76
    * - fs, -40 C, 1.35 V
-     - 16 / 24
-     - 1.30 / 1.80
+     - 17 / 25
+     - 1.43 / 1.83
      - 3.71
    * - fs, -40 C, 1.65 V
-     - 13 / 14
-     - 1.10 / 1.20
+     - 14 / 16
+     - 1.30 / 1.43
      - 3.87
    * - fs, 125 C, 1.35 V
-     - 0 / 16
-     - 1.43 / 2.23
+     - 3 / 19
+     - 1.73 / 2.40
      - 4.71
    * - fs, 125 C, 1.65 V
-     - 0 / 2
-     - 1.17 / 1.50
+     - 2 / 4
+     - 1.60 / 1.90
      - 4.96
 
-READY rises after the duty has settled at every point, by 0.29 us at the least (ss, -40 C, 1.35 V, V_EA 0.60 V) and by 1.1 us or more everywhere else. With twelve fingers of capacitor instead of twenty, READY rose 0.9 us too early at that crossing, where the reference is slowest against the timer, so the timer was lengthened there and the other points simply wait longer, 6.0 us at the most. At V_EA of 0.80 V the same tool on the core before the timer (``python3 tools/startup.py NETLIST --workers 2``, NETLIST extracted from b219def) settled at ff and at four crossings within 3.8 us, inside READY at each of them, and reached a final duty of 1 at the other ten. The timer has not been run in mismatch, and the power_on bench, which is to report the duty of the first cycles after release, does not exist yet.
+READY rises after the duty has settled at every point, by 0.22 us at the least (ss, -40 C, 1.35 V, V_EA 0.60 V) and by 1.1 us or more everywhere else. With twelve fingers of capacitor instead of twenty, READY rose 0.9 us too early at that crossing, where the reference is slowest against the timer, so the timer was lengthened there and the other points simply wait longer, 6.0 us at the most. At V_EA of 0.80 V the same tool on the core before the timer (``python3 tools/startup.py NETLIST --workers 2``, NETLIST extracted from b219def) settled at ff and at four crossings within 3.8 us, inside READY at each of them, and reached a final duty of 1 at the other ten. In mismatch at ss, -40 C, 1.35 V, READY can rise before the duty has settled. The power_on bench, which is to report the duty of the first cycles after release, does not exist yet.

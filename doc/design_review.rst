@@ -221,6 +221,10 @@ The review of the first cells and the review of the transconductor change raised
      - A step of V_EA into the knee (duty 0.99 to 1) took 3 cycles on the extracted core.
      - A cascode on the fold's output, and a dump diode with a quarter of the gate.
      - The step bench's steps into the knee.
+   * - D1
+     - Three statements read further than they held: the crossings' supply, READY in mismatch, delay_rise_s2's delay.
+     - Each now says where it holds.
+     - The README, ``doc/crossings.rst`` and ``doc/deadtime.rst``.
 
 
 The transconductor's candidates
@@ -397,10 +401,12 @@ On the core as drawn at 50bc098, ``signoff run signoff/controller.toml`` gives s
 The duty model on the core with TH set
 --------------------------------------
 
-With every ramp starting from the same state, the burst of finding T1 is gone from the duty model of ``louver/rrg.py``. What the high time holds beyond the clock pulse and the ramp time is now the switch's closing a gate delay after CLKP falls and the charging mirror's turn-on, as the fold's current pulls MIRROR down from VDD, less PWM's rise within the reset. The turn-on takes about a fixed charge over the fold's current, so the model holds the lag piecewise straight in 1/I through the fast, slow and top transient points of ``tools/fits.py``. The tables were refitted on the extracted netlist of the tree of commit 50bc098 (a copy of ``build/signoff/controller/netlists/rrg_core.spice`` from ``signoff run signoff/controller.toml``) by ``python3 tools/fits.py --netlist build/fits/rrg_core_extracted.spice --workers 8 --keep build/fits/keep``. The refit on the core of ffc02f9 had stopped at ss, -40 C and 1.35 V, where the duty alternated; the top point must now hold its duty from one period to the next, and the top duties go down to a DC duty of 0.4. At tt, -40 C and 1.35 V no top duty holds above the slow point, and that corner keeps two points. The check of the tables against the points between them starts at 5 uA, under which the ramp takes more than two periods and the duty is 1: at fs, 125 C the log-linear table missed by 1.4% at 1.1 uA (1.35 V) and 1.1% at 2.0 uA (1.65 V).
+With every ramp starting from the same state, the burst of finding T1 is gone from the duty model of ``louver/rrg.py``. What the high time holds beyond the clock pulse and the ramp time is now the switch's closing a gate delay after CLKP falls and the charging mirror's turn-on, as the fold's current pulls MIRROR down from VDD, less PWM's rise within the reset. The turn-on takes about a fixed charge over the fold's current, so the model holds the lag piecewise straight in 1/I through the transient points of ``tools/fits.py``: the fast point, two balance points, the slow point and the top point. The balance points lie 0.05 V below V_R and 0.025 V above it, where the fold's current passes the V_R side's: below V_R the V_R side cannot feed the fold's output while the switch is open, FOLDOUT falls to ground and takes charge from MIRROR as the switch closes, and at tt on the extracted core the lag goes from -1.1 ns at V_EA = 0.55 V to 2.2 ns at 0.60 V. The tables were refitted on the extracted netlist of the tree of commit ca13a14 (a copy of ``build/signoff/controller.sim.sweep/spec/sweep/tt/cells.spice`` from ``signoff sim signoff/controller.toml sweep --corner tt --samples 0``) by ``python3 tools/fits.py --netlist build/fits/rrg_core_extracted.spice --workers 7 --keep build/fits/keep``; its DC sweeps at ss and sf, -40 C and 1.65 V took about 85 minutes each. The refit on the core of ffc02f9 had stopped at ss, -40 C and 1.35 V, where the duty alternated; the top point must now hold its duty from one period to the next, and the top duties go down to a DC duty of 0.4. At sf, -40 C and 1.65 V no top duty holds above the slow point, and that corner keeps no top point. The check of the tables against the points between them starts at 5 uA, under which the ramp takes more than two periods and the duty is 1: at fs, 125 C the log-linear table missed by 1.4% at 1.1 uA (1.35 V) and 1.1% at 2.0 uA (1.65 V).
 
 The specification asks the model to agree within 15% at tt. The schematic was the case that missed, and three attempts were made:
 
 1. The tables of the extracted core alone: 50.7% on the schematic (4b58ba9).
 2. The capacitance on RAMP of the netlist under test in place of the tables' own (``cap`` of ``rrg.duty``, from the AC runs of the sweep bench): 38.7% on the mended schematic of ffc02f9, with the tables of 4b58ba9.
 3. The lag modelled as the switch's closing and the charging mirror's turn-on, refitted on the core with TH set, with the capacitance of the netlist under test: 8.8% on the schematic (``signoff sim signoff/controller.toml sweep --schematic --samples 0``) and 12.3% on the extracted core (``signoff run signoff/controller.toml``), both at tt on the tree of 50bc098, so ``model_agreement`` is met and ``louver:run:prelayout`` is dropped. The extracted core's largest miss is at V_EA = 0.60 V (0.352 against 0.308), between the fast and slow points, where the turn-on bends away from the straight line in 1/I.
+
+On the core with the cascode that bend is the step that the balance points bracket, and the model is within 8.8% of the extracted sweep and 13.8% of the schematic's at tt (``signoff sim signoff/controller.toml sweep --corner tt --samples 0``, with and without ``--schematic``, on ca13a14), so ``model_agreement`` is met before and after extraction.

@@ -82,7 +82,7 @@ The `step` bench finds its points at its own corner and sample. A DC run gives t
 | `rrg_inv` | the ramp core's threshold inverter, 0.527 V at tt, an nfet row beside a pfet row, each in its ring |
 | `ring_dnw` | the deep n-well ring on its own: a p-tap loop for the isolated p-well inside an n-tap loop on an n-well ring over the deep n-well's edge |
 | `rrg_core` | the ramp core: the pfet pair against V_R (a res_xhigh_po divider at 0.40 VDD with about 16 pF of gate), its tail and V_GS/R reference with start-up and enable, the fold mirror with a cascode on its output, the switch that PWM opens and the dump diode that takes the fold's current while it is open, the charging mirror, the reset switches, C_R (0.86 pF of plates), the threshold inverter with the pfet that sets its output while CLKP is high, two buffer stages, and the bias-ready timer that gives READY, its NMOS in a deep n-well |
-| `delay_rise_s2` | a `DelayCell` on its own: two stages that pass a falling input at once and delay a rising one by about 10 ns at tt |
+| `delay_rise_s2` | a `DelayCell` on its own: two stages that pass a falling input at once and delay a rising one by about 10 ns at tt on the schematic; the extracted cell, driven by a kit inverter with no load, delays it by 12.8 ns |
 | `rrg_delay` | the dead-time controller's delay: two stages of 0.42/0.65 um slow devices that pass a rising input at once and delay a falling one, loaded by the wiring and the next gates alone |
 | `rrg_deadtime` | the dead-time controller: a NOR3 for each switch command, fed by a NAND3 of PWM (or its inverse) with EN and READY, by the other command's gate output and by that output through `rrg_delay`, and two buffer stages for 100 fF on each of SW_T and SW_B, in a p-tap guard ring |
 | `edge_*` | rows at the edges of what the generator accepts: dummies at the least length of each model, the tallest rows of 20.2 um fingers that the ring alone keeps within the latch-up reach, and a 1000.005 um wide finger |
@@ -98,7 +98,7 @@ Every source and drain column of a row carries metal1 over its contacts, joined 
 | `EN` | high lets the core run; low turns the tail off and holds RAMP at ground |
 | `PWM` | high from the clock pulse until the ramp crosses the inverter's threshold |
 | `RAMP` | the ramp node, top plate of C_R |
-| `READY` | low while EN is low and for a few microseconds after EN rises, until a copy of the reference's current has charged a MOS capacitor past an inverter's threshold, by when the tail's gate line has settled (`doc/deadtime.rst`); high in any operating point with EN high |
+| `READY` | low while EN is low and for a few microseconds after EN rises, until a copy of the reference's current has charged a MOS capacitor past an inverter's threshold, which at the corners and crossings comes after the tail's gate line has settled; in mismatch at ss, -40 C, 1.35 V it can rise before the duty has settled (`doc/deadtime.rst`); high in any operating point with EN high |
 | `VDD`, `VSS` | 1.5 V rail and ground; VSS also taps the substrate and the isolated p-well |
 
 | `rrg_deadtime` port | Function |
