@@ -165,12 +165,12 @@ The chosen setting was checked once more on the merged netlist, with ``python3 t
 
 The noiseless edge was held again on this core, which no longer carries the charging path's memory, with ``--edge`` and the settings 1n:2e-4, 0.5n:1e-4 and 0.25n:5e-5. No setting holds it under 1 ps at all three corners: the rms was 3.5 ps, 2.7 ps and 2.6 ps at tt, ss and ff at 1 ns and 2e-4, 1.7 ps, 1.9 ps and 3.1 ps at 0.5 ns and 1e-4, and 1.10 ps, 1.04 ps and 1.07 ps at 0.25 ns and 5e-5. The jitter bench must therefore choose its own settings, or a criterion for the edge that the 30 ps row allows, when it is built.
 
-The target of 0.17 core-seconds a cycle is met in CI on two cores: 0.121 core-seconds a cycle in the sweep bench (0.098 to 0.187 over its runs) and 0.137 in the step bench (0.111 to 0.201), against 0.68 with the forced 50 ps step.
+The target of 0.17 core-seconds a cycle was met in CI on two cores at 6d0e003: 0.121 core-seconds a cycle in the sweep bench (0.098 to 0.187 over its runs) and 0.137 in the step bench (0.111 to 0.201), against 0.68 with the forced 50 ps step. It is not met in the clean clone of 77f5fda below: 0.239 in the sweep bench (0.194 to 0.360) and 0.232 in the step bench (0.204 to 0.314), on the core with the cascode and with the machine's other cores busy for part of the run. A single sweep deck of that run (tt, coarse, 55 cycles) took 11.9 core-seconds in it and 9.8 alone on an idle core.
 
 Benches
 -------
 
-The cost a cycle is each bench's own ``cost:`` lines in the signoff run of the clean clone of 6d0e003 below, on two cores. The step bench's chain costs more a cycle than the sweep, because every step of VEA is an edge of 0.2 ns that the simulator must follow.
+The cost a cycle is each bench's own ``cost:`` lines in the signoff run of the clean clone of 77f5fda below, on two cores. The step bench's chain costs more a cycle than the sweep, because every step of VEA is an edge of 0.2 ns that the simulator must follow.
 
 .. list-table::
    :header-rows: 1
@@ -183,18 +183,18 @@ The cost a cycle is each bench's own ``cost:`` lines in the signoff run of the c
    * - ``sweep``
      - 55 coarse, and 30 to 65 fine
      - 35 (3 corners, 2 crossing rows, 30 samples), 3 on the schematics and 6 under the faults
-     - 3500 in the spec stage
-     - 0.121
+     - 3110 in the spec stage
+     - 0.239
    * - ``step``
-     - 42 in the check and 147 in the chain
+     - 42 in the check, 72 or 96 in the knee's search (at most 144) and 210 in the chain
      - 33 (3 corners, 30 samples) and 3 on the schematics
-     - 6237 in the spec stage
-     - 0.137
+     - 10,788 in the spec stage
+     - 0.232
 
 Stages of .ci/run
 -----------------
 
-Measured on a clean clone of 6d0e003 beside ``../shared`` with ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, which took 25.2 minutes (1511 s) and ended ``SIGNOFF OPEN``, while other runs used the machine's other six cores. The wall minutes of the first stages come from the time stamps of the run's files and pytest's own count, and the signoff checks are the seconds that signoff reports for each. signoff runs some checks side by side, so its checks add up to a little more than the 18.1 wall minutes that it took.
+Measured on a clean clone of 77f5fda beside ``../shared`` with ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, which took 61.3 minutes (3677 s) and ended ``SIGNOFF OPEN`` with exit status 0. That is over the 54 minutes that we keep and over the 60 minutes of CI. The machine's other six cores were not idle: a pytest run with six workers took 8 minutes of the spec stage, and single builds and ngspice runs took one core at a time in the rest. The wall minutes come from the time stamps of the run's files and pytest's own count; the signoff checks are the seconds that signoff reports for each, and it runs some of them side by side, so they add up to more than its 44.3 wall minutes. The same command on a clean clone of 6d0e003 took 25.2 minutes, with 5.1 minutes of pytest and 13.9 of spec stage; CI of 5794c79, whose step bench is this one on the core before the cascode, took 1611 s in all.
 
 .. list-table::
    :header-rows: 1
@@ -202,20 +202,20 @@ Measured on a clean clone of 6d0e003 beside ``../shared`` with ``HOME=$(mktemp -
    * - Stage
      - Minutes
    * - pip, and ``make -j2`` of every cell
-     - 0.9
-   * - ``make test`` (pytest, one worker on each of the two cores)
-     - 5.1
-   * - ``make ringcheck`` and ``make prelayout`` (sweep and step on the schematics at tt, ss and ff)
-     - 1.1
-   * - signoff: DRC
      - 1.7
+   * - ``make test`` (pytest, one worker on each of the two cores)
+     - 12.8
+   * - ``make ringcheck`` and ``make prelayout`` (sweep and step on the schematics at tt, ss and ff)
+     - 2.5
+   * - signoff: DRC
+     - 3.1
    * - signoff: extraction
-     - 2.0
+     - 4.4
    * - signoff: LVS
-     - 2.0
+     - 4.4
    * - signoff: spec (sweep 35 runs, step 33 runs)
-     - 13.9
+     - 36.8
    * - signoff: faults (two sweeps at three corners, and the ring rule)
-     - 4.2
+     - 7.5
 
-The clean clone of b219def, before the fingers were merged, took 52.0 minutes with the same command, 36.0 of them in the spec stage; the one of ffc02f9 took 45.2. The clean clone of 179dac7, which adds ``rrg_delay``, ``rrg_deadtime`` and ``delay_rise_s2`` and the core's READY timer, took 28.6 minutes with the same command (pytest 346 s, DRC 119 s, extraction and LVS 153 s each, spec 929 s, faults 290 s), while other runs used the machine's other cores. The 29 minutes left under 54 are what the modulator and the jitter, noise and power_on benches have to fit in.
+The clean clone of b219def, before the fingers were merged, took 52.0 minutes with the same command, 36.0 of them in the spec stage; the one of ffc02f9 took 45.2. The clean clone of 179dac7, which adds ``rrg_delay``, ``rrg_deadtime`` and ``delay_rise_s2`` and the core's READY timer, took 28.6 minutes with the same command (pytest 346 s, DRC 119 s, extraction and LVS 153 s each, spec 929 s, faults 290 s), while other runs used the machine's other cores. At 77f5fda no time is left under 54 minutes in this measure: the run has to be measured again with the machine's other cores idle, and the cost a cycle brought back towards the target, before the modulator and the jitter, noise and power_on benches are added.
