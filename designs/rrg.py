@@ -53,9 +53,9 @@ class RampCore:
     state of the charging path whatever the previous low time of PWM was.
 
     READY rises a few microseconds after EN, timed to follow the tail's gate line, and until
-    then the dead-time controller holds both switches off. A copy of P charges a MOS capacitor on RC from EN's
-    rise, which has the form of the gate line's own slew and so follows it over the corners,
-    and two inverters turn RC's crossing into READY."""
+    then the dead-time controller holds both switches off. A copy of P charges a MOS
+    capacitor on RC from EN's rise, which has the form of the gate line's own slew and so
+    follows it over the corners, and two inverters turn RC's crossing into READY."""
 
     name: str = "rrg_core"
 

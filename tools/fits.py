@@ -28,6 +28,8 @@ from study import ERROR, FIGURE  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 from sweep import port_nodes  # noqa: E402
 
+from designs.rrg import RampCore  # noqa: E402
+
 CORE = ROOT / "build" / "spice" / "rrg_core.spice"
 OUT = ROOT / "louver" / "rrg_fits.py"
 # seconds an ngspice run may take: at ss and sf, -40 C and 1.65 V most points of the
@@ -77,8 +79,11 @@ TOP_DUTIES = (0.95, 0.9, 0.85, 0.8, 0.75, 0.7, 0.65, 0.6, 0.55, 0.5, 0.45, 0.4)
 # and 0.60 V, so two points bracket the change, at these offsets from V_R, which rrg_core's
 # divider sets at VR_FRACTION of VDD. Each is kept where PWM falls within the period and its
 # current lies between the fast point's and the slow point's.
-VR_FRACTION = 0.40
+_DIVIDER = RampCore()
+VR_FRACTION = _DIVIDER.lower.length / (_DIVIDER.lower.length + _DIVIDER.upper.length)
 BALANCE = (-0.05, 0.025)
+# the fast point, the balance points, the slow point and the top point
+MOST_POINTS = 3 + len(BALANCE)
 
 # A point holds its duty where PWM's high time in the last period is within STEADY of the
 # period's high time before it.
@@ -355,7 +360,7 @@ def corner_fits(name: str, netlist: Path, keep: Path | None = None) -> dict:
         if found is not None:
             found.write_text(json.dumps(points))
     # where no top duty holds above the slow point, the search ends at the slow point's own
-    # current or a little above it (at tt, -40 C and 1.35 V), and the fits drop the top point
+    # current or a little above it (at sf, -40 C and 1.65 V), and the fits drop the top point
     if len(points) >= 3 and points[-1][0] >= points[-2][0]:
         points = points[:-1]
     fits["lags"] = lags(points, cap, name)
@@ -492,10 +497,10 @@ def transient_points(name: str, netlist: Path, fits: dict) -> list[tuple[float, 
 
 
 def lags(points: list[tuple[float, ...]], cap: float, name: str) -> list[tuple[float, float]]:
-    """(charging current at V_th in A, lag in s) at the two to five transient points, fastest
-    first."""
-    if not 2 <= len(points) <= 2 + len(BALANCE) + 1:
-        fail(f"{name}: {len(points)} transient points, not 2 to {2 + len(BALANCE) + 1}")
+    """(charging current at V_th in A, lag in s) at the two to MOST_POINTS transient points,
+    fastest first."""
+    if not 2 <= len(points) <= MOST_POINTS:
+        fail(f"{name}: {len(points)} transient points, not 2 to {MOST_POINTS}")
     found = [(speed * cap, lag) for speed, _, lag, _ in points]
     currents = [current for current, _ in found]
     if not all(high > low for high, low in zip(currents, currents[1:])):
