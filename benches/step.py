@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
 import resource
 import sys
 from dataclasses import dataclass
@@ -47,12 +48,29 @@ KNEE_CYCLES = 4
 KNEE_RESOLUTION = 50e-6
 KNEE_RUNS = 6
 
+# Inside the knee, the level whose settled duty lies nearest NEAR is stepped into late in the
+# cycle from SUB below it. NEAR is the middle of the band from 0.989 to 0.990, where a whole
+# cycle at duty 1 lies more than the settling band above the final duty. Its search runs narrow
+# the V_EA of NEAR to NEAR_RESOLUTION, finer than the knee's, because the duty climbs from 0.99
+# to 1 in about 0.5 mV, and hold each level for NEAR_CYCLES, of which the last FINAL give its
+# settled duty as the step's final duty is taken.
+NEAR = 0.9895
+NEAR_RESOLUTION = 10e-6
+NEAR_RUNS = 4
+NEAR_CYCLES = 8
+SUB = 0.045
+
 # cycles at vea_lo before the first step, and whole cycles after each step's own cycle
 WARM = 30
 HOLD = 8
 
 VEA_EDGE = 0.2e-9
 AFTER_FALL = 0.5e-9
+
+# CLKP comes from a kit clock inverter, whose edge decides where PWM falls against the reset
+# near a duty of 1; an ideal 50 ps edge there gave a weaker ring after a step into the knee
+CLOCK_CELL = "sky130_fd_sc_hd__clkinv_4"
+CLOCK_LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # settling band and the cycles that set the final duty
 WITHIN = 0.01
@@ -61,7 +79,8 @@ FINAL = 4
 # Phase A steps just after CLKP falls and phase B in the middle of the ramp. Phases C and D
 # land the step at fixed times after CLKP rises, early in the ramp and late in the cycle,
 # where a step into the knee left the charging path the furthest from its final state. The
-# move from lo to p40 is a step too and is judged with the rest.
+# move from lo to p40 is a step too and is judged with the rest, and so are the moves to and
+# from sub99, SUB below p99, the level of duty nearest NEAR.
 LANDING = {"C": 10e-9, "D": 28e-9}
 CHAIN = [
     ("lo", "hi", "A"),
@@ -84,6 +103,9 @@ CHAIN = [
     ("p40", "knee", "D"),
     ("knee", "p85", "A"),
     ("p85", "knee", "C"),
+    ("knee", "sub99", "A"),
+    ("sub99", "p99", "D"),
+    ("p99", "p85", "A"),
 ]
 
 
@@ -129,9 +151,21 @@ def read(path: Path) -> waveform.Raw:
         fail(str(error))
 
 
+def clock_library() -> Path:
+    """The kit's standard-cell netlist that holds CLOCK_CELL."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    path = kit / CLOCK_LIBRARY
+    if not path.is_file():
+        fail(f"{path} not found, so CLKP has no driver")
+    if f".subckt {CLOCK_CELL} " not in path.read_text():
+        fail(f"{path} holds no .subckt {CLOCK_CELL}")
+    return path
+
+
 def deck_values(cell: str, raw: Path) -> dict[str, str]:
     merged = sweep.netlist(raw.parent)
     return {"header": sweep.setting("HEADER"), "netlist": str(merged),
+            "clock_cells": str(clock_library()), "clock_cell": CLOCK_CELL,
             "vdd": f"{sweep.number('VDD')}", "cell": cell,
             "ports": sweep.port_nodes(merged, cell), "raw": str(raw)}
 
@@ -263,37 +297,67 @@ def pick(checked: list[Level]) -> dict[str, Level]:
 
 # the knee
 
-def knee_bounds(levels: dict[float, float], vea_hi: float) -> tuple[float, float]:
-    """The V_EA bounds of the knee from the duty measured at each V_EA: the least V_EA whose
-    duty reaches KNEE, or vea_hi where none does, and the greatest V_EA below it whose duty
+def bounds(levels: dict[float, float], vea_hi: float, duty: float) -> tuple[float, float]:
+    """The V_EA bounds of a duty from the duty measured at each V_EA: the least V_EA whose
+    duty reaches `duty`, or vea_hi where none does, and the greatest V_EA below it whose duty
     does not."""
-    reached = [vea for vea, duty in levels.items() if duty >= KNEE]
+    reached = [vea for vea, measured in levels.items() if measured >= duty]
     upper = min(reached, default=vea_hi)
-    under = [vea for vea, duty in levels.items() if duty < KNEE and vea < upper]
+    under = [vea for vea, measured in levels.items() if measured < duty and vea < upper]
     if not under:
-        fail(f"no level below V_EA = {upper:.5f} V measures a duty under {KNEE:g}, so the "
-             "knee has no lower bound")
+        fail(f"no level below V_EA = {upper:.5f} V measures a duty under {duty:g}, so the "
+             "search has no lower bound")
     return max(under), upper
 
 
-def knee(cell: str, folder: Path, checked: list[Level], vea_hi: float) -> tuple[float, float]:
-    """(V_EA, duty) of the knee, narrowed between the check's levels by search runs. A run
-    measures its lower bound again, because the check's three cycles can leave a level near
-    the knee short of its duty, and the latest reading of a level stands."""
-    found = {level.vea: level.duty for level in checked}
-    lower, upper = knee_bounds(found, vea_hi)
-    for run in range(KNEE_RUNS):
-        if upper - lower <= KNEE_RESOLUTION:
+def search(tag: str, cell: str, folder: Path, found: dict[float, float], vea_hi: float,
+           duty: float, resolution: float, runs: int, cycles: int, measured: int,
+           once: bool = False) -> dict[float, float]:
+    """Narrow the bounds of `duty` in `found`, to which each run adds its levels, each held
+    for `cycles` and read as the mean of the last `measured`; return what the runs read, after
+    at least one run if `once`. A run measures its lower bound again, because a short hold can
+    leave a level near the knee short of its duty, and the latest reading of a level stands."""
+    read = {}
+    lower, upper = bounds(found, vea_hi, duty)
+    for run in range(runs):
+        if upper - lower <= resolution and (read or not once):
             break
         veas = [lower] + [round(lower + (upper - lower) * k / (KNEE_CANDIDATES + 1), 7)
                           for k in range(1, KNEE_CANDIDATES + 1)]
-        cycles = held(f"knee{run + 1}", cell, folder, veas, KNEE_CYCLES)
-        measured = [sum(duties[-CHECK_MEASURED:]) / CHECK_MEASURED for duties in cycles]
-        print(f"knee: search {run + 1} from {lower:.5f} V to {upper:.5f} V, duties "
-              + " ".join(f"{duty:.4f}" for duty in measured))
-        found.update(zip(veas, measured))
-        lower, upper = knee_bounds(found, vea_hi)
+        held_cycles = held(f"{tag}{run + 1}", cell, folder, veas, cycles)
+        levels = [sum(duties[-measured:]) / measured for duties in held_cycles]
+        print(f"{tag}: search {run + 1} from {lower:.5f} V to {upper:.5f} V, duties "
+              + " ".join(f"{level:.4f}" for level in levels))
+        read.update(zip(veas, levels))
+        found.update(zip(veas, levels))
+        lower, upper = bounds(found, vea_hi, duty)
+    return read
+
+
+def knee(cell: str, folder: Path, found: dict[float, float], vea_hi: float) -> tuple[float, float]:
+    """(V_EA, duty) of the knee, narrowed from the levels in `found`."""
+    search("knee", cell, folder, found, vea_hi, KNEE, KNEE_RESOLUTION, KNEE_RUNS, KNEE_CYCLES,
+           CHECK_MEASURED)
+    _, upper = bounds(found, vea_hi, KNEE)
     return upper, found.get(upper, 1.0)
+
+
+def nearest(read: dict[float, float], below: float) -> tuple[float, float]:
+    """(V_EA, duty) of the level under V_EA `below` whose duty lies nearest NEAR, the lower
+    V_EA of two as near."""
+    under = [(vea, duty) for vea, duty in read.items() if vea < below]
+    if not under:
+        fail(f"no level lies below V_EA = {below:.5f} V")
+    return min(under, key=lambda level: (round(abs(level[1] - NEAR), 9), level[0]))
+
+
+def near_knee(cell: str, folder: Path, found: dict[float, float],
+              knee_vea: float) -> tuple[float, float]:
+    """(V_EA, settled duty) of the level below the knee whose duty lies nearest NEAR, from
+    search runs between the knee and the greatest level below it under NEAR."""
+    read = search("near", cell, folder, found, knee_vea, NEAR, NEAR_RESOLUTION, NEAR_RUNS,
+                  NEAR_CYCLES, FINAL, once=True)
+    return nearest(read, knee_vea)
 
 
 # the step transient
@@ -363,8 +427,12 @@ def main(argv: list[str] | None = None) -> int:
         levels = {name: (level.vea, level.duty) for name, level in chosen.items()}
         levels["lo"] = (lo, checked[0].duty)
         levels["hi"] = (hi, 1.0)
-        levels["knee"] = knee(args.cell, folder, checked, hi)
+        found = {level.vea: level.duty for level in checked}
+        levels["knee"] = knee(args.cell, folder, found, hi)
         print(f"point: knee, V_EA {levels['knee'][0]:.5f} V, duty {levels['knee'][1]:.4f}")
+        levels["p99"] = near_knee(args.cell, folder, found, levels["knee"][0])
+        levels["sub99"] = (round(levels["p99"][0] - SUB, 7), math.nan)
+        print(f"point: p99, V_EA {levels['p99'][0]:.5f} V, duty {levels['p99'][1]:.4f}")
 
         # step transient
         data = transient("chain", args.cell, folder, schedule(levels, tclkp, period),

@@ -116,6 +116,51 @@ def test_hand_count():
     assert waveform.settle_cycles([float(duty) for duty in cycles]) == counted
 
 
+# the clock driver
+
+def test_clock_cell_is_found_in_the_kit():
+    path = step.clock_library()
+    assert f".subckt {step.CLOCK_CELL} A VGND VNB VPB VPWR Y" in path.read_text()
+
+
+def test_clock_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(SystemExit, match="not found, so CLKP has no driver"):
+        step.clock_library()
+
+
+def test_clock_library_without_the_cell_fails(tmp_path, monkeypatch):
+    library = tmp_path / "nokit" / step.CLOCK_LIBRARY
+    library.parent.mkdir(parents=True)
+    library.write_text(".subckt sky130_fd_sc_hd__clkinv_2 A VGND VNB VPB VPWR Y\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(SystemExit, match=f"no .subckt {step.CLOCK_CELL}"):
+        step.clock_library()
+
+
+def test_both_decks_hold_the_same_instances():
+    # ngspice draws each device's mismatch according to the instances that the deck holds
+    def instances(name):
+        return sorted((line.split()[0], line.split()[-1])
+                      for line in (ROOT / "benches" / name).read_text().splitlines()
+                      if line.startswith("X"))
+    assert instances("step.sp") == instances("step_dc.sp")
+    assert ("Xclock", "{clock_cell}") in instances("step.sp")
+
+
+def test_step_deck_keeps_no_placeholder(tmp_path):
+    values = {key: "x" for key in ("header", "netlist", "clock_cells", "clock_cell", "vdd",
+                                   "edge", "width", "period", "steps", "ports", "cell", "cload",
+                                   "reltol", "tmax", "tstop", "raw")}
+    deck = step.fill("step.sp", values, tmp_path, "step.sp").read_text()
+    assert "Xclock clkb 0 0 vdd vdd clkp x" in deck
+    with pytest.raises(SystemExit, match="keeps a placeholder"):
+        step.fill("step.sp", {k: v for k, v in values.items() if k != "clock_cell"}, tmp_path,
+                  "step.sp")
+
+
 # raw files
 
 def test_missing_raw_fails(tmp_path):
@@ -234,50 +279,54 @@ def test_check_without_a_ladder_fails():
 
 # the knee
 
-def test_knee_bounds_are_the_least_level_that_reaches_it_and_the_greatest_under_it():
+def test_bounds_are_the_least_level_that_reaches_it_and_the_greatest_under_it():
     levels = {0.70: 0.95, 0.71: 0.99, 0.72: 0.996, 0.73: 1.0}
-    assert step.knee_bounds(levels, 1.05) == (0.71, 0.72)
+    assert step.bounds(levels, 1.05, step.KNEE) == (0.71, 0.72)
 
 
 @pytest.mark.parametrize("levels", [
     {0.70: 0.95, 0.71: 0.997, 0.72: 0.99, 0.73: 1.0},
     {0.73: 1.0, 0.72: 0.99, 0.71: 0.997, 0.70: 0.95},
 ])
-def test_knee_bounds_in_both_orders(levels):
+def test_bounds_in_both_orders(levels):
     # a level that dips back under the knee above the least that reaches it is not a bound
-    assert step.knee_bounds(levels, 1.05) == (0.70, 0.71)
+    assert step.bounds(levels, 1.05, step.KNEE) == (0.70, 0.71)
 
 
 @pytest.mark.parametrize("duty, bounds", [(0.9949, (0.71, 0.72)), (0.995, (0.70, 0.71))])
-def test_knee_bounds_just_past_the_knee(duty, bounds):
-    assert step.knee_bounds({0.70: 0.95, 0.71: duty, 0.72: 1.0}, 1.05) == bounds
+def test_bounds_just_past_the_knee(duty, bounds):
+    assert step.bounds({0.70: 0.95, 0.71: duty, 0.72: 1.0}, 1.05, step.KNEE) == bounds
 
 
-def test_knee_bounds_without_a_level_that_reaches_it_end_at_vea_hi():
-    assert step.knee_bounds({0.70: 0.95, 0.71: 0.97}, 1.05) == (0.71, 1.05)
+def test_bounds_without_a_level_that_reaches_it_end_at_vea_hi():
+    assert step.bounds({0.70: 0.95, 0.71: 0.97}, 1.05, step.KNEE) == (0.71, 1.05)
 
 
 @pytest.mark.parametrize("levels", [{0.70: 0.996, 0.71: 1.0}, {}])
 def test_knee_without_a_lower_bound_fails(levels):
     with pytest.raises(SystemExit, match="no lower bound"):
-        step.knee_bounds(levels, 1.05)
+        step.bounds(levels, 1.05, step.KNEE)
 
 
-def made_up_knee(at, runs=None):
+def found(checked):
+    return {level.vea: level.duty for level in checked}
+
+
+def made_up_knee(at, runs=None, slope=10):
     """A search run on a made-up core whose duty reaches the knee at `at` and falls away
-    under it at 10 per volt."""
+    under it at `slope` per volt."""
     def held(tag, cell, folder, veas, cycles):
         assert veas == sorted(veas) and cycles == step.KNEE_CYCLES
         if runs is not None:
             runs.append(tag)
-        return [[min(1.0, step.KNEE + 10 * (vea - at))] * cycles for vea in veas]
+        return [[min(1.0, step.KNEE + slope * (vea - at))] * cycles for vea in veas]
     return held
 
 
 def test_knee_search_narrows_to_the_least_level_that_reaches_it(monkeypatch):
     monkeypatch.setattr(step, "held", made_up_knee(0.73))
     checked = [level("lo", 0.13, 0.3), level("top", 0.95, 0.726), level("up", 1.0, 0.7354)]
-    vea, duty = step.knee("cell", None, checked, 1.05)
+    vea, duty = step.knee("cell", None, found(checked), 1.05)
     assert 0.73 <= vea <= 0.73 + step.KNEE_RESOLUTION
     assert duty == pytest.approx(step.KNEE + 10 * (vea - 0.73))
 
@@ -288,9 +337,16 @@ def test_knee_search_measures_its_lower_bound_again(monkeypatch):
     monkeypatch.setattr(step, "held", made_up_knee(0.73, runs))
     checked = [level("lo", 0.13, 0.3), level("top", 0.95, 0.726), level("near", 0.98, 0.731),
                level("up", 1.0, 0.735)]
-    vea, _ = step.knee("cell", None, checked, 1.05)
+    vea, _ = step.knee("cell", None, found(checked), 1.05)
     assert 0.73 <= vea <= 0.73 + step.KNEE_RESOLUTION
     assert len(runs) > 1
+
+
+def test_knee_search_does_not_run_where_the_bounds_are_already_close(monkeypatch):
+    runs = []
+    monkeypatch.setattr(step, "held", made_up_knee(0.73, runs))
+    vea, duty = step.knee("cell", None, {0.3: 0.13, 0.72998: 0.99, 0.73: 0.995}, 1.05)
+    assert runs == [] and (vea, duty) == (0.73, 0.995)
 
 
 def test_knee_search_stops_after_its_runs(monkeypatch):
@@ -301,9 +357,94 @@ def test_knee_search_stops_after_its_runs(monkeypatch):
         return [[0.9 if vea < 0.9 else 1.0] * cycles for vea in veas]
 
     monkeypatch.setattr(step, "held", held)
-    vea, duty = step.knee("cell", None, [level("lo", 0.13, 0.3)], 1.05)
+    vea, duty = step.knee("cell", None, found([level("lo", 0.13, 0.3)]), 1.05)
     assert len(runs) == step.KNEE_RUNS and runs[0] == "knee1"
     assert 0.9 <= vea < 0.9 + 0.75 / 6 ** (step.KNEE_RUNS - 1) and duty == 1.0
+
+
+# the level nearest a duty of 0.9895
+
+@pytest.mark.parametrize("levels", [
+    {0.700: 0.95, 0.7101: 0.9885, 0.7102: 0.9893, 0.7103: 0.9899, 0.72: 0.995},
+    {0.72: 0.995, 0.7103: 0.9899, 0.7102: 0.9893, 0.7101: 0.9885, 0.700: 0.95},
+])
+def test_nearest_in_both_orders(levels):
+    assert step.nearest(levels, 0.72) == (0.7102, 0.9893)
+
+
+@pytest.mark.parametrize("over, chosen", [(0.98969, 0.7102), (0.98971, 0.7101)])
+def test_nearest_just_either_side_of_the_lower_one(over, chosen):
+    # 0.9893 lies 0.0002 under NEAR; the level over it is nearer only inside 0.0002
+    assert step.nearest({0.7101: 0.9893, 0.7102: over}, 0.72)[0] == chosen
+
+
+def test_nearest_takes_only_levels_below_the_knee():
+    assert step.nearest({0.70: 0.95, 0.71: 0.985, 0.72: 0.9895, 0.73: 0.9895}, 0.72) == (0.71, 0.985)
+
+
+@pytest.mark.parametrize("levels", [
+    {0.7102: 0.9890, 0.7101: 0.9900},
+    {0.7101: 0.9900, 0.7102: 0.9890},
+])
+def test_nearest_of_two_as_near_is_the_lower(levels):
+    assert step.nearest(levels, 0.72) == (0.7101, 0.9900)
+
+
+@pytest.mark.parametrize("levels", [{}, {0.72: 0.995, 0.73: 1.0}])
+def test_nearest_without_a_level_below_fails(levels):
+    with pytest.raises(SystemExit, match="no level lies below"):
+        step.nearest(levels, 0.72)
+
+
+def made_up_near(at, runs):
+    """A search run on a made-up core whose settled duty reaches NEAR at `at` and climbs at
+    10 per volt, held for the near search's cycles."""
+    def held(tag, cell, folder, veas, cycles):
+        assert veas == sorted(veas) and cycles == step.NEAR_CYCLES
+        runs.append(tag)
+        return [[min(1.0, step.NEAR + 10 * (vea - at))] * cycles for vea in veas]
+    return held
+
+
+def test_near_search_narrows_to_its_resolution(monkeypatch):
+    runs = []
+    monkeypatch.setattr(step, "held", made_up_near(0.7295, runs))
+    levels = {0.3: 0.13, 0.726: 0.955, 0.7301: 0.996}
+    vea, duty = step.near_knee("cell", None, levels, 0.7301)
+    assert runs[0] == "near1"
+    assert abs(vea - 0.7295) <= step.NEAR_RESOLUTION
+    assert abs(duty - step.NEAR) <= 10 * step.NEAR_RESOLUTION
+
+
+def test_near_search_runs_once_where_the_bounds_are_already_close(monkeypatch):
+    runs = []
+    monkeypatch.setattr(step, "held", made_up_near(0.7295, runs))
+    levels = {0.3: 0.13, 0.729495: 0.98945, 0.7295: 0.9895, 0.7301: 0.996}
+    step.near_knee("cell", None, levels, 0.7301)
+    assert runs == ["near1"]
+
+
+def test_near_search_stops_after_its_runs(monkeypatch):
+    runs = []
+
+    def held(tag, cell, folder, veas, cycles):
+        runs.append(tag)
+        return [[0.98 if vea < 0.7 else 1.0] * cycles for vea in veas]
+
+    monkeypatch.setattr(step, "held", held)
+    vea, duty = step.near_knee("cell", None, {0.3: 0.13, 0.8: 1.0}, 0.8)
+    assert len(runs) == step.NEAR_RUNS
+    assert duty == 0.98 and vea < 0.7
+
+
+def test_near_search_reads_its_levels_as_the_final_duty(monkeypatch):
+    # the last four of eight cycles, not the last two
+    def held(tag, cell, folder, veas, cycles):
+        return [[0.95, 0.96, 0.97, 0.98, 0.980, 0.984, 0.988, 0.988] for vea in veas]
+
+    monkeypatch.setattr(step, "held", held)
+    _, duty = step.near_knee("cell", None, {0.3: 0.13, 0.8: 1.0}, 0.8)
+    assert duty == pytest.approx(0.985)
 
 
 # the chain
@@ -329,12 +470,19 @@ def test_every_knee_step_at_both_landings():
             assert (source, "knee", phase) in taken
 
 
+def test_the_step_into_the_level_nearest_099_lands_late_from_sub_below_it():
+    assert ("sub99", "p99", "D") in step.CHAIN
+    assert step.SUB == 0.045 and 0.989 < step.NEAR < 0.990 and step.LANDING["D"] == 28e-9
+
+
 def test_budget():
     levels = 1 + len(step.LADDER)
     cycles = step.WARM + len(step.CHAIN) * (step.HOLD + 1) + levels * step.CHECK
-    assert cycles == 252
+    assert cycles == 279
     search = (1 + step.KNEE_CANDIDATES) * step.KNEE_CYCLES
     assert search == 24 and step.KNEE_RUNS * search == 144
+    near = (1 + step.KNEE_CANDIDATES) * step.NEAR_CYCLES
+    assert near == 48 and step.NEAR_RUNS * near == 192
 
 
 def test_step_instants():
@@ -348,7 +496,8 @@ def test_step_instants():
         step.offset("E", 0.5, tclkp, period)
 
     levels = {"lo": (0.3, 0.13), "hi": (1.05, 1.0), "p40": (0.63, 0.4), "p85": (0.70, 0.85),
-              "top": (0.71, 0.95), "knee": (0.72, 0.995)}
+              "top": (0.71, 0.95), "knee": (0.72, 0.995), "p99": (0.7197, 0.99),
+              "sub99": (0.6747, math.nan)}
     corners = step.schedule(levels, tclkp, period)
     assert len(corners) == 1 + 2 * len(step.CHAIN)
     assert corners[0] == (0.0, 0.3)
@@ -358,5 +507,7 @@ def test_step_instants():
                                          0.70))
     assert corners[27] == pytest.approx(((30 + 13 * 9) * period + 10e-9, 0.63))
     assert corners[28] == pytest.approx(((30 + 13 * 9) * period + 10.2e-9, 0.72))
-    assert corners[-2] == pytest.approx(((30 + 19 * 9) * period + 10e-9, 0.70))
+    assert corners[-8] == pytest.approx(((30 + 19 * 9) * period + 10e-9, 0.70))
+    assert corners[-4] == pytest.approx(((30 + 21 * 9) * period + 28e-9, 0.6747))
+    assert corners[-3] == pytest.approx(((30 + 21 * 9) * period + 28.2e-9, 0.7197))
     assert all(later[0] > earlier[0] for earlier, later in zip(corners, corners[1:]))
