@@ -83,6 +83,13 @@ class RampCore:
     # switch control: GON = PWM and not CLKP
     nor_n: Mos = Mos("rrg_core_nor_n", NFET, w=0.42, l=0.15, fingers=2)
     nor_p: Mos = Mos("rrg_core_nor_p", PFET, w=3.0, l=0.35, fingers=2)
+
+    # CLKP's own nfet holds GON low through the reset against the lift of the clamp and the
+    # switch as MIRROR rises. Two 0.42/0.15 um fingers, as on PWMB's side, left GON between
+    # 0.2 V and 0.6 V there, lower in a reset in which PWM fell and PWMB's nfet helped, so the
+    # clamp brought MIRROR nearer VDD after such a reset and the next ramp started later; near
+    # a duty of 1 the duty then alternated from cycle to cycle.
+    nor_clk: Mos = Mos("rrg_core_nor_clk", NFET, w=2.0, l=0.15, fingers=2)
     gate_inv: ThresholdInverter = ThresholdInverter(
         "rrg_core_gate_inv", nmos_w=0.42, nmos_l=0.15, pmos_w=0.84, pmos_l=0.35,
         nmos_fingers=2, pmos_fingers=2)
@@ -148,7 +155,8 @@ class RampCore:
     def __post_init__(self) -> None:
         check_name(self.name)
         for field, model in (("pair", PFET), ("tail", PFET), ("fold", NFET), ("gate", NFET),
-                             ("charge", PFET), ("dump", NFET), ("nor_n", NFET), ("nor_p", PFET),
+                             ("charge", PFET), ("dump", NFET), ("nor_n", NFET), ("nor_clk", NFET),
+                             ("nor_p", PFET),
                              ("steer", NFET), ("clamp", PFET), ("th_set", PFET),
                              ("cascode", NFET), ("cas_diode", NFET), ("cas_filter", NFET),
                              ("filter", PFET), ("tail_filter", PFET), ("diode", PFET),
@@ -245,7 +253,7 @@ class RampCore:
                ("DUMP", self.dump), ("FOLD", self.fold), ("CASCODE", self.cascode),
                ("CASFILTER", self.cas_filter), ("CASDIODE", self.cas_diode),
                ("CASCOPY", self.diode), ("STEER", self.steer), ("GATE", self.gate),
-               ("CLAMP", self.clamp), ("NORN1", self.nor_n), ("NORN2", self.nor_n),
+               ("CLAMP", self.clamp), ("NORN1", self.nor_clk), ("NORN2", self.nor_n),
                ("NORP1", self.nor_p), ("NORP2", self.nor_p), ("GATEINV", self.gate_inv),
                ("CHARGE", self.charge), ("HOLD", self.hold), ("RESET", self.reset),
                ("CLKINV", self.gate_inv), ("THSET", self.th_set), ("INV", self.threshold),

@@ -225,6 +225,10 @@ The review of the first cells and the review of the transconductor change raised
      - Three statements read further than they held: the crossings' supply, READY in mismatch, delay_rise_s2's delay.
      - Each now says where it holds.
      - The README, ``doc/crossings.rst`` and ``doc/deadtime.rst``.
+   * - K2
+     - A late step into the level of duty 0.9895 took 3 cycles at ss: a weak CLKP nfet left GON, and MIRROR's clamp, alternating.
+     - CLKP's nfet in the switch control: two 2/0.15 um fingers.
+     - The step bench.
 
 
 The transconductor's candidates
