@@ -1,7 +1,7 @@
 Duty against V_EA, at the corners and their crossings
 ======================================================
 
-The sweep bench steps VEA into the extracted ``rrg_core`` from 0.30 V to 1.05 V at 30 MHz and measures the duty of PWM at each step (see the README for the bench). Every figure here was made from the tree of commit ca13a14, whose core has a cascode on the fold's output and 56 tail fingers (see the design review, finding K1).
+The sweep bench steps VEA into the extracted ``rrg_core`` from 0.30 V to 1.05 V at 30 MHz and measures the duty of PWM at each step (see the README for the bench). Every figure here was made from the tree of commit 0522351, whose core has a cascode on the fold's output, 56 tail fingers and two 2/0.15 um fingers on CLKP in the switch control (see the design review, findings K1 and K2).
 
 At the three corners
 --------------------
@@ -20,19 +20,19 @@ From ``signoff sim signoff/controller.toml sweep``, on the netlists that signoff
      - 0.174
      - 1
      - 0
-     - 283.7
+     - 284.0
    * - ss, 1.35 V, 125 C
-     - 0.218
+     - 0.221
      - 1
      - 0
-     - 221.3
+     - 222.0
    * - ff, 1.65 V, -40 C
      - 0.142
      - 1
      - 0
-     - 351.0
+     - 351.2
 
-duty_low, duty_high, duty_monotonic and supply_current hold at all three corners, and so do the two crossing rows: duty_min is 0.230 at ss, -40 C and 1.35 V, and duty_max is 1 at ff, 125 C and 1.65 V. Their 30-sample rows at tt hold in every sample in the same run (duty_min from 0.164 to 0.183, supply from 262.8 uA to 302.2 uA). The duty model is in the design review.
+duty_low, duty_high, duty_monotonic and supply_current hold at all three corners, and so do the two crossing rows: duty_min is 0.231 at ss, -40 C and 1.35 V, and duty_max is 1 at ff, 125 C and 1.65 V. Their 30-sample rows at tt hold in every sample in the same run (duty_min from 0.165 to 0.183, supply from 263.2 uA to 302.4 uA). The duty model is in the design review.
 
 At the crossings
 ----------------
@@ -43,9 +43,9 @@ Each crossing runs the same bench on the netlist that signoff extracted for tt, 
 
    signoff sim signoff/controller.toml sweep
    cp build/signoff/controller.sim.sweep/spec/sweep/tt/cells.spice build/crossings/cells_tt.spice
-   python3 tools/crossings.py build/crossings/cells_tt.spice --workers 2 --work build/crossings/runs
+   python3 tools/crossings.py build/crossings/cells_tt.spice --workers 3 --work build/crossings/runs
 
-and took 12.0 minutes on two workers, beside other runs on the machine's other cores. duty_max was 1 at every point.
+and took 3.9 minutes on three workers, beside other runs on the machine's other cores. duty_max was 1 at every point.
 
 .. list-table::
    :header-rows: 1
@@ -55,198 +55,198 @@ and took 12.0 minutes on two workers, beside other runs on the machine's other c
      - duty_drop_max
      - supply_ua
    * - ss, -40 C, 1.35 V
-     - 0.230
+     - 0.231
      - 0
-     - 273.1
+     - 273.4
    * - ss, -40 C, 1.65 V
-     - 0.198
+     - 0.199
      - 0
-     - 293.4
+     - 293.7
    * - ff, 125 C, 1.65 V
-     - 0.150
+     - 0.151
      - 0
-     - 288.2
+     - 288.1
    * - ff, 125 C, 1.35 V
-     - 0.167
+     - 0.168
      - 0
-     - 263.5
+     - 263.8
    * - sf, -40 C, 1.35 V
-     - 0.213
+     - 0.214
      - 0
-     - 263.5
+     - 263.7
    * - sf, -40 C, 1.65 V
      - 0.183
      - 0
-     - 285.4
+     - 285.6
    * - sf, 125 C, 1.35 V
-     - 0.209
+     - 0.210
      - 0
-     - 202.4
+     - 202.7
    * - sf, 125 C, 1.65 V
-     - 0.186
+     - 0.187
      - 0
      - 222.3
    * - fs, -40 C, 1.35 V
      - 0.176
      - 0
-     - 327.0
+     - 327.3
    * - fs, -40 C, 1.65 V
-     - 0.156
+     - 0.157
      - 0
-     - 349.4
+     - 349.6
    * - fs, 125 C, 1.35 V
-     - 0.183
+     - 0.186
      - 0
-     - 284.8
+     - 285.6
    * - fs, 125 C, 1.65 V
-     - 0.160
+     - 0.161
      - 0
-     - 310.1
+     - 310.5
    * - tt, -40 C, 1.35 V, R and C high
      - 0.221
      - 0
-     - 268.9
+     - 269.1
    * - tt, -40 C, 1.35 V, R and C low
-     - 0.165
+     - 0.166
      - 0
-     - 333.1
+     - 333.3
    * - tt, 125 C, 1.35 V, R and C high
-     - 0.220
+     - 0.222
      - 0
-     - 215.2
+     - 215.6
    * - tt, 125 C, 1.35 V, R and C low
-     - 0.168
+     - 0.169
      - 0
-     - 265.4
+     - 265.9
    * - tt, -40 C, 1.65 V, R and C high
      - 0.195
      - 0
-     - 289.8
+     - 290.0
    * - tt, -40 C, 1.65 V, R and C low
-     - 0.143
+     - 0.144
      - 0
-     - 356.3
+     - 356.5
    * - tt, 125 C, 1.65 V, R and C high
-     - 0.197
+     - 0.198
      - 0
-     - 236.2
+     - 236.3
    * - tt, 125 C, 1.65 V, R and C low
-     - 0.148
+     - 0.149
      - 0
      - 287.1
    * - ss, -40 C, 1.35 V, R and C low
-     - 0.177
+     - 0.178
      - 0
-     - 337.6
+     - 337.9
    * - ss, 125 C, 1.35 V, R and C high
-     - 0.218
+     - 0.222
      - 0
-     - 221.3
+     - 222.0
    * - ss, 125 C, 1.35 V, R and C low
-     - 0.172
+     - 0.175
      - 0
-     - 274.9
+     - 275.6
    * - ss, -40 C, 1.65 V, R and C low
-     - 0.145
+     - 0.146
      - 0
-     - 362.3
+     - 362.5
    * - ss, 125 C, 1.65 V, R and C high
-     - 0.194
+     - 0.195
      - 0
-     - 240.5
+     - 240.7
    * - ss, 125 C, 1.65 V, R and C low
-     - 0.147
+     - 0.148
      - 0
-     - 295.4
+     - 295.6
    * - ff, -40 C, 1.35 V, R and C high
      - 0.215
      - 0
-     - 264.6
+     - 264.8
    * - ff, -40 C, 1.35 V, R and C low
-     - 0.158
+     - 0.159
      - 0
-     - 326.9
+     - 327.2
    * - ff, 125 C, 1.35 V, R and C high
-     - 0.224
+     - 0.225
      - 0
-     - 217.0
+     - 217.3
    * - ff, -40 C, 1.65 V, R and C high
      - 0.192
      - 0
-     - 287.0
+     - 287.1
    * - ff, -40 C, 1.65 V, R and C low
      - 0.142
      - 0
-     - 351.0
+     - 351.2
    * - ff, 125 C, 1.65 V, R and C high
      - 0.201
      - 0
-     - 241.2
+     - 241.0
    * - sf, -40 C, 1.35 V, R and C high
-     - 0.248
+     - 0.249
      - 0
-     - 240.3
+     - 240.5
    * - sf, -40 C, 1.35 V, R and C low
-     - 0.186
+     - 0.187
      - 0
-     - 296.6
+     - 296.8
    * - sf, 125 C, 1.35 V, R and C high
-     - 0.244
+     - 0.246
      - 0
-     - 184.8
+     - 185.0
    * - sf, 125 C, 1.35 V, R and C low
-     - 0.181
+     - 0.183
      - 0
-     - 228.3
+     - 228.7
    * - sf, -40 C, 1.65 V, R and C high
      - 0.215
      - 0
-     - 261.0
+     - 261.1
    * - sf, -40 C, 1.65 V, R and C low
      - 0.156
      - 0
-     - 321.0
+     - 321.1
    * - sf, 125 C, 1.65 V, R and C high
-     - 0.217
+     - 0.218
      - 0
      - 204.4
    * - sf, 125 C, 1.65 V, R and C low
-     - 0.160
+     - 0.161
      - 0
-     - 248.6
+     - 248.7
    * - fs, -40 C, 1.35 V, R and C high
-     - 0.204
+     - 0.205
      - 0
-     - 297.8
+     - 298.1
    * - fs, -40 C, 1.35 V, R and C low
-     - 0.153
+     - 0.154
      - 0
-     - 368.9
+     - 369.2
    * - fs, 125 C, 1.35 V, R and C high
-     - 0.211
+     - 0.214
      - 0
-     - 261.8
+     - 262.5
    * - fs, 125 C, 1.35 V, R and C low
-     - 0.162
+     - 0.164
      - 0
-     - 318.5
+     - 319.1
    * - fs, -40 C, 1.65 V, R and C high
-     - 0.182
+     - 0.183
      - 0
-     - 319.3
+     - 319.6
    * - fs, -40 C, 1.65 V, R and C low
-     - 0.135
+     - 0.136
      - 0
-     - 392.3
+     - 392.5
    * - fs, 125 C, 1.65 V, R and C high
-     - 0.184
+     - 0.185
      - 0
-     - 286.8
+     - 287.0
    * - fs, 125 C, 1.65 V, R and C low
-     - 0.140
+     - 0.141
      - 0
-     - 344.5
+     - 344.8
 
-The figures are ``rrg_core``'s alone, and each of the core's rows holds at every point. The weakest point for duty_low is sf, -40 C, 1.35 V with high R and C (0.248). The core's highest supply is at fs, -40 C, 1.65 V with low R and C (392.3 uA). The supply row is the modulator's, and with ``rrg_deadtime`` driving 100 fF on each command the modulator exceeds 400 uA at that point. duty_drop_max stays under 1e-14 everywhere.
+The figures are ``rrg_core``'s alone, and each of the core's rows holds at every point. The weakest point for duty_low is sf, -40 C, 1.35 V with high R and C (0.249). The core's highest supply is at fs, -40 C, 1.65 V with low R and C (392.5 uA). The supply row is the modulator's, and with ``rrg_deadtime`` driving 100 fF on each command the modulator exceeds 400 uA at that point. duty_drop_max stays under 1e-14 everywhere.
 
 These points stay outside CI. A signoff corner of their own would judge every row there, which the locked pending list does not allow while a row misses, and signoff takes the transistor process only from the locked corners, so the sf and fs points cannot be rows. The power_on bench, which the plan also runs at every crossing, waits for the supply monitor.

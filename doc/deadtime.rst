@@ -128,13 +128,13 @@ The first version fed each NOR3 only through the other command's delay, taken af
 Start-up after EN
 -----------------
 
-After EN rises the core's tail gate line, about 16 pF of gate, is pulled down from VDD by the V_GS/R reference itself. Until it settles, the charging current is too small for the ramp to reach the threshold, so PWM stays high for whole cycles, and SW_T would be held on. ``tools/startup.py`` shows how long this lasts on the extracted core: over the three corners and the twelve crossings, at V_EA of 0.30 V and 0.60 V, PWM stays high for up to 75 whole cycles (ss, -40 C, 1.35 V, V_EA 0.60 V), and the duty comes within 0.01 of its final value and stays there 1.0 us to 4.0 us after EN rises. Nearer the top of the range the count of whole cycles grows without limit, since the final duty itself reaches 1 there (above V_EA of about 0.7 V at ss and several crossings).
+After EN rises the core's tail gate line, about 16 pF of gate, is pulled down from VDD by the V_GS/R reference itself. Until it settles, the charging current is too small for the ramp to reach the threshold, so PWM stays high for whole cycles, and SW_T would be held on. ``tools/startup.py`` shows how long this lasts on the extracted core: over the three corners and the twelve crossings, at V_EA of 0.30 V and 0.60 V, PWM stays high for up to 86 whole cycles (ss, -40 C, 1.35 V, V_EA 0.60 V), and the duty comes within 0.01 of its final value and stays there 1.3 us to 4.0 us after EN rises. Nearer the top of the range the count of whole cycles grows without limit, since the final duty itself reaches 1 there (above V_EA of about 0.7 V at ss and several crossings).
 
 The controller therefore holds both commands low until READY rises. READY comes from a bias-ready timer in the core: a 1/1 um copy of the reference's 8/1 um diode, with its gate on the reference's gate line, charges twenty 8/4 um nfet capacitors (about 5.4 pF) from EN's rise, an nfet on ENB holds them at ground while EN is low, and two inverters square the crossing. The timer's current has the same origin as the current that slews the tail's gate line, so the two times move together over most of the corners, though not closely enough to spare a margin at the slowest crossing (below).
 
 A count of CLKP cycles was the other way. It needs about 120 cycles at the slowest point, so seven flip-flops and their reset, and its latches come out of a DC operating point in either state. Every bench that holds EN high from the start (the sweep and step benches among them) would then either start from an unknown state or wait the whole count before the first measured cycle, which the budget of ``doc/budget.rst`` does not allow. The timer's node settles at VDD in any operating point with EN high, so READY is high there and the benches see no hold.
 
-The table is from ``python3 tools/startup.py NETLIST --workers 2 --vea 0.3 0.6``, where NETLIST is the netlist that ``signoff sim signoff/controller.toml sweep`` extracted for tt from the tree of commit ca13a14. Each run holds VEA, raises EN at 100 ns with CLKP running, and counts cycles from the first CLKP edge after EN. "Settled" is the first cycle from which every duty stays within 0.01 of the mean of the last four of 180 cycles, given in microseconds after EN's rise; READY is its rise through VDD/2.
+The table is from ``python3 tools/startup.py NETLIST --workers 2 --vea 0.3 0.6``, where NETLIST is the netlist that ``signoff sim signoff/controller.toml sweep`` extracted for tt from the tree of commit 0522351. Each run holds VEA, raises EN at 100 ns with CLKP running, and counts cycles from the first CLKP edge after EN. "Settled" is the first cycle from which every duty stays within 0.01 of the mean of the last four of 180 cycles, given in microseconds after EN's rise; READY is its rise through VDD/2.
 
 .. list-table::
    :header-rows: 1
@@ -149,14 +149,14 @@ The table is from ``python3 tools/startup.py NETLIST --workers 2 --vea 0.3 0.6``
      - 4.25
    * - ss (125 C, 1.35 V)
      - 28 / 56
-     - 2.77 / 3.57
+     - 2.80 / 3.57
      - 6.03
    * - ff (-40 C, 1.65 V)
      - 15 / 16
      - 1.27 / 1.37
      - 3.20
    * - ss, -40 C, 1.35 V
-     - 40 / 85
+     - 40 / 86
      - 3.07 / 4.03
      - 4.25
    * - ss, -40 C, 1.65 V
@@ -165,10 +165,10 @@ The table is from ``python3 tools/startup.py NETLIST --workers 2 --vea 0.3 0.6``
      - 4.55
    * - ff, 125 C, 1.65 V
      - 4 / 6
-     - 1.57 / 1.83
+     - 1.60 / 1.83
      - 4.46
    * - ff, 125 C, 1.35 V
-     - 6 / 20
+     - 5 / 20
      - 1.80 / 2.50
      - 4.21
    * - sf, -40 C, 1.35 V
@@ -176,7 +176,7 @@ The table is from ``python3 tools/startup.py NETLIST --workers 2 --vea 0.3 0.6``
      - 1.97 / 2.23
      - 3.63
    * - sf, -40 C, 1.65 V
-     - 31 / 34
+     - 32 / 34
      - 1.87 / 1.93
      - 3.87
    * - sf, 125 C, 1.35 V
@@ -185,10 +185,10 @@ The table is from ``python3 tools/startup.py NETLIST --workers 2 --vea 0.3 0.6``
      - 5.49
    * - sf, 125 C, 1.65 V
      - 23 / 26
-     - 2.60 / 2.87
+     - 2.60 / 2.90
      - 5.76
    * - fs, -40 C, 1.35 V
-     - 17 / 25
+     - 17 / 26
      - 1.43 / 1.83
      - 3.71
    * - fs, -40 C, 1.65 V
@@ -201,7 +201,7 @@ The table is from ``python3 tools/startup.py NETLIST --workers 2 --vea 0.3 0.6``
      - 4.71
    * - fs, 125 C, 1.65 V
      - 2 / 4
-     - 1.60 / 1.90
+     - 1.57 / 1.90
      - 4.96
 
 READY rises after the duty has settled at every point, by 0.22 us at the least (ss, -40 C, 1.35 V, V_EA 0.60 V) and by 1.1 us or more everywhere else. With twelve fingers of capacitor instead of twenty, READY rose 0.9 us too early at that crossing, where the reference is slowest against the timer, so the timer was lengthened there and the other points simply wait longer, 6.0 us at the most. At V_EA of 0.80 V the same tool on the core before the timer (``python3 tools/startup.py NETLIST --workers 2``, NETLIST extracted from b219def) settled at ff and at four crossings within 3.8 us, inside READY at each of them, and reached a final duty of 1 at the other ten. In mismatch at ss, -40 C, 1.35 V, READY can rise before the duty has settled. The power_on bench, which is to report the duty of the first cycles after release, does not exist yet.

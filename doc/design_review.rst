@@ -413,4 +413,4 @@ The specification asks the model to agree within 15% at tt. The schematic was th
 2. The capacitance on RAMP of the netlist under test in place of the tables' own (``cap`` of ``rrg.duty``, from the AC runs of the sweep bench): 38.7% on the mended schematic of ffc02f9, with the tables of 4b58ba9.
 3. The lag modelled as the switch's closing and the charging mirror's turn-on, refitted on the core with TH set, with the capacitance of the netlist under test: 8.8% on the schematic (``signoff sim signoff/controller.toml sweep --schematic --samples 0``) and 12.3% on the extracted core (``signoff run signoff/controller.toml``), both at tt on the tree of 50bc098, so ``model_agreement`` is met and ``louver:run:prelayout`` is dropped. The extracted core's largest miss is at V_EA = 0.60 V (0.352 against 0.308), between the fast and slow points, where the turn-on bends away from the straight line in 1/I.
 
-On the core with the cascode that bend is the step that the balance points bracket, and the model is within 8.8% of the extracted sweep and 13.8% of the schematic's at tt (``signoff sim signoff/controller.toml sweep --corner tt --samples 0``, with and without ``--schematic``, on ca13a14), so ``model_agreement`` is met before and after extraction.
+On the core with the cascode that bend is the step that the balance points bracket, and the model is within 8.9% of the extracted sweep and 13.7% of the schematic's at tt (``signoff sim signoff/controller.toml sweep``, with and without ``--schematic``, on 0522351, with the tables fitted on ca13a14; 8.8% and 13.8% on ca13a14 itself), so ``model_agreement`` is met before and after extraction.
