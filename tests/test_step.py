@@ -349,14 +349,17 @@ def test_knee_search_does_not_run_where_the_bounds_are_already_close(monkeypatch
     assert runs == [] and (vea, duty) == (0.73, 0.995)
 
 
-def test_knee_search_stops_after_its_runs(monkeypatch):
-    runs = []
-
+def step_held(runs, edge, under):
+    """A search run on a made-up core whose duty is `under` below V_EA `edge` and 1 above."""
     def held(tag, cell, folder, veas, cycles):
         runs.append(tag)
-        return [[0.9 if vea < 0.9 else 1.0] * cycles for vea in veas]
+        return [[under if vea < edge else 1.0] * cycles for vea in veas]
+    return held
 
-    monkeypatch.setattr(step, "held", held)
+
+def test_knee_search_stops_after_its_runs(monkeypatch):
+    runs = []
+    monkeypatch.setattr(step, "held", step_held(runs, 0.9, 0.9))
     vea, duty = step.knee("cell", None, found([level("lo", 0.13, 0.3)]), 1.05)
     assert len(runs) == step.KNEE_RUNS and runs[0] == "knee1"
     assert 0.9 <= vea < 0.9 + 0.75 / 6 ** (step.KNEE_RUNS - 1) and duty == 1.0
@@ -426,12 +429,7 @@ def test_near_search_runs_once_where_the_bounds_are_already_close(monkeypatch):
 
 def test_near_search_stops_after_its_runs(monkeypatch):
     runs = []
-
-    def held(tag, cell, folder, veas, cycles):
-        runs.append(tag)
-        return [[0.98 if vea < 0.7 else 1.0] * cycles for vea in veas]
-
-    monkeypatch.setattr(step, "held", held)
+    monkeypatch.setattr(step, "held", step_held(runs, 0.7, 0.98))
     vea, duty = step.near_knee("cell", None, {0.3: 0.13, 0.8: 1.0}, 0.8)
     assert len(runs) == step.NEAR_RUNS
     assert duty == 0.98 and vea < 0.7
