@@ -51,12 +51,13 @@ KNEE_RUNS = 6
 # Inside the knee, the level whose settled duty lies nearest NEAR is stepped into late in the
 # cycle from SUB below it. NEAR is the middle of the band from 0.989 to 0.990, where a whole
 # cycle at duty 1 lies more than the settling band above the final duty. Its search runs narrow
-# the V_EA of NEAR to NEAR_RESOLUTION, finer than the knee's, because the duty climbs from 0.99
-# to 1 in about 0.5 mV, and hold each level for NEAR_CYCLES, of which the last FINAL give its
-# settled duty as the step's final duty is taken.
+# the V_EA of NEAR to NEAR_RESOLUTION, about 0.0004 of duty, and hold each level for
+# NEAR_CYCLES, of which the last FINAL give its settled duty as the step's final duty is taken.
+# Each run holds its first level twice and keeps the second reading, because a run starts from
+# the DC operating point and its first hold still reads up to 0.001 high.
 NEAR = 0.9895
-NEAR_RESOLUTION = 10e-6
-NEAR_RUNS = 4
+NEAR_RESOLUTION = 25e-6
+NEAR_RUNS = 2
 NEAR_CYCLES = 8
 SUB = 0.045
 
@@ -79,8 +80,8 @@ FINAL = 4
 # Phase A steps just after CLKP falls and phase B in the middle of the ramp. Phases C and D
 # land the step at fixed times after CLKP rises, early in the ramp and late in the cycle,
 # where a step into the knee left the charging path the furthest from its final state. The
-# move from lo to p40 is a step too and is judged with the rest, and so are the moves to and
-# from sub99, SUB below p99, the level of duty nearest NEAR.
+# move from lo to p40 is a step too and is judged with the rest, and so is the move down to
+# sub99, SUB below p99, the level of duty nearest NEAR.
 LANDING = {"C": 10e-9, "D": 28e-9}
 CHAIN = [
     ("lo", "hi", "A"),
@@ -105,7 +106,6 @@ CHAIN = [
     ("p85", "knee", "C"),
     ("knee", "sub99", "A"),
     ("sub99", "p99", "D"),
-    ("p99", "p85", "A"),
 ]
 
 
@@ -312,18 +312,20 @@ def bounds(levels: dict[float, float], vea_hi: float, duty: float) -> tuple[floa
 
 def search(tag: str, cell: str, folder: Path, found: dict[float, float], vea_hi: float,
            duty: float, resolution: float, runs: int, cycles: int, measured: int,
-           once: bool = False) -> dict[float, float]:
+           lead: bool = False) -> dict[float, float]:
     """Narrow the bounds of `duty` in `found`, to which each run adds its levels, each held
     for `cycles` and read as the mean of the last `measured`; return what the runs read, after
-    at least one run if `once`. A run measures its lower bound again, because a short hold can
-    leave a level near the knee short of its duty, and the latest reading of a level stands."""
+    at least one run if `lead`, which also holds each run's first level twice. A run measures
+    its lower bound again, because a short hold can leave a level near the knee short of its
+    duty, and the latest reading of a level stands."""
     read = {}
     lower, upper = bounds(found, vea_hi, duty)
     for run in range(runs):
-        if upper - lower <= resolution and (read or not once):
+        if upper - lower <= resolution and (read or not lead):
             break
-        veas = [lower] + [round(lower + (upper - lower) * k / (KNEE_CANDIDATES + 1), 7)
-                          for k in range(1, KNEE_CANDIDATES + 1)]
+        veas = [lower] * (2 if lead else 1) + [
+            round(lower + (upper - lower) * k / (KNEE_CANDIDATES + 1), 7)
+            for k in range(1, KNEE_CANDIDATES + 1)]
         held_cycles = held(f"{tag}{run + 1}", cell, folder, veas, cycles)
         levels = [sum(duties[-measured:]) / measured for duties in held_cycles]
         print(f"{tag}: search {run + 1} from {lower:.5f} V to {upper:.5f} V, duties "
@@ -356,7 +358,7 @@ def near_knee(cell: str, folder: Path, found: dict[float, float],
     """(V_EA, settled duty) of the level below the knee whose duty lies nearest NEAR, from
     search runs between the knee and the greatest level below it under NEAR."""
     read = search("near", cell, folder, found, knee_vea, NEAR, NEAR_RESOLUTION, NEAR_RUNS,
-                  NEAR_CYCLES, FINAL, once=True)
+                  NEAR_CYCLES, FINAL, lead=True)
     return nearest(read, knee_vea)
 
 

@@ -412,11 +412,41 @@ def made_up_near(at, runs):
 def test_near_search_narrows_to_its_resolution(monkeypatch):
     runs = []
     monkeypatch.setattr(step, "held", made_up_near(0.7295, runs))
-    levels = {0.3: 0.13, 0.726: 0.955, 0.7301: 0.996}
+    levels = {0.3: 0.13, 0.7293: 0.9875, 0.7301: 0.996}
     vea, duty = step.near_knee("cell", None, levels, 0.7301)
     assert runs[0] == "near1"
     assert abs(vea - 0.7295) <= step.NEAR_RESOLUTION
     assert abs(duty - step.NEAR) <= 10 * step.NEAR_RESOLUTION
+
+
+def test_near_search_holds_its_first_level_twice_and_keeps_the_second_reading(monkeypatch):
+    held_levels = []
+
+    def held(tag, cell, folder, veas, cycles):
+        held_levels.append(veas)
+        # the first hold of a run reads high, as a run from the DC operating point does
+        return [[1.0 if index == 0 else (0.985 if vea < 0.7 else 0.995)] * cycles
+                for index, vea in enumerate(veas)]
+
+    monkeypatch.setattr(step, "held", held)
+    chosen = step.near_knee("cell", None, {0.3: 0.13, 0.69: 0.985, 0.71: 0.995}, 0.71)
+    first = held_levels[0]
+    assert first[0] == first[1] == 0.69 and len(first) == 2 + step.KNEE_CANDIDATES
+    # had the first reading stood, 0.69 V would read 1.0 and the next level would be chosen
+    assert chosen == (0.69, 0.985)
+
+
+def test_knee_search_holds_its_first_level_once(monkeypatch):
+    held_levels = []
+
+    def held(tag, cell, folder, veas, cycles):
+        held_levels.append(veas)
+        return [[0.9 if vea < 0.9 else 1.0] * cycles for vea in veas]
+
+    monkeypatch.setattr(step, "held", held)
+    step.knee("cell", None, {0.3: 0.13}, 1.05)
+    assert all(len(veas) == 1 + step.KNEE_CANDIDATES and veas[0] != veas[1]
+               for veas in held_levels)
 
 
 def test_near_search_runs_once_where_the_bounds_are_already_close(monkeypatch):
@@ -476,11 +506,11 @@ def test_the_step_into_the_level_nearest_099_lands_late_from_sub_below_it():
 def test_budget():
     levels = 1 + len(step.LADDER)
     cycles = step.WARM + len(step.CHAIN) * (step.HOLD + 1) + levels * step.CHECK
-    assert cycles == 279
+    assert cycles == 270
     search = (1 + step.KNEE_CANDIDATES) * step.KNEE_CYCLES
     assert search == 24 and step.KNEE_RUNS * search == 144
-    near = (1 + step.KNEE_CANDIDATES) * step.NEAR_CYCLES
-    assert near == 48 and step.NEAR_RUNS * near == 192
+    near = (2 + step.KNEE_CANDIDATES) * step.NEAR_CYCLES
+    assert near == 56 and step.NEAR_RUNS * near == 112
 
 
 def test_step_instants():
@@ -505,7 +535,7 @@ def test_step_instants():
                                          0.70))
     assert corners[27] == pytest.approx(((30 + 13 * 9) * period + 10e-9, 0.63))
     assert corners[28] == pytest.approx(((30 + 13 * 9) * period + 10.2e-9, 0.72))
-    assert corners[-8] == pytest.approx(((30 + 19 * 9) * period + 10e-9, 0.70))
-    assert corners[-4] == pytest.approx(((30 + 21 * 9) * period + 28e-9, 0.6747))
-    assert corners[-3] == pytest.approx(((30 + 21 * 9) * period + 28.2e-9, 0.7197))
+    assert corners[-6] == pytest.approx(((30 + 19 * 9) * period + 10e-9, 0.70))
+    assert corners[-2] == pytest.approx(((30 + 21 * 9) * period + 28e-9, 0.6747))
+    assert corners[-1] == pytest.approx(((30 + 21 * 9) * period + 28.2e-9, 0.7197))
     assert all(later[0] > earlier[0] for earlier, later in zip(corners, corners[1:]))

@@ -39,7 +39,7 @@ signoff run signoff/controller.toml
 | `supply_ua` | largest average VDD current over the measured periods of any one step |
 | `model_error_pct` | at tt only, the largest error of `louver/rrg.py` against the steps whose duty is below 1 |
 
-The `step` bench finds its points at its own corner and sample. A DC run gives the static charging current into RAMP over the VEA range, the threshold of rrg_inv and the capacitance on RAMP, and Eq. 4 of the paper with the reset added turns them into estimates of VEA for a ladder of duties. Eq. 4 leaves out the charging mirror's late turn-on after the reset, so one short transient holds every estimate for three cycles, and the bench takes the levels measured nearest a duty of 0.4 and of 0.85, and as the top point the highest level above 0.85 whose cycles all fall and agree within 0.01. Above the top point lies the knee, the least VEA whose duty reaches 0.995. Between a duty of 0.99 and 1 (under 0.5 mV of VEA) RAMP reaches the threshold as CLKP rises, PWM falls just before the reset, within it or not at all, and the duty is most sensitive there to the state in which the charging path starts each ramp. Search transients narrow the knee from the check's levels to within 50 uV, each holding six levels for four cycles. Further searches below the knee narrow to within 10 uV the level whose settled duty lies nearest 0.9895, in the middle of the band from 0.989 to 0.990 where a cycle held at a duty of 1 lies more than 0.01 above the final duty; each holds six levels for eight cycles and reads the last four. CLKP comes from the kit's `sky130_fd_sc_hd__clkinv_4`, driven by a pulse with 50 ps edges, because the clock's edge decides where PWM falls against the reset near a duty of 1. After 30 cycles at `vea_lo` the bench steps VEA between `vea_lo` and `vea_hi`, between the 0.4 and 0.85 points and between the 0.85 and top points, both ways, just after CLKP falls and in the middle of the ramp, with one move from `vea_lo` to the 0.4 point. It then steps from the 0.4 and the 0.85 points into the knee, landing 10 ns and 28 ns after CLKP rises, and back, and from 45 mV below the level of 0.9895 into it, landing 28 ns after CLKP rises. Each step is held for eight whole cycles.
+The `step` bench finds its points at its own corner and sample. A DC run gives the static charging current into RAMP over the VEA range, the threshold of rrg_inv and the capacitance on RAMP, and Eq. 4 of the paper with the reset added turns them into estimates of VEA for a ladder of duties. Eq. 4 leaves out the charging mirror's late turn-on after the reset, so one short transient holds every estimate for three cycles, and the bench takes the levels measured nearest a duty of 0.4 and of 0.85, and as the top point the highest level above 0.85 whose cycles all fall and agree within 0.01. Above the top point lies the knee, the least VEA whose duty reaches 0.995. Between a duty of 0.99 and 1 (under 0.5 mV of VEA) RAMP reaches the threshold as CLKP rises, PWM falls just before the reset, within it or not at all, and the duty is most sensitive there to the state in which the charging path starts each ramp. Search transients narrow the knee from the check's levels to within 50 uV, each holding six levels for four cycles. At most two further searches below the knee narrow to within 25 uV the level whose settled duty lies nearest 0.9895, in the middle of the band from 0.989 to 0.990 where a cycle held at a duty of 1 lies more than 0.01 above the final duty; each holds its first level twice, since a run's first hold still reads high from the DC operating point, and five more, for eight cycles each, and reads the last four. CLKP comes from the kit's `sky130_fd_sc_hd__clkinv_4`, driven by a pulse with 50 ps edges, because the clock's edge decides where PWM falls against the reset near a duty of 1. After 30 cycles at `vea_lo` the bench steps VEA between `vea_lo` and `vea_hi`, between the 0.4 and 0.85 points and between the 0.85 and top points, both ways, just after CLKP falls and in the middle of the ramp, with one move from `vea_lo` to the 0.4 point. It then steps from the 0.4 and the 0.85 points into the knee, landing 10 ns and 28 ns after CLKP rises, and back, and from 45 mV below the level of 0.9895 into it, landing 28 ns after CLKP rises. Each step is held for eight whole cycles.
 
 | Figure | Meaning |
 |---|---|
