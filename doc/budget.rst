@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes on two cores, and we keep it under 54. The benches' cost is counted in simulated clock cycles of 33.3 ns. At the settings below, with the parallel fingers merged, a cycle of the extracted ``rrg_core`` costs 0.15 core-seconds in the sweep bench and 0.17 in the step bench on two cores (the clean clone of 0d565d7 below). Every issue that adds a bench updates both tables here from a clean clone on two cores.
+CI must end within 60 minutes on two cores, and we keep it under 54. The benches' cost is counted in simulated clock cycles of 33.3 ns. At the settings below, with the parallel fingers merged, a cycle of the extracted ``rrg_core`` costs 0.15 to 0.21 core-seconds in the sweep bench and 0.17 to 0.19 in the step bench on two cores of this machine, whose speed varied by about 40% between the clean clones below. Every issue that adds a bench updates both tables here from a clean clone on two cores.
 
 Simulator settings
 ------------------
@@ -165,12 +165,12 @@ The chosen setting was checked once more on the merged netlist, with ``python3 t
 
 The noiseless edge was held again on this core, which no longer carries the charging path's memory, with ``--edge`` and the settings 1n:2e-4, 0.5n:1e-4 and 0.25n:5e-5. No setting holds it under 1 ps at all three corners: the rms was 3.5 ps, 2.7 ps and 2.6 ps at tt, ss and ff at 1 ns and 2e-4, 1.7 ps, 1.9 ps and 3.1 ps at 0.5 ns and 1e-4, and 1.10 ps, 1.04 ps and 1.07 ps at 0.25 ns and 5e-5. The jitter bench must therefore choose its own settings, or a criterion for the edge that the 30 ps row allows, when it is built.
 
-The target of 0.17 core-seconds a cycle was met in CI on two cores at 6d0e003: 0.121 core-seconds a cycle in the sweep bench (0.098 to 0.187 over its runs) and 0.137 in the step bench (0.111 to 0.201), against 0.68 with the forced 50 ps step. In the clean clone of 77f5fda, with the machine's other cores busy for part of the run, it was not met (0.239 and 0.232). In the clean clone of 0d565d7 below, with the other cores idle, it is met: 0.148 in the sweep bench (0.110 to 0.226) and 0.166 in the step bench (0.115 to 0.257).
+The target of 0.17 core-seconds a cycle was met in CI on two cores at 6d0e003: 0.121 core-seconds a cycle in the sweep bench (0.098 to 0.187 over its runs) and 0.137 in the step bench (0.111 to 0.201), against 0.68 with the forced 50 ps step. In the clean clone of 77f5fda, with the machine's other cores busy for part of the run, it was not met (0.239 and 0.232). In the clean clone of 0d565d7, with the other cores idle, it was met: 0.148 in the sweep bench and 0.166 in the step bench. In the one of 8b35992 below, also with the other cores idle, it is not: 0.209 in the sweep bench (0.145 to 0.302) and 0.187 in the step bench (0.128 to 0.266).
 
 Benches
 -------
 
-The cost a cycle is each bench's own ``cost:`` lines in the signoff run of the clean clone of 0d565d7 below, on two cores. The step bench's chain costs more a cycle than the sweep, because every step of VEA is an edge of 0.2 ns that the simulator must follow.
+The cost a cycle is each bench's own ``cost:`` lines in the signoff run of the clean clone of 8b35992 below, on two cores. The step bench's chain costs more a cycle than the sweep, because every step of VEA is an edge of 0.2 ns that the simulator must follow.
 
 .. list-table::
    :header-rows: 1
@@ -184,17 +184,17 @@ The cost a cycle is each bench's own ``cost:`` lines in the signoff run of the c
      - 55 coarse, and 30 to 65 fine
      - 35 (3 corners, 2 crossing rows, 30 samples), 3 on the schematics and 6 under the faults
      - 3110 in the spec stage
-     - 0.148
+     - 0.209
    * - ``step``
-     - 42 in the check, 72 or 96 in the knee's search (at most 144), 96 to 192 in the search for the level of 0.9895 (at most 192) and 237 in the chain
+     - 42 in the check, 72 or 96 in the knee's search (at most 144), 56 or 112 in the search for the level of 0.9895 and 228 in the chain
      - 33 (3 corners, 30 samples) and 3 on the schematics
-     - 17,151 in the spec stage
-     - 0.166
+     - 13,942 in the spec stage
+     - 0.187
 
 Stages of .ci/run
 -----------------
 
-Measured on a clean clone of 0d565d7 beside ``../shared`` with ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, which took 51.5 minutes (3090 s) and ended ``SIGNOFF OPEN`` with exit status 0, while the machine's other six cores were idle but for a few runs of a second or less. The wall minutes come from the time stamps of the run's files and pytest's own count; the signoff checks are the seconds that signoff reports for each, and it runs some of them side by side, so they add up to more than its 41.3 wall minutes. The clean clone of 77f5fda took 61.3 minutes with the other cores busy (a pytest run with six workers during its spec stage), and CI of 85283db on its own machine 1407 s.
+Measured on a clean clone of 8b35992 beside ``../shared`` with ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, which took 57.1 minutes (3424 s) and ended ``SIGNOFF OPEN`` with exit status 0, while the machine's other six cores were idle. That is over the 54 minutes that we keep, and under the 60 of CI. The wall minutes come from the time stamps of the run's files and pytest's own count; the signoff checks are the seconds that signoff reports for each, and it runs some of them side by side, so they add up to more than its 41.9 wall minutes. The machine ran slower than in the two clean clones an hour and two hours earlier, also with idle cores: the same tests took 10.7 minutes here, 8.3 in the clone of e065f0a (59.2 minutes in all, with 3207 more step cycles) and 6.8 in the clone of 0d565d7 (51.5 minutes, with those cycles). CI of 85283db on its own machine took 1407 s.
 
 .. list-table::
    :header-rows: 1
@@ -202,20 +202,20 @@ Measured on a clean clone of 0d565d7 beside ``../shared`` with ``HOME=$(mktemp -
    * - Stage
      - Minutes
    * - pip, and ``make -j2`` of every cell
-     - 1.0
+     - 1.7
    * - ``make test`` (pytest, one worker on each of the two cores)
-     - 6.8
+     - 10.7
    * - ``make ringcheck`` and ``make prelayout`` (sweep and step on the schematics at tt, ss and ff)
-     - 2.3
+     - 2.8
    * - signoff: DRC
-     - 2.4
+     - 2.6
    * - signoff: extraction
-     - 2.9
+     - 3.4
    * - signoff: LVS
-     - 2.9
+     - 3.4
    * - signoff: spec (sweep 35 runs, step 33 runs)
-     - 34.7
+     - 35.1
    * - signoff: faults (two sweeps at three corners, and the ring rule)
-     - 6.6
+     - 6.8
 
-The clean clone of b219def, before the fingers were merged, took 52.0 minutes with the same command, 36.0 of them in the spec stage; the one of ffc02f9 took 45.2. The clean clone of 179dac7, which adds ``rrg_delay``, ``rrg_deadtime`` and ``delay_rise_s2`` and the core's READY timer, took 28.6 minutes with the same command (pytest 346 s, DRC 119 s, extraction and LVS 153 s each, spec 929 s, faults 290 s), while other runs used the machine's other cores. At 0d565d7 the run leaves 2.5 of the 54 minutes: the step bench's 17,151 cycles take 2853 of the spec stage's core-seconds, and its cycles or the cost a cycle must come down before the modulator and the jitter, noise and power_on benches are added.
+The clean clone of b219def, before the fingers were merged, took 52.0 minutes with the same command, 36.0 of them in the spec stage; the one of ffc02f9 took 45.2. The clean clone of 179dac7, which adds ``rrg_delay``, ``rrg_deadtime`` and ``delay_rise_s2`` and the core's READY timer, took 28.6 minutes with the same command (pytest 346 s, DRC 119 s, extraction and LVS 153 s each, spec 929 s, faults 290 s), while other runs used the machine's other cores. At 8b35992 the run is 3.1 minutes over the 54 on this machine at its slower speed: the spec stage's benches, 13,942 step cycles and 3110 sweep cycles, must cost less before the modulator and the jitter, noise and power_on benches are added.
